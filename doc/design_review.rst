@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before design work, and again later from the specification and the plan alone.
+Every finding below was worked by hand from a concrete failing case, and none was simulated at the
+time. The table gives the fix that the design carries and the run that now covers it. Runs named
+``signoff sim`` are single benches at one corner, and ``signoff run`` is the whole sign-off in CI.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At +0.5 FS the accumulator steps 4 to 8 with no carry, so the wrap capacitor's waiting level
+       must change. Moved while the top plate faces the summing node, it injects 16 units.
+     - fatal
+     - The wrap bottom plate takes the waiting level in phase 2 with its top plate on vcmi, and in
+       phase 1 moves once, on a carry only, through a latch opened by ph1d and wcar.
+     - wrap bench (charge_error_units, project goal), modulator bench, selector bench
+   * - R2
+     - At ss_cold the second summing node had no common-mode path and the OTAs left reset at a
+       0.55 V input common mode, where the PMOS pair has no headroom.
+     - fatal
+     - Cs2's bottom plates go to vcm in phase 1, and rst ties both summing nodes to vcmi and both
+       outputs to vcm.
+     - modulator bench from a supply ramp and reset at every corner (int2_sum_cm_v)
+   * - R3
+     - Ones count, adder, carry, decode and rotation did not fit the selector's half period at the
+       slow corner.
+     - serious
+     - Thermometer accumulator that rotates t by the registered a, carry from the wrapped bit.
+     - flow rows (not built yet, listed in signoff/pending)
+   * - R4
+     - The CI budget counted one transistor run where the check makes about twenty.
+     - serious
+     - Faults aim at short benches, the comparator offset is found by bisection, and the README
+       keeps a measured CPU list.
+     - README CPU list
+   * - R5
+     - The wrap capacitor's kT/C noise was counted at a third of its value.
+     - serious
+     - Cw is budgeted like Cs.
+     - model rows (not built yet)
+   * - R6
+     - 32 equal resistors have no nodes at VCM +- 9.4 mV.
+     - minor
+     - 15 equal segments between the 16 taps and 8.5 segments to each reference.
+     - ladder bench (threshold_error_mv)
+   * - R7
+     - The phase widths and gaps did not add up to the period.
+     - minor
+     - 6.8 ns phases with 0.3 ns gaps, gm1 of 7.5 mS or more.
+     - clkgen bench at every corner (phase widths, nonoverlap_ns)
+   * - R8
+     - Cs's charge arrived at ph1 and the array's up to 1 ns later, so OTA1 clipped at large inputs.
+     - minor
+     - Cs's bottom plates are shorted on ph1d, and each unit's level is latched on ph1d, so the array,
+       Cs and the wrap capacitor move together whatever the selector's delay.
+     - wrap bench (ota1_peak_v)
+   * - R9
+     - The STF rises to 5 at fs/2 because int1 samples half a period ahead of the quantizer.
+     - minor
+     - The STF is stated, and the input above fs/4 is held below -20 dBFS.
+     - model (not built yet)
+
+Second review
+-------------
+
+A second review read the specification and the plan once more and worked five cases by hand. Each case
+below held for the plan as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Static threshold errors of 5 mV sigma put a third harmonic near -66 dBc at -6 dBFS, and -62 dBc at
+       the 8 mV limit, because the loop suppresses it only by the NTF at 2.1 MHz. A model without
+       comparator offsets passes the SFDR row regardless.
+     - serious
+     - The model must take 16 sampled comparator offsets and a tone whose third harmonic falls in band.
+       Auto-zeroed preamps follow if the model shows that they are needed.
+     - model (not built yet, listed in signoff/pending)
+   * - S2
+     - t was defined only by its ones count. Wired by comparator index, a code of -4 gives t = 0x00f0,
+       which is no thermometer code, so the array charge is wrong for every negative code, and the only
+       closed-loop run sits at +0.5 FS.
+     - fatal
+     - t(i) is the comparator whose threshold is (i - 7.5) LSB, as levels/dsm.spice wires it. The selector
+       bench applies negative codes in every form.
+     - selector bench; a transistor run at -0.5 FS is still open (signoff/pending)
+   * - S3
+     - A stale wcar can open the wrap latch at ph1d when the routed selector is slower than ph1d, which
+       injects 16 units where none are due.
+     - serious
+     - ph1d is held above the selector's clock-to-output delay at every corner, and the flow must
+       constrain clks to wlev and wcar below the simulated ph1d delay with margin.
+     - clkgen bench (clkgen_ph1d_delay goal at every corner); flow constraint not built yet
+   * - S4
+     - At ss_cold the outermost comparator's reference input sits at 0.41 V, where the preamp loses
+       current and gain, but offset was judged only at the centre tap and at tt.
+     - serious
+     - The preamp pairs each input with its own tap, so no pair needs the full threshold as linear range.
+       The outermost comparator is sampled too, and its decision is checked at every corner.
+     - comparator bench (comparator_offset_outer row, comparator_delay goal at every corner)
+   * - S5
+     - A bubble in t made the ones count and the accumulator's top edge disagree, so the DAC delivered
+       a charge that the code did not report.
+     - serious
+     - Bubbles are corrected once, by a three-input majority, ahead of both the ones count and the
+       accumulator.
+     - selector bench (bubbled codes, change of a with carry equals the code)

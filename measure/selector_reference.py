@@ -1,0 +1,117 @@
+from dataclasses import dataclass
+
+UNITS = 16
+HALF = 8
+
+
+@dataclass(frozen=True)
+class Outputs:
+    sel: int
+    wlev: int
+    wcar: int
+    code: int
+
+
+@dataclass(frozen=True)
+class Step:
+    outputs: Outputs
+    accumulator: int
+    carry: int
+
+
+def _word(value, bits, name):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 1 << bits:
+        raise ValueError(f"{name} must be an integer of {bits} bits, got {value!r}")
+    return value
+
+
+def corrected_level(t):
+    """Majority of each comparator and its two neighbours, with a one below unit 0 and a zero above unit 15."""
+    bits = [1] + [(_word(t, UNITS, "t") >> i) & 1 for i in range(UNITS)] + [0]
+    return sum(1 << i for i in range(UNITS) if bits[i] + bits[i + 1] + bits[i + 2] >= 2)
+
+
+def ones(word):
+    return bin(word).count("1")
+
+
+def half_units(sel, parity):
+    return [(sel >> (2 * u + parity)) & 1 for u in range(HALF)]
+
+
+class SelectorReference:
+    """Cycle model of the selector: outputs after the rising edge of clks that samples t and rst."""
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.accumulator = 0
+        self.pointers = [0, 0]
+        self.outputs = Outputs(0, 0, 0, 0)
+
+    def step(self, t, rst=0):
+        _word(rst, 1, "rst")
+        code = ones(corrected_level(t))
+        if rst:
+            self.reset()
+            return Step(self.outputs, 0, 0)
+
+        total = self.accumulator + code - HALF
+        carry = 1 if total >= UNITS else -1 if total < 0 else 0
+        self.accumulator = total - UNITS * carry
+
+        # even units take the odd unit out
+        counts = [(self.accumulator + 1) // 2, self.accumulator // 2]
+        sel = 0
+        for parity in (0, 1):
+            for offset in range(counts[parity]):
+                sel |= 1 << (2 * ((self.pointers[parity] + offset) % HALF) + parity)
+            self.pointers[parity] = (self.pointers[parity] + counts[parity]) % HALF
+
+        self.outputs = Outputs(sel, int(self.accumulator >= HALF), int(carry != 0), code)
+        return Step(self.outputs, self.accumulator, carry)
+
+
+class SelectorChecker:
+    """Checks a sequence of outputs by the rules of the array alone, without a model of the logic."""
+
+    def __init__(self):
+        self.previous = Outputs(0, 0, 0, 0)
+        self.pointers = [0, 0]
+
+    def check(self, outputs):
+        """Failed rules of one cycle after reset, as a list of short names."""
+        for name, bits in (("sel", UNITS), ("wlev", 1), ("wcar", 1), ("code", 5)):
+            _word(getattr(outputs, name), bits, name)
+        if outputs.code > UNITS:
+            raise ValueError(f"code {outputs.code} is above {UNITS}")
+
+        failed = []
+        level = ones(outputs.sel)
+        before = ones(self.previous.sel)
+        change = level - before
+        wrap = outputs.code - HALF - change
+
+        # wrap capacitor
+        carry = (1 if self.previous.wlev else -1) if outputs.wcar else 0
+        if change + UNITS * carry != outputs.code - HALF:
+            failed.append("charge")
+        if wrap not in (-UNITS, 0, UNITS) or outputs.wcar != int(wrap != 0):
+            failed.append("wcar")
+        if wrap > 0 and before < HALF or wrap < 0 and before >= HALF:
+            failed.append("carry sign")
+        if outputs.wlev != int(level >= HALF):
+            failed.append("wlev")
+
+        # rotation in each half
+        counts = [(level + 1) // 2, level // 2]
+        for parity in (0, 1):
+            units = half_units(outputs.sel, parity)
+            run = [(self.pointers[parity] + offset) % HALF for offset in range(counts[parity])]
+            if sum(units) != counts[parity] or any(not units[u] for u in run):
+                failed.append("rotation even" if parity == 0 else "rotation odd")
+            self.pointers[parity] = (self.pointers[parity] + sum(units)) % HALF
+
+        self.previous = outputs
+        return failed

@@ -1,0 +1,53 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that the design now carries.
+
+## OTA
+
+**Low gain of the plain folded cascode.** The first cut gave 38 to 41 dB. The lv devices reach a gm/gds of only about 17 with 0.3 V across them, and the folding node sits near 1.3 kOhm. One-transistor NMOS gain boosters on the folding cascodes brought the gain to 60.6 dB at tt.
+
+**Outputs railed.** The outputs stuck near 0.2 V or near vdd, because the fixed currents of the bias cell and the OTA were mismatched by about 10 %. The finger widths differed, and the tail has a larger drain-source voltage. Equal finger widths and a CMFB share of the sink current fixed it.
+
+**CM loop unstable at ss_cold.** Short, narrow sense devices left the triode region when the threshold rose, and formed a high-gain node with a pole near 50 MHz (phase margin of -34 degrees). Sense devices of 1 um length and feed-forward capacitors across the sense gates fixed it.
+
+**Loop gain read at the wrong place.** Injecting at the OTA input was loaded by the input capacitance above about 1 GHz, so the loop gain read there was wrong. The bench now takes the loop gain as beta times A, with beta read at 1 MHz.
+
+**CM break gave no answer at ff_cold.** A 1 kH inductor and 1 F capacitor broke the CM loop badly at the fast corner. The sense gates are now driven from a source that rides on a low-passed copy of the output.
+
+**Output common mode off by 0.1 V, and a slow CM loop.** The first CMFB steered only 40 % of the sink current through a low-gain comparison branch, so the output common mode sat at 0.645 V at tt and 0.74 V at ff_cold and settled over about 30 ns. In the wrap testbench a carry kick then clipped the outputs, the common mode jumped to 0.85 V and the differential gain collapsed, which left 0.8 unit of charge error. Triode sense devices in the sources of the folding sinks, set by a local replica whose triode device sits on vcm, now hold the common mode within 12 mV of vcm at every corner with a CM crossover above the differential one.
+
+**Slow recovery of the gain boosters.** Once the output clipped, the 20 uA booster pulled its cascode gate to 0 V and took several ns to return. 160 uA boosters cut the wrap error from 1.36 to 0.24 unit on a shortened run.
+
+**All of the sink current through the triode devices.** vcm is only about 0.1 V above the NMOS threshold at ss_cold, so the sense devices saturated and the gain fell to 27 to 34 dB. The sinks are split into a steered part on the sense node and a fixed part.
+
+**Replica error of 12 %.** The replica's sinks ran at another drain voltage and finger width than the main sinks, which subthreshold operation amplifies into a 40 mV common-mode error at ss_cold. The replica now copies the cascode and booster, and the finger widths match.
+
+**CM phase margin of 13 to 42 degrees at ss_cold.** Above about 50 MHz the sink gates followed the sense node through their gate-source capacitance. Small feed-forward capacitors from the sense gates to the sink gates restored 57 to 69 degrees.
+
+## First integrator
+
+**Array step ahead of Cs and the wrap capacitor.** The array's units followed sel one selector delay after clks, about 0.3 ns before ph1d at tt and 0.7 ns at ss_hot, while Cs and the wrap capacitor moved on ph1d. In a carry cycle OTA1 took an 8-unit kick for that time, clipped, and left 0.5 unit (tt) to 2.1 units (ss_hot) of charge error in the wrap testbench. Each unit's level is now latched on ph1d, so the array steps with the other two charges.
+
+**Slow wrap plate.** The wrap capacitor's reference inverter had a quarter of the drive of its 16 units, and its gate hung on the latch's pass gate, so the plate took about 3 ns to cross at ss_hot, where the PMOS sees only 0.3 V of overdrive from vrefp. The wrap driver is now 16 unit drivers wide behind two buffers, the latch pass gates are wider, and the Cs short waits one gate delay for the array and wrap edges. The carry-cycle error at ss_hot fell to 0.17 unit on a shortened run.
+
+**Wrap charge read before phase 1 ended.** The wrap testbench first read x1 6.5 ns after the clock edge, which at the slow corners lies before phase 1 ends, so settling still under way showed as charge error of alternating sign (0.34 unit at ss_hot). x1 is now read in phase 2, where OTA1 holds it, and the same run gives 0.07 unit.
+
+## Comparator
+
+**Hysteresis from the set-reset latch.** A NAND set-reset latch loaded the two StrongARM outputs by its state, so after a 0 decision an input 1 mV above the trip point still decided 0. An equal inverter on each StrongARM output now drives a NOR set-reset latch, so both sides see the same load.
+
+**Offset too large in the first cut.** A preamp gain of 2.5 let the latch add about half of a 3 to 6 mV offset. A 40 kOhm load with 25 uA PMOS sources, 10 um input pairs and 6 um latch inputs gave 3.5 mV sigma over 30 samples.
+
+**Recovered warnings treated as failures.** Every transient's operating point needs gmin and source stepping under the kit's models, which prints singular-matrix warnings. The bench now fails only on aborted runs, errors, failed measurements and missing vectors.
+
+## Selector
+
+**Bench too slow in Icarus.** Bit-level always_comb loops and nested generate chains set off cascades of events, up to 6 ms a cycle. The logic is written as loop functions in continuous assignments.
+
+**d_cosim port order.** The vlnggen shim maps the first pin of a vector to its most significant bit, so the instance lists t15 to t0, rst, clks and code4 to code0, wcar, wlev, sel15 to sel0.
+
+## Clock generator
+
+**Phase 1 shorter than phase 2.** ck came through two inverters and ckb through one, so phase 1 lost one gate delay to phase 2 (6.61 against 6.78 ns at tt). The ckb inverter is now a slow one of 0.4 um length, which balances the two within 20 ps.
+
+**clks inverted.** The selector clock was first taken through an odd number of stages from the phase 1 driver, so it rose when phase 1 fell. It is now taken from the phase 1 pre-driver through two inverters.
