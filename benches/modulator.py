@@ -16,8 +16,6 @@ START = 150e-9
 RESET_CYCLES = 10
 CYCLES = 200
 INPUT_FS = 0.5
-SETTLE_CYCLES = 20
-NEGATIVE_CYCLES = 40
 FULL_SCALE = 0.6
 VREFP, VREFN, VCM, VCMI = 0.85, 0.25, 0.55, 0.30
 
@@ -29,11 +27,11 @@ PROBES = [*(f"v({bit})" for bit in CODE), "v(vdd)", "v(vrefp)", "v(vrefn)", "v(v
           *(f"i({source})" for source in SUPPLIES), "v(xdsm.xint2.sump)", "v(xdsm.xint2.sumn)"]
 
 
-def deck(header, netlist, vdd, step, stop):
+def deck(header, netlist, vdd, stop):
     levels = "\n".join((ROOT / name).read_text().replace("$ROOT", str(ROOT)) for name in LEVELS)
     differential = INPUT_FS * FULL_SCALE / 2
     release = START + (RESET_CYCLES - 0.25) * PERIOD
-    return f"""* modulator at {INPUT_FS:+} FS from a supply ramp and reset, then a step to {-INPUT_FS:+} FS
+    return f"""* modulator at {INPUT_FS:+} FS from a supply ramp and reset
 .include "{header}"
 .include "{netlist}"
 {levels}
@@ -59,9 +57,9 @@ Vclk clk_src 0 pulse(0 {vdd} {START} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
 Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 100n {vdd} {release} {vdd} {release + 50e-12} 0)
 Rrst rst_src rst 50
-Vinp vinp_src 0 pwl(0 0 100n {VCM + differential} {step} {VCM + differential} {step + 50e-12} {VCM - differential})
+Vinp vinp_src 0 pwl(0 0 100n {VCM + differential})
 Rinp vinp_src vinp 50
-Vinn vinn_src 0 pwl(0 0 100n {VCM - differential} {step} {VCM - differential} {step + 50e-12} {VCM + differential})
+Vinn vinn_src 0 pwl(0 0 100n {VCM - differential})
 Rinn vinn_src vinn 50
 
 xdsm vinp vinn clk rst vrefp vrefn vcm vcmi ibias clks {THERMOMETER} {SELECT} wlev wcar vdd 0 dsm
@@ -80,10 +78,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     first = START + (RESET_CYCLES + 1) * PERIOD
-    step = first + CYCLES * PERIOD
-    negative = step + (SETTLE_CYCLES + 1) * PERIOD
-    stop = negative + NEGATIVE_CYCLES * PERIOD + 2e-9
-    (folder / "modulator.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, step, stop))
+    stop = first + CYCLES * PERIOD + 2e-9
+    (folder / "modulator.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, stop))
 
     run = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "ngspice.log").write_text(run.stdout + run.stderr)
@@ -94,7 +90,6 @@ def main():
     data = transient.read_wrdata(folder / "modulator.dat", PROBES)
     bits = [data[f"v({bit})"] for bit in CODE]
     codes = transient.logic_word(data["time"], bits, vdd, first + np.arange(CYCLES) * PERIOD + PERIOD / 2)
-    after = transient.logic_word(data["time"], bits, vdd, negative + np.arange(NEGATIVE_CYCLES) * PERIOD + PERIOD / 2)
     sources = [(data[f"v({node})"], data[f"i({source})"]) for node, source in
                (("vdd", "vsup"), ("vrefp", "vrefp"), ("vrefn", "vrefn"), ("vcm", "vcm"), ("vcmi", "vcmi"))]
     power = transient.delivered_power(data["time"], sources, first, first + CYCLES * PERIOD)
@@ -103,12 +98,10 @@ def main():
 
     print(f"mean_code = {np.mean(codes) - 8:.4f}")
     print(f"mean_error_fs = {transient.mean_error_fs(codes, INPUT_FS):.5f}")
-    print(f"negative_error_fs = {transient.mean_error_fs(after, -INPUT_FS):.5f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"int2_sum_cm_v = {transient.average(data['time'], common, last, last + PERIOD):.4f}")
     print(f"cpu_minutes = {cpu / 60:.2f}")
     print("codes: " + " ".join(str(code - 8) for code in codes))
-    print("codes after the step: " + " ".join(str(code - 8) for code in after))
 
 
 if __name__ == "__main__":

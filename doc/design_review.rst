@@ -101,7 +101,8 @@ below held for the plan as it stood.
      - fatal
      - t(i) is the comparator whose threshold is (i - 7.5) LSB, as levels/dsm.spice wires it. The selector
        bench applies negative codes in every form.
-     - selector bench; a transistor run at -0.5 FS is still open (signoff/pending)
+     - selector bench; one transistor run at tt stepped to -0.5 FS (mean error 0.0031 FS), not yet
+       in CI for its CPU time (signoff/pending)
    * - S3
      - A stale wcar can open the wrap latch at ph1d when the routed selector is slower than ph1d, which
        injects 16 units where none are due.

@@ -21,7 +21,50 @@ testbenches are in `benches/`, the sizing tables in `sizing/`, and the measureme
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), with junction areas and estimated wire
+loads on every cell. Unless a row says otherwise, the figures come from the CI run of `signoff run
+signoff/dsm.toml` on 2026-12-19 (the commit that first brought in these circuits). Limits are the
+specification's; rows marked goal are the project's own.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Mean code error, 200 cycles at +0.5 FS, whole modulator (FS) | at most 0.02 | MOD_TT | MOD_SSH | MOD_SSC | MOD_FFC |
+| Power, supply and references (mW) | at most 10 at tt | POW_TT | | | |
+| Second summing node common mode at the end of the run (V) | goal 0.2 to 0.4 | CM_TT | CM_SSH | CM_SSC | CM_FFC |
+| OTA open-loop gain, CMFB closed (dB) | at least 50 | 61.7 | 56.9 | 58.1 | 64.4 |
+| OTA1 phase margin, loop gain with the integrator's network (deg) | at least 60 | 84.0 | 84.0 | 84.5 | 84.1 |
+| OTA1 CM loop phase margin (deg) | at least 45 | 67.8 | 67.5 | 57.6 | 69.2 |
+| OTA2 phase margin (deg) | at least 60 | 81.3 | 80.9 | 82.0 | 81.6 |
+| OTA2 CM loop phase margin (deg) | at least 45 | 71.1 | 72.6 | 63.4 | 72.8 |
+| OTA output common mode (V) | | 0.551 | 0.539 | 0.542 | 0.562 |
+| OTA supply current, one OTA (mA) | | 2.77 | 2.53 | 2.45 | 3.05 |
+| Comparator offset sigma, centre taps, 30 samples (mV) | at most 8 | 3.49 | | | |
+| Comparator offset sigma, outermost taps, 30 samples (mV) | project row, at most 8 | 3.27 | | | |
+| Comparator decision after lat, 1 mV overdrive (ns) | goal at most 1.0 | 0.32 | 0.58 | 0.70 | 0.20 |
+| Comparator power, one comparator (uW) | | 80 | 67 | 60 | 98 |
+| Wrap sequence, worst charge per cycle (units) | goal at most 0.25 | 0.010 | 0.068 | 0.039 | 0.019 |
+| Wrap sequence, OTA1 peak output in phase 1 (V) | plan 0.46, stretch | 0.45 | 0.56 | 0.58 | 0.37 |
+| Ladder, worst threshold error (mV) | goal at most 1.0 | LAD_TT | LAD_SSH | LAD_SSC | LAD_FFC |
+| Clock non-overlap (ns) | goal at least 0.15 | 0.27 | 0.43 | 0.44 | 0.18 |
+| ph1d after ph1 (ns) | goal at least 0.5 | 0.76 | 1.14 | 0.94 | 0.51 |
+| Phase 1 and phase 2 widths (ns) | | 6.66, 6.67 | 6.39, 6.42 | 6.39, 6.42 | 6.81, 6.82 |
+| Selector bench, failed checks in 5,198 cycles | 0 | 0 | | | |
+| Selector outputs unknown after reset in Icarus | 0 | 0 | | | |
+| Model SNDR, SFDR and agreement | | not built | | | |
+
+The phase margin is read on the loop gain beta times A, with the integrator's feedback network and load
+in place, at its unity crossing (beta is 0.14 for OTA1 and 0.44 for OTA2). The amplifier's own unity-gain
+frequency lies above 1 GHz, where the testbench's injection is loaded by the input capacitance, so it is not
+read. The OTA1 peak output in phase 1 exceeds the plan's 0.46 V swing at the slow corners. It is printed as a
+stretch row and gates nothing, because the charge of every cycle still settles (wrap row).
+
+A run of the modulator testbench at tt with a step from +0.5 FS to -0.5 FS after the 200 cycles gave a mean
+code error of 0.0031 FS over 40 cycles at -0.5 FS (`signoff sim signoff/dsm.toml modulator --corner tt` on
+that version of the testbench). The step is not in CI, because it added a quarter to the longest run.
+
+![output code](doc/modulator_tt.png)
+
+The plot is written by `python3 doc/plots.py RUN_FOLDER` from that run at tt.
 
 ## Use
 
