@@ -22,15 +22,18 @@ testbenches are in `benches/`, the sizing tables in `sizing/`, and the measureme
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), with junction areas and estimated wire
-loads on every cell. Unless a row says otherwise, the figures come from the CI run of `signoff run
-signoff/dsm.toml` on 2026-12-19 (the commit that first brought in these circuits). Limits are the
+loads on every cell. Unless a row says otherwise, the figures come from one run of `.ci/run` on a clean clone on
+2026-12-19, of the commit that first brought in these circuits. In that run the modulator testbench still
+carried a step to -0.5 FS after its 200 cycles, which does not touch the figures at +0.5 FS. The ladder
+figures come from `signoff sim signoff/dsm.toml ladder` at the four corners, because that run left the
+ladder row unmeasured for want of a written reason (the ladder has no vdd). Limits are the
 specification's; rows marked goal are the project's own.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Mean code error, 200 cycles at +0.5 FS, whole modulator (FS) | at most 0.02 | MOD_TT | MOD_SSH | MOD_SSC | MOD_FFC |
-| Power, supply and references (mW) | at most 10 at tt | POW_TT | | | |
-| Second summing node common mode at the end of the run (V) | goal 0.2 to 0.4 | CM_TT | CM_SSH | CM_SSC | CM_FFC |
+| Mean code error, 200 cycles at +0.5 FS, whole modulator (FS) | at most 0.02 | 0.0031 | 0.0056 | 0.0031 | 0.0038 |
+| Power, supply and references (mW) | at most 10 at tt | 8.25 | 6.74 | 6.48 | 9.99 |
+| Second summing node common mode at the end of the run (V) | goal 0.2 to 0.4 | 0.294 | 0.332 | 0.320 | 0.276 |
 | OTA open-loop gain, CMFB closed (dB) | at least 50 | 61.7 | 56.9 | 58.1 | 64.4 |
 | OTA1 phase margin, loop gain with the integrator's network (deg) | at least 60 | 84.0 | 84.0 | 84.5 | 84.1 |
 | OTA1 CM loop phase margin (deg) | at least 45 | 67.8 | 67.5 | 57.6 | 69.2 |
@@ -44,7 +47,7 @@ specification's; rows marked goal are the project's own.
 | Comparator power, one comparator (uW) | | 80 | 67 | 60 | 98 |
 | Wrap sequence, worst charge per cycle (units) | goal at most 0.25 | 0.010 | 0.068 | 0.039 | 0.019 |
 | Wrap sequence, OTA1 peak output in phase 1 (V) | plan 0.46, stretch | 0.45 | 0.56 | 0.58 | 0.37 |
-| Ladder, worst threshold error (mV) | goal at most 1.0 | LAD_TT | LAD_SSH | LAD_SSC | LAD_FFC |
+| Ladder, worst threshold error (mV) | goal at most 1.0 | 0.066 | 0.060 | 0.060 | 0.072 |
 | Clock non-overlap (ns) | goal at least 0.15 | 0.27 | 0.43 | 0.44 | 0.18 |
 | ph1d after ph1 (ns) | goal at least 0.5 | 0.76 | 1.14 | 0.94 | 0.51 |
 | Phase 1 and phase 2 widths (ns) | | 6.66, 6.67 | 6.39, 6.42 | 6.39, 6.42 | 6.81, 6.82 |
@@ -68,7 +71,7 @@ The plot is written by `python3 doc/plots.py RUN_FOLDER` from that run at tt.
 
 ## Use
 
-The modulator on transistors at the typical corner (about MODULATOR_MINUTES CPU-minutes):
+The modulator on transistors at the typical corner (about 80 CPU-minutes):
 
     make modulator
 
@@ -90,4 +93,23 @@ last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failin
 
 ## CPU list
 
-CPU_TABLE
+Measured in the run above on 8 cores, where up to nine single-threaded simulations shared the machine.
+The modulator's figure is the CPU time that its testbench reports, and the others are the wall time of each
+single-threaded run.
+
+| Runs | Count | CPU-minutes |
+|---|---|---|
+| modulator, 200 cycles at +0.5 FS plus 61 cycles after a step to -0.5 FS | 4 corners | 98.6 to 104.7 each, 410 in all |
+| wrap sequence | 4 corners | 52.7 in all, 13.6 at most |
+| comparator offset by bisection | 30 samples and 4 corners | 22.0 in all |
+| clock generator | 4 corners | 1.2 |
+| ota1, ota2 | 4 corners each | 0.3 |
+| selector bench in Icarus | 1 | 0.1 |
+| planted faults | 2 | 0.1 |
+| build and tests | 1 | 1 |
+| CI wall time | | 109 minutes |
+
+The modulator's run sets the wall time. Without the step to -0.5 FS it simulates 3.15 us instead of 4.01 us,
+which should bring each corner to about 80 CPU-minutes and CI to about 85 minutes; that is an estimate
+until the next CI run. The plan allowed 20 CPU-minutes a corner, so the modulator run is four to five times
+its budget, almost all of it in the PSP model's evaluation.
