@@ -41,7 +41,7 @@ specification's; rows marked goal are the project's own.
 | OTA2 CM loop phase margin (deg) | at least 45 | 71.1 | 72.6 | 63.4 | 72.8 |
 | OTA output common mode (V) | | 0.551 | 0.539 | 0.542 | 0.562 |
 | OTA supply current, one OTA (mA) | | 2.77 | 2.53 | 2.45 | 3.05 |
-| Comparator offset sigma, centre taps, 30 samples (mV) | at most 8 | 3.49 | | | |
+| Comparator offset sigma, centre taps, 30 samples (mV) | at most 8 | 3.48 | | | |
 | Comparator offset sigma, outermost taps, 30 samples (mV) | project row, at most 8 | 3.27 | | | |
 | Comparator decision after lat, 1 mV overdrive (ns) | goal at most 1.0 | 0.32 | 0.58 | 0.70 | 0.20 |
 | Comparator power, one comparator (uW) | | 80 | 67 | 60 | 98 |
@@ -111,5 +111,5 @@ single-threaded run.
 
 The modulator's run sets the wall time. Without the step to -0.5 FS it simulates 3.15 us instead of 4.01 us,
 which should bring each corner to about 80 CPU-minutes and CI to about 85 minutes; that is an estimate
-until the next CI run. The plan allowed 20 CPU-minutes a corner, so the modulator run is four to five times
+until the next CI run. The budget was 20 CPU-minutes a corner, so the modulator run is four to five times
 its budget, almost all of it in the PSP model's evaluation.
