@@ -22,6 +22,7 @@ VREFP, VREFN, VCM, VCMI = 0.85, 0.25, 0.55, 0.30
 SELECT = " ".join(f"sel{i}" for i in range(16))
 THERMOMETER = " ".join(f"t{i}" for i in range(16))
 CODE = [f"code{i}" for i in range(5)]
+FIRST = START + (RESET_CYCLES + 1) * PERIOD
 SUPPLIES = ["vsup", "vrefp", "vrefn", "vcm", "vcmi"]
 PROBES = [*(f"v({bit})" for bit in CODE), "v(vdd)", "v(vrefp)", "v(vrefn)", "v(vcm)", "v(vcmi)",
           *(f"i({source})" for source in SUPPLIES), "v(xdsm.xint2.sump)", "v(xdsm.xint2.sumn)"]
@@ -74,11 +75,16 @@ wrdata modulator.dat {" ".join(PROBES)}
 """
 
 
+def output_codes(data, vdd):
+    """The code of each measured cycle, 0 to 16, sampled half a period after the clock edge."""
+    bits = [data[f"v({bit})"] for bit in CODE]
+    return transient.logic_word(data["time"], bits, vdd, FIRST + np.arange(CYCLES) * PERIOD + PERIOD / 2)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    first = START + (RESET_CYCLES + 1) * PERIOD
-    stop = first + CYCLES * PERIOD + 2e-9
+    stop = FIRST + CYCLES * PERIOD + 2e-9
     (folder / "modulator.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, stop))
 
     run = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True, text=True)
@@ -88,13 +94,12 @@ def main():
         sys.exit(f"ngspice failed; see {folder / 'ngspice.log'}")
 
     data = transient.read_wrdata(folder / "modulator.dat", PROBES)
-    bits = [data[f"v({bit})"] for bit in CODE]
-    codes = transient.logic_word(data["time"], bits, vdd, first + np.arange(CYCLES) * PERIOD + PERIOD / 2)
+    codes = output_codes(data, vdd)
     sources = [(data[f"v({node})"], data[f"i({source})"]) for node, source in
                (("vdd", "vsup"), ("vrefp", "vrefp"), ("vrefn", "vrefn"), ("vcm", "vcm"), ("vcmi", "vcmi"))]
-    power = transient.delivered_power(data["time"], sources, first, first + CYCLES * PERIOD)
+    power = transient.delivered_power(data["time"], sources, FIRST, FIRST + CYCLES * PERIOD)
     common = (data["v(xdsm.xint2.sump)"] + data["v(xdsm.xint2.sumn)"]) / 2
-    last = first + (CYCLES - 1) * PERIOD
+    last = FIRST + (CYCLES - 1) * PERIOD
 
     print(f"mean_code = {np.mean(codes) - 8:.4f}")
     print(f"mean_error_fs = {transient.mean_error_fs(codes, INPUT_FS):.5f}")

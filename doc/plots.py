@@ -18,10 +18,8 @@ def main():
     folder = Path(sys.argv[1])
     data = transient.read_wrdata(folder / "modulator.dat", modulator.PROBES)
     vdd = float(np.median(data["v(vdd)"][-100:]))
-    period, first = modulator.PERIOD, modulator.START + (modulator.RESET_CYCLES + 1) * modulator.PERIOD
     cycles = modulator.CYCLES
-    codes = transient.logic_word(data["time"], [data[f"v({bit})"] for bit in modulator.CODE], vdd,
-                                 first + np.arange(cycles) * period + period / 2) - 8
+    codes = modulator.output_codes(data, vdd) - 8
     common = (data["v(xdsm.xint2.sump)"] + data["v(xdsm.xint2.sumn)"]) / 2
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=False)
@@ -30,7 +28,7 @@ def main():
     top.set_ylabel("v")
     top.set_xlabel("cycle after reset")
     top.set_title("output code at +0.5 FS, tt, schematic")
-    shown = data["time"] < first + cycles * period
+    shown = data["time"] < modulator.FIRST + cycles * modulator.PERIOD
     bottom.plot(data["time"][shown] * 1e6, common[shown], linewidth=0.6)
     bottom.set_ylabel("int2 summing CM (V)")
     bottom.set_xlabel("time (us)")
