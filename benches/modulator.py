@@ -1,3 +1,4 @@
+import argparse
 import os
 import subprocess
 import sys
@@ -17,6 +18,7 @@ RESET_CYCLES = 10
 CYCLES = 200
 INPUT_FS = 0.5
 FULL_SCALE = 0.6
+LSB_Y = 0.0375
 VREFP, VREFN, VCM, VCMI = 0.85, 0.25, 0.55, 0.30
 
 SELECT = " ".join(f"sel{i}" for i in range(16))
@@ -25,20 +27,22 @@ CODE = [f"code{i}" for i in range(5)]
 FIRST = START + (RESET_CYCLES + 1) * PERIOD
 SUPPLIES = ["vsup", "vrefp", "vrefn", "vcm", "vcmi"]
 PROBES = [*(f"v({bit})" for bit in CODE), "v(vdd)", "v(vrefp)", "v(vrefn)", "v(vcm)", "v(vcmi)",
-          *(f"i({source})" for source in SUPPLIES), "v(xdsm.xint2.sump)", "v(xdsm.xint2.sumn)"]
+          *(f"i({source})" for source in SUPPLIES), "v(xdsm.xint2.sump)", "v(xdsm.xint2.sumn)",
+          "v(xdsm.lat)", "v(xdsm.ph1)", "v(xdsm.yp)", "v(xdsm.yn)"]
 
 
-def deck(header, netlist, vdd, stop):
+def deck(header, netlist, vdd, stop, input_fs):
     levels = "\n".join((ROOT / name).read_text().replace("$ROOT", str(ROOT)) for name in LEVELS)
-    differential = INPUT_FS * FULL_SCALE / 2
+    differential = input_fs * FULL_SCALE / 2
     release = START + (RESET_CYCLES - 0.25) * PERIOD
-    return f"""* modulator at {INPUT_FS:+} FS from a supply ramp and reset
+    return f"""* modulator at {input_fs:+} FS from a supply ramp and reset
 .include "{header}"
 .include "{netlist}"
 {levels}
 
-* the default relative tolerance halves the run; the wrap sequence's per-cycle charge moved by 1 % with it
-.option reltol=1e-3
+* trapezoidal steps of up to 0.5 ns at a relative tolerance of 2e-3 run twice as fast as gear at 1e-3 and
+* 50 ps, and move the mean code and the power less than two correct runs of this loop differ
+.option method=trap reltol=2e-3
 
 * supplies and references, ramped together
 Vsup vdd_src 0 pwl(0 0 100n {vdd})
@@ -68,24 +72,45 @@ xsel clks rst {THERMOMETER} {SELECT} wlev wcar {" ".join(CODE)} vdd 0 selector_c
 
 .control
 save {" ".join(PROBES)}
-tran 50p {stop}
+tran 50p {stop} 0 0.5n
 wrdata modulator.dat {" ".join(PROBES)}
 .endc
 .end
 """
 
 
-def output_codes(data, vdd):
+def output_codes(data, vdd, cycles=CYCLES):
     """The code of each measured cycle, 0 to 16, sampled half a period after the clock edge."""
     bits = [data[f"v({bit})"] for bit in CODE]
-    return transient.logic_word(data["time"], bits, vdd, FIRST + np.arange(CYCLES) * PERIOD + PERIOD / 2)
+    return transient.logic_word(data["time"], bits, vdd, FIRST + np.arange(cycles) * PERIOD + PERIOD / 2)
+
+
+def y_settling(data, vdd, cycles):
+    """Settling error of the quantizer input at each latch instant, in LSB, against y late in phase 2."""
+    time = data["time"]
+    latch = transient.crossings(time, data["v(xdsm.lat)"], vdd / 2)
+    latch = latch[(latch > FIRST) & (latch < FIRST + cycles * PERIOD)]
+    phase1 = transient.crossings(time, data["v(xdsm.ph1)"], vdd / 2)
+    following = np.searchsorted(phase1, latch)
+    if latch.size != cycles or following.max() >= phase1.size:
+        raise ValueError(f"{latch.size} latch edges in {cycles} cycles")
+    # OTA2 holds y through phase 2, so its value just before the next phase 1 is the settled one
+    held = phase1[following] - 0.5e-9
+    return transient.settling_error(time, data["v(xdsm.yp)"] - data["v(xdsm.yn)"], latch, held, LSB_Y)
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--input", type=float, default=INPUT_FS, help="DC input in FS")
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="measured cycles after reset")
+    arguments = parser.parse_args()
+    cycles = arguments.cycles
+
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    stop = FIRST + CYCLES * PERIOD + 2e-9
-    (folder / "modulator.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, stop))
+    stop = FIRST + cycles * PERIOD + 2e-9
+    (folder / "modulator.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, stop,
+                                              arguments.input))
 
     run = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "ngspice.log").write_text(run.stdout + run.stderr)
@@ -94,15 +119,19 @@ def main():
         sys.exit(f"ngspice failed; see {folder / 'ngspice.log'}")
 
     data = transient.read_wrdata(folder / "modulator.dat", PROBES)
-    codes = output_codes(data, vdd)
+    codes = output_codes(data, vdd, cycles)
     sources = [(data[f"v({node})"], data[f"i({source})"]) for node, source in
                (("vdd", "vsup"), ("vrefp", "vrefp"), ("vrefn", "vrefn"), ("vcm", "vcm"), ("vcmi", "vcmi"))]
-    power = transient.delivered_power(data["time"], sources, FIRST, FIRST + CYCLES * PERIOD)
+    power = transient.delivered_power(data["time"], sources, FIRST, FIRST + cycles * PERIOD)
     common = (data["v(xdsm.xint2.sump)"] + data["v(xdsm.xint2.sumn)"]) / 2
-    last = FIRST + (CYCLES - 1) * PERIOD
+    last = FIRST + (cycles - 1) * PERIOD
+    settling = y_settling(data, vdd, cycles)
 
     print(f"mean_code = {np.mean(codes) - 8:.4f}")
-    print(f"mean_error_fs = {transient.mean_error_fs(codes, INPUT_FS):.5f}")
+    print(f"mean_error_fs = {transient.mean_error_fs(codes, arguments.input):.5f}")
+    print(f"code_sigma = {np.std(codes):.4f}")
+    print(f"y_settling_lsb = {np.sqrt(np.mean(settling ** 2)):.4f}")
+    print(f"y_settling_worst_lsb = {np.max(np.abs(settling)):.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"int2_sum_cm_v = {transient.average(data['time'], common, last, last + PERIOD):.4f}")
     print(f"cpu_minutes = {cpu / 60:.2f}")

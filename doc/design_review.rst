@@ -124,3 +124,65 @@ below held for the plan as it stood.
      - Bubbles are corrected once, by a three-input majority, ahead of both the ones count and the
        accumulator.
      - selector bench (bubbled codes, change of a with carry equals the code)
+
+Review of the schematic
+-----------------------
+
+The schematic modulator was read as a whole (every cell, the top level and the testbenches) after its first
+landing, and the wrap testbench's waveforms were plotted at the four corners. Each case below held for the design
+as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The modulator testbench took 98.6 to 104.7 CPU-minutes a corner with the -0.5 FS step, and 71.7 to
+       77.5 without it, against a budget of 20, so CI passed 400 CPU-minutes and every later part adds to it.
+     - serious
+     - TRAP_T1
+     - README CPU list from the CI run
+   * - T2
+     - Comparator offset and the model's SFDR were sampled at tt alone, although the specification binds each
+       row at the worst corner unless it names one.
+     - serious
+     - The locked rows and the outer-tap row sample all four corners.
+     - comparator testbench, 30 samples at each corner (comparator_offset, comparator_offset_outer); model
+       SFDR not built yet (signoff/pending)
+   * - T3
+     - No transistor run in CI produced a negative code, so a wiring or sign slip on the negative half passed
+       every row.
+     - serious
+     - A testbench of its own runs the whole modulator at -0.5 FS for 40 cycles after reset, beside the main
+       run, held by a project goal of 0.02 FS at every corner.
+     - modulator_neg testbench (negative_input)
+   * - T4
+     - In the wrap sequence, where the input steps with the code, x1 jumped to 0.45 V (tt) and 0.56 to 0.58 V
+       (ss_hot, ss_cold) at every code change, past the +-0.46 V linear range, because the array's charge reached
+       OTA1 a gate delay before Cs's.
+     - serious
+     - TRAP_T4
+     - wrap testbench at every corner (wrap_ota1_peak, now a goal)
+   * - T5
+     - The carry cycles of the wrap sequence leave up to 0.068 unit of charge error at ss_hot, a deterministic
+       wrap error of about 0.4 % of Cw beside Cw's own mismatch.
+     - serious
+     - The model must carry the wrap error of its corner, taken from the modulator run's own carry cycles.
+     - model (not built yet, signoff/pending)
+   * - T6
+     - Comparator offsets of 3.5 mV sigma put harmonics at -64 to -83 dBc at -6 dBFS, and the ladder's own
+       errors of about 0.2 mV rms stay static even when the comparators are chopped.
+     - serious
+     - The chopped quantizer, with ladder units of four times the area.
+     - not built yet (signoff/pending, quantizer_chopping)
+   * - T7
+     - At ss_hot the codes at +0.5 FS spread over -1 to 8 in a period-4 pattern, because the loop ran in a large
+       limit cycle in which both OTAs slewed and y was 0.33 LSB rms from its settled value at the latch instant.
+     - serious
+     - TRAP_T7
+     - modulator testbench at every corner (code_sigma, y_settling_lsb, project goals)

@@ -70,3 +70,21 @@ def peak_while(value, gate, threshold):
     if not inside.any():
         raise ValueError("the gate never opens")
     return np.max(np.abs(np.asarray(value)[inside]))
+
+
+def crossings(time, value, level, rising=True):
+    """Instants at which value crosses level in one direction, interpolated between points."""
+    value = np.asarray(value, dtype=float) - level
+    if not rising:
+        value = -value
+    index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    share = -value[index] / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def settling_error(time, value, latch, held, scale):
+    """Difference between value at each latch instant and at the held instant that follows, in units of scale."""
+    latch, held = np.asarray(latch, dtype=float), np.asarray(held, dtype=float)
+    if latch.size == 0 or latch.shape != held.shape or np.any(held <= latch):
+        raise ValueError("each latch instant needs a later held instant")
+    return (sample(time, value, latch) - sample(time, value, held)) / scale

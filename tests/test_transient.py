@@ -92,3 +92,25 @@ def test_peak_while_gate_high():
     assert transient.peak_while(-value, gate, 0.6) == pytest.approx(0.4)
     with pytest.raises(ValueError):
         transient.peak_while(value, np.zeros(4), 0.6)
+
+
+def test_crossings_direction_and_interpolation():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert transient.crossings(time, value, 0.25).tolist() == pytest.approx([0.25, 2.25])
+    assert transient.crossings(time, value, 0.25, rising=False).tolist() == pytest.approx([1.75, 3.75])
+
+
+def test_settling_error_sign_and_scale():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 0.1, 0.2, 0.2])
+    assert transient.settling_error(time, value, [1.0], [3.0], 0.05).tolist() == pytest.approx([-2.0])
+    assert transient.settling_error(time, -value, [1.0], [3.0], 0.05).tolist() == pytest.approx([2.0])
+
+
+def test_settling_error_needs_later_hold():
+    time = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(ValueError):
+        transient.settling_error(time, time, [2.0], [1.0], 1.0)
+    with pytest.raises(ValueError):
+        transient.settling_error(time, time, [], [], 1.0)

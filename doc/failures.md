@@ -51,3 +51,20 @@ Each entry is a failure met while designing, with its cause and the fix that the
 **Phase 1 shorter than phase 2.** ck came through two inverters and ckb through one, so phase 1 lost one gate delay to phase 2 (6.61 against 6.78 ns at tt). The ckb inverter is now a slow one of 0.4 um length, which balances the two within 20 ps.
 
 **clks inverted.** The selector clock was first taken through an odd number of stages from the phase 1 driver, so it rose when phase 1 fell. It is now taken from the phase 1 pre-driver through two inverters.
+
+## Simulation time
+
+**Modulator testbench four times its CPU budget.** With gear integration at a relative tolerance of 1e-3 and every
+step held to 50 ps, the 200-cycle run took 71.7 to 77.5 CPU-minutes a corner, almost all of it in the PSP model's
+evaluation. Trapezoidal integration, a maximum step of 0.5 ns and a relative tolerance of 2e-3 cut the number of
+time points. The setting was kept after the whole 200-cycle run at tt and ss_hot, against the clean-clone CI run
+of the same circuit; a setting may move the mean error by at most 0.0025 FS and the power by at most 1 %.
+
+| Setting | Corner | CPU-minutes | Mean error (FS) | Power (mW) | Codes |
+|---|---|---|---|---|---|
+| gear, reltol 1e-3, step 50 ps (CI run) | tt | 71.7 to 77.5 | 0.0031 | 8.25 | 2 to 6, sigma 0.76 |
+| gear, reltol 1e-3, step 50 ps (CI run) | ss_hot | 71.7 to 77.5 | 0.0056 | 6.74 | -1 to 8 |
+| trap, reltol 2e-3, step up to 0.5 ns | tt | 26.5 | 0.0031 | 8.247 | 3 to 6, sigma 0.72 |
+| trap, reltol 2e-3, step up to 0.5 ns | ss_hot | 26.8 | 0.0069 | 6.738 | -1 to 8, sigma 2.96 |
+
+The trial runs were `signoff sim signoff/dsm.toml modulator` at each corner on the schematic of the first landing.
