@@ -12,6 +12,11 @@ test:
 modulator: cosim
 	signoff sim signoff/dsm.toml modulator --corner tt
 
+# crossed corners, run by hand and kept out of CI
+.PHONY: crossed
+crossed: cosim
+	signoff run -j 2 crossed/crossed.toml
+
 # gm/id and delay tables behind the sizes in cells/
 sizing:
 	python3 sizing/gmid.py

@@ -11,7 +11,7 @@ xdut clk ph1 ph1d ph2 ph2e lat clks vdd 0 clkgen
 
 * loads of the integrators, comparators and selector
 Cph1 ph1 0 200f
-Cph1d ph1d 0 60f
+Cph1d ph1d 0 90f
 Cph2 ph2 0 120f
 Cph2e ph2e 0 80f
 Clat lat 0 180f

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.bisect import trip_point  # noqa: E402
+from measure.bisect import TripSearch  # noqa: E402
 
 PERIOD = 1 / 70.4e6
 LSB = 0.0375
@@ -16,8 +16,11 @@ WINDOW = 0.05
 RESOLUTION = 0.1e-3
 OVERDRIVE = 1e-3
 LAT_RISE = 1e-9
-STEP_TIME = 9e-9
-DECISION_TIME = 3e-9
+READ_DELAY = 0.2e-9
+INPUT_DELAY = 0.3e-9
+
+# 200 ps gave the same trip points as 20 ps and delays within 3 ps, in half the time
+MAX_STEP = 200e-12
 
 DECK = """comparator offset, delay and power
 .include {header}
@@ -57,14 +60,12 @@ set num_threads=1
 .end
 """
 
-# the dc source holds the input, the pulse source in series adds a step for the delay runs
+# each side is a pulse source, altered between cycles to ramp from the old input to the next
 INPUT = """* {name} input, differential around 0.55 V
-VDCP{tag} inp_{name}_dc 0 dc {positive}
-VSTEPP{tag} inp_{name}_step inp_{name}_dc pulse(0 0 {step_time} 100p 100p 1 1)
-RINP{tag} inp_{name}_step inp_{name} 100
-VDCN{tag} inn_{name}_dc 0 dc {negative}
-VSTEPN{tag} inn_{name}_step inn_{name}_dc pulse(0 0 {step_time} 100p 100p 1 1)
-RINN{tag} inn_{name}_step inn_{name} 100
+VINP{tag} inp_{name}_source 0 pulse({positive} {positive} 1 100p 100p 1 2)
+RINP{tag} inp_{name}_source inp_{name} 100
+VINN{tag} inn_{name}_source 0 pulse({negative} {negative} 1 100p 100p 1 2)
+RINN{tag} inn_{name}_source inn_{name} 100
 """
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)")
@@ -114,74 +115,147 @@ class Session:
             raise SimulationError("ngspice exited with %d" % code)
 
 
-def set_input(name, value, step=0.0):
-    tag = name.upper()
-    common = 0.55
-    return [
-        "alter @vdcp%s[dc] = %.9g" % (tag, common + value / 2),
-        "alter @vdcn%s[dc] = %.9g" % (tag, common - value / 2),
-        "alter @vstepp%s[pulse] = [ %.9g 0 %g 100p 100p 1 1 ]" % (tag, step / 2, STEP_TIME),
-        "alter @vstepn%s[pulse] = [ %.9g 0 %g 100p 100p 1 1 ]" % (tag, -step / 2, STEP_TIME),
-    ]
+def lat_rise(cycle):
+    return LAT_RISE + cycle * PERIOD
 
 
-def decide(session, name, value, vdd):
-    end = LAT_RISE + DECISION_TIME
-    figures = session.command(set_input(name, value) + [
-        "tran 20p %g" % end,
-        "let decision = v(q_%s)[length(v(q_%s)) - 1]" % (name, name),
-        "echo decision = $&decision",
-        "destroy all",
-    ])
-    if "decision" not in figures:
-        raise SimulationError("no decision for the %s comparator at %g V" % (name, value))
-    return figures["decision"] > vdd / 2
+def sides(value):
+    return 0.55 + value / 2, 0.55 - value / 2
 
 
-def delays(session, trips, overdrive, vdd):
-    """Worst delay from lat rising to q crossing half supply, both edges, both comparators."""
-    worst = 0.0
-    for edge, sign in (("rise", 1), ("fall", -1)):
+class Bench:
+    """Both comparators in one transient, one decision each per latch cycle.
+
+    The transient stops just after lat falls, while the set-reset latch holds q, the next
+    inputs are set with alter and it resumes, so the operating point is solved once a sample.
+    """
+
+    def __init__(self, session, vdd, first, cycles):
+        self.session = session
+        self.vdd = vdd
+        self.cycles = cycles
+        self.cycle = 0
+        self.now = 0.0
+        self.inputs = dict(first)
+
+    def read_time(self, cycle):
+        return lat_rise(cycle) + PERIOD / 2 + READ_DELAY
+
+    def decide(self):
+        stop = self.read_time(self.cycle)
+        lines = ["stop when time > %.6g" % stop]
+        if self.cycle == 0:
+            lines.append("tran %g %.6g 0 %g" % (MAX_STEP, self.read_time(self.cycles - 1) + READ_DELAY, MAX_STEP))
+        else:
+            lines.append("resume")
+        lines += ["let now = time[length(time) - 1]", "echo now = $&now"]
+        for name in self.inputs:
+            lines.append("let decision_%s = v(q_%s)[length(v(q_%s)) - 1]" % (name, name, name))
+            lines.append("echo decision_%s = $&decision_%s" % (name, name))
+        lines.append("delete all")
+        figures = self.session.command(lines)
+
+        # the stop lands up to one step late, and the next input still needs the reset phase to settle
+        self.now = figures.get("now", 0.0)
+        if not stop < self.now < stop + 0.5e-9:
+            raise SimulationError("transient stopped at %g s, not after %g s" % (self.now, stop))
+        decisions = {}
+        for name in self.inputs:
+            key = "decision_%s" % name
+            if key not in figures:
+                raise SimulationError("no decision for the %s comparator in cycle %d" % (name, self.cycle))
+            decisions[name] = figures[key] > self.vdd / 2
+        self.cycle += 1
+        return decisions
+
+    def set_inputs(self, inputs):
         lines = []
-        for name, trip in trips.items():
-            lines += set_input(name, THRESHOLDS[name] + trip + sign * overdrive, step=-sign * WINDOW)
-        lines.append("tran 20p %g" % (LAT_RISE + PERIOD + 0.45 * PERIOD))
-        for name in trips:
-            lines.append("meas tran delay_%s trig v(lat) val=%g rise=2 targ v(q_%s) val=%g td=%g %s=1"
-                         % (name, vdd / 2, name, vdd / 2, STEP_TIME, edge))
-            lines.append("meas tran current_%s avg i(v%s) from=%g to=%g"
-                         % (name, name, LAT_RISE, LAT_RISE + PERIOD))
-        lines.append("destroy all")
-        figures = session.command(lines)
-        for name in trips:
-            if "delay_%s" % name not in figures:
-                raise SimulationError("no %s delay for the %s comparator" % (edge, name))
-            worst = max(worst, figures["delay_%s" % name])
-    return worst, figures
+        for name, value in inputs.items():
+            for side, old, new in zip("pn", sides(self.inputs[name]), sides(value)):
+                lines.append("alter @vin%s%s[pulse] = [ %.9g %.9g %.6g 100p 100p 1 2 ]"
+                             % (side, name, old, new, self.now + INPUT_DELAY))
+        self.session.command(lines)
+        self.inputs.update(inputs)
+
+    def finish(self):
+        self.session.command(["resume"])
+
+
+def edge_delays(session, edges, vdd):
+    """Delay from lat rising to q crossing half supply, for each (cycle, comparator, edge)."""
+    lines = []
+    for index, (cycle, name, edge) in enumerate(edges):
+        lines.append("meas tran delay_%d trig v(lat) val=%g rise=%d targ v(q_%s) val=%g td=%g %s=1"
+                     % (index, vdd / 2, cycle + 1, name, vdd / 2, lat_rise(cycle) - 0.1e-9, edge))
+    figures = session.command(lines)
+    delays = []
+    for index, (cycle, name, edge) in enumerate(edges):
+        delay = figures.get("delay_%d" % index)
+        if delay is None or not 0 < delay < PERIOD / 2:
+            raise SimulationError("no %s delay for the %s comparator in cycle %d" % (edge, name, cycle))
+        delays.append(delay)
+    return delays
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    inputs = "\n".join(INPUT.format(name=name, tag=name.upper(), positive=0.55 + THRESHOLDS[name] / 2,
-                                    negative=0.55 - THRESHOLDS[name] / 2, step_time=STEP_TIME)
-                        for name in THRESHOLDS)
+
+    searches = {name: TripSearch(-WINDOW, WINDOW, RESOLUTION) for name in THRESHOLDS}
+    length = searches["centre"].length
+
+    # after the search, a large input for the power, then each edge at 1 mV and at half an
+    # lsb of overdrive, every edge coming after the opposite decision
+    steps = [(-WINDOW, False), (OVERDRIVE, True), (-OVERDRIVE, False), (LSB / 2, True), (-LSB / 2, False)]
+
+    first = {name: THRESHOLDS[name] + search.next_input() for name, search in searches.items()}
+    inputs = "\n".join(INPUT.format(name=name, tag=name.upper(), positive=sides(value)[0],
+                                    negative=sides(value)[1]) for name, value in first.items())
     deck = folder / "comparator.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 period=PERIOD, lat_rise=LAT_RISE, inputs=inputs))
     session = Session(deck, folder)
+    bench = Bench(session, vdd, first, 1 + length + len(steps))
+
+    # the first decision after the operating point starts from a charged latch tail, which moves
+    # the trip point by up to 0.3 mV, so one cycle is decided and dropped before the search
+    bench.decide()
 
     # offsets
-    trips = {}
-    for name, threshold in THRESHOLDS.items():
-        trips[name] = trip_point(lambda offset: decide(session, name, threshold + offset, vdd),
-                                 -WINDOW, WINDOW, RESOLUTION)
+    for _ in range(length):
+        decisions = bench.decide()
+        following = {}
+        for name, search in searches.items():
+            search.record(decisions[name])
+            value = search.next_input()
+            if value is not None:
+                following[name] = THRESHOLDS[name] + value
+        if following:
+            bench.set_inputs(following)
+    trips = {name: search.trip for name, search in searches.items()}
     print("offset_mv = %.4f" % (1e3 * trips["centre"]))
     print("offset_outer_mv = %.4f" % (1e3 * trips["outer"]))
 
     # decision time and supply power
-    delay, figures = delays(session, trips, OVERDRIVE, vdd)
-    delay_half_lsb, _ = delays(session, trips, LSB / 2, vdd)
+    edges = {OVERDRIVE: [], LSB / 2: []}
+    power_cycle = bench.cycle
+    for step, (overdrive, expected) in enumerate(steps):
+        bench.set_inputs({name: THRESHOLDS[name] + trip + overdrive for name, trip in trips.items()})
+        cycle = bench.cycle
+        decisions = bench.decide()
+        for name, decision in decisions.items():
+            if decision != expected:
+                raise SimulationError("the %s comparator decided %s at %g V of overdrive"
+                                      % (name, decision, overdrive))
+            if step > 0:
+                edges[abs(overdrive)].append((cycle, name, "rise" if expected else "fall"))
+    bench.finish()
+
+    delay = max(edge_delays(session, edges[OVERDRIVE], vdd))
+    delay_half_lsb = max(edge_delays(session, edges[LSB / 2], vdd))
+    figures = session.command(["meas tran current_%s avg i(v%s) from=%g to=%g"
+                               % (name, name, lat_rise(power_cycle), lat_rise(power_cycle + 1))
+                               for name in THRESHOLDS])
     session.close()
     print("delay_ns = %.4f" % (1e9 * delay))
     print("delay_half_lsb_ns = %.4f" % (1e9 * delay_half_lsb))

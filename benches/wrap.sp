@@ -5,6 +5,7 @@ wrap capacitor and array charge, first integrator, fixed code sequence
 .include levels/int1.spice
 .include levels/selector_cosim.spice
 .include wrap_stimulus.spice
+.option method=trap reltol=2e-3
 .param tclk=14.2n tstart=20n
 
 * supplies, references and bias
@@ -41,7 +42,7 @@ Cx1n x1n 0 300f
 
 .control
 save v(x1p) v(x1n) v(ph1) v(wcar) v(wlev)
-tran 100p 740n
+tran 100p 740n 0 0.5n
 wrdata wrap.dat v(x1p) v(x1n) v(ph1)
 .endc
 .end

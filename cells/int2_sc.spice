@@ -25,18 +25,12 @@ XMs2sp cs2tp ph1 sump vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 XMs2sn cs2tn ph1 sumn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * feed-forward of u and x1, cross-coupled, top plates never reset
-XCfup sumn fubp cap_cmim w=11.5u l=11.5u                                                             $ 200 fF, u enters with gain g = 1/2
-XCfun sump fubn cap_cmim w=11.5u l=11.5u
-XCfxp sumn fxbp cap_cmim w=11.5u l=11.5u                                                             $ 200 fF, x1 enters with gain 2g/k1 = 1/2
-XCfxn sump fxbn cap_cmim w=11.5u l=11.5u
-XMfupn up ph1 fubp vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMfupp up ph1b fubp vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMfunn un ph1 fubn vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMfunp un ph1b fubn vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMfxpn x1p ph1 fxbp vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMfxpp x1p ph1b fxbp vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMfxnn x1n ph1 fxbn vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMfxnp x1n ph1b fxbn vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The bottom plates stay on u and x1 in both phases. Switched bottom plates left their channel
+* charge on a floating plate at the end of phase 1, which stepped y by up to 0.6 lsb in phase 2.
+XCfup sumn up cap_cmim w=11.5u l=11.5u                                                               $ 200 fF, u enters with gain g = 1/2
+XCfun sump un cap_cmim w=11.5u l=11.5u
+XCfxp sumn x1p cap_cmim w=11.5u l=11.5u                                                              $ 200 fF, x1 enters with gain 2g/k1 = 1/2
+XCfxn sump x1n cap_cmim w=11.5u l=11.5u
 
 * feedback capacitors and reset
 XCfp sump outp cap_cmim w=16.28u l=16.28u                                                            $ cf2 400 fF
@@ -55,8 +49,4 @@ Cwoutp outp vss 20f
 Cwoutn outn vss 20f
 Cwcs2tp cs2tp vss 3f
 Cwcs2tn cs2tn vss 3f
-Cwfubp fubp vss 3f
-Cwfubn fubn vss 3f
-Cwfxbp fxbp vss 3f
-Cwfxbn fxbn vss 3f
 .ends int2_sc

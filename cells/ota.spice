@@ -1,9 +1,10 @@
 .subckt ota inp inn outp outn cmsp cmsn vcm vbn vbp vbcn vbcp vdd vss
 
 * input pair
-* 1.4 mA tail, 60 reference units at its low vsd
-XM1 tail vbp vdd vdd sg13_lv_pmos w=600u l=0.5u ng=60 as=117p ad=114p ps=643.4u pd=622.8u
-* gm/id about 14, 9.4 mS at 0.7 mA
+* 1.6 mA tail, 68 reference units at its low vsd; current moved here from the
+* output branches, since the loop settles linearly at ss_hot and gm sets it
+XM1 tail vbp vdd vdd sg13_lv_pmos w=680u l=0.5u ng=68 as=132.6p ad=129.2p ps=729.2u pd=705.8u
+* 10.2 mS at 0.8 mA at tt, 8.7 mS at ss_hot
 XM2 foldn inp tail tail sg13_lv_pmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 * body on the tail keeps vsg low at 1.08 V
 XM3 foldp inn tail tail sg13_lv_pmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
@@ -26,9 +27,9 @@ XM8 sense cmsp vss vss sg13_lv_nmos w=48u l=0.3u ng=12 as=9.52p ad=8.16p ps=60.7
 XM9 sense cmsn vss vss sg13_lv_nmos w=48u l=0.3u ng=12 as=9.52p ad=8.16p ps=60.76u pd=52.08u
 
 * nmos cascodes
-* 0.44 mA, gate driven by the booster
+* 0.31 mA, gate driven by the booster
 XM10 outp boostp foldp vss sg13_lv_nmos w=48u l=0.4u ng=20 as=9.84p ad=9.12p ps=61u pd=55.6u
-* 0.44 mA, gate driven by the booster
+* 0.31 mA, gate driven by the booster
 XM11 outn boostn foldn vss sg13_lv_nmos w=48u l=0.4u ng=20 as=9.84p ad=9.12p ps=61u pd=55.6u
 
 * cascode gain boosters
@@ -42,14 +43,14 @@ XM14 boostp vbp vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=17p ad=13.6p ps=103.4u
 XM15 boostn vbp vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
 
 * pmos loads
-* 0.44 mA, 20 reference units
-XM16 loadp vbp vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-* 0.44 mA, 20 reference units
-XM17 loadn vbp vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-* 0.44 mA cascode
-XM18 outp vbcp loadp vdd sg13_lv_pmos w=120u l=0.4u ng=20 as=24.6p ad=22.8p ps=140.2u pd=127.6u
-* 0.44 mA cascode
-XM19 outn vbcp loadn vdd sg13_lv_pmos w=120u l=0.4u ng=20 as=24.6p ad=22.8p ps=140.2u pd=127.6u
+* 0.31 mA, 14 reference units
+XM16 loadp vbp vdd vdd sg13_lv_pmos w=140u l=0.5u ng=14 as=28.7p ad=26.6p ps=159.7u pd=145.3u
+* 0.31 mA, 14 reference units
+XM17 loadn vbp vdd vdd sg13_lv_pmos w=140u l=0.5u ng=14 as=28.7p ad=26.6p ps=159.7u pd=145.3u
+* 0.31 mA cascode
+XM18 outp vbcp loadp vdd sg13_lv_pmos w=84u l=0.4u ng=14 as=17.2p ad=16p ps=98.1u pd=89.3u
+* 0.31 mA cascode
+XM19 outn vbcp loadn vdd sg13_lv_pmos w=84u l=0.4u ng=14 as=17.2p ad=16p ps=98.1u pd=89.3u
 
 * cmfb replica
 * a copy of one folding side at 1/24 of the current: with the sense gates at vcm its
@@ -57,9 +58,9 @@ XM19 outn vbcp loadn vdd sg13_lv_pmos w=120u l=0.4u ng=20 as=24.6p ad=22.8p ps=1
 * two units, copies the cascoded loads
 XM20 replicaload vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 XM21 cmfb vbcp replicaload vdd sg13_lv_pmos w=12u l=0.4u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
-* 2.2 units, copies the tail; the device below holds it at the tail's vsd, which
+* 2 units, copies the tail; the device below holds it at the tail's vsd, which
 * falls to 0.2 V at ss_cold
-XM22 replicatail vbp vdd vdd sg13_lv_pmos w=22u l=0.5u ng=2 as=7.48p ad=3.74p ps=45.36u pd=22.68u
+XM22 replicatail vbp vdd vdd sg13_lv_pmos w=20.2u l=0.5u ng=2 as=6.87p ad=3.43p ps=41.76u pd=20.88u
 * input device density, gate on vbcp near the input common mode
 XM23 cmfb vbcp replicatail replicatail sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * sinks and sense at 1/24, same finger widths

@@ -145,7 +145,10 @@ as it stood.
      - The modulator testbench took 98.6 to 104.7 CPU-minutes a corner with the -0.5 FS step, and 71.7 to
        77.5 without it, against a budget of 20, so CI passed 400 CPU-minutes and every later part adds to it.
      - serious
-     - TRAP_T1
+     - Trapezoidal integration with steps of up to 0.5 ns at a relative tolerance of 2e-3, confirmed on the
+       whole 200-cycle run at tt and ss_hot against the CI run (doc/failures.md, Simulation time). The
+       comparator testbench decides both comparators in one clocked transient, and the -0.5 FS run is a
+       testbench of its own that runs beside the main one.
      - README CPU list from the CI run
    * - T2
      - Comparator offset and the model's SFDR were sampled at tt alone, although the specification binds each
@@ -166,7 +169,10 @@ as it stood.
        (ss_hot, ss_cold) at every code change, past the +-0.46 V linear range, because the array's charge reached
        OTA1 a gate delay before Cs's.
      - serious
-     - TRAP_T4
+     - Cs's bottom plates are shorted by two bootstrapped switches in series, every pass gate of the array
+       and the wrap latch takes its two halves from one local ph1db and ph1dd pair, both latch nodes of each
+       unit are written, and the carry is chosen ahead of ph1d, so every plate moves one pass gate and one
+       driver after the same edge.
      - wrap testbench at every corner (wrap_ota1_peak, now a goal)
    * - T5
      - The carry cycles of the wrap sequence leave up to 0.068 unit of charge error at ss_hot, a deterministic
@@ -184,5 +190,9 @@ as it stood.
      - At ss_hot the codes at +0.5 FS spread over -1 to 8 in a period-4 pattern, because the loop ran in a large
        limit cycle in which both OTAs slewed and y was 0.33 LSB rms from its settled value at the latch instant.
      - serious
-     - TRAP_T7
+     - The feed-forward capacitors of the second integrator stay on u and x1 in both phases. Their
+       switches had 2 to 6 kOhm at ss_hot, which delayed x1's path to y by about 1.2 ns, and left their
+       channel charge on a floating plate that stepped y in phase 2. The OTA's current moved from the output
+       branches to the tail (1.6 mA), which shortens OTA1's time constant at ss_hot from 0.80 to 0.72 ns,
+       since the integrators settle linearly there rather than slew. With T4's fix these end the limit cycle.
      - modulator testbench at every corner (code_sigma, y_settling_lsb, project goals)

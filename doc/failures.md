@@ -24,6 +24,16 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **CM phase margin of 13 to 42 degrees at ss_cold.** Above about 50 MHz the sink gates followed the sense node through their gate-source capacitance. Small feed-forward capacitors from the sense gates to the sink gates restored 57 to 69 degrees.
 
+**More branch current did not speed the loop.** Raising the output branches from 0.44 to 0.62 mA, with the sinks to
+match, left the spread of the codes at ss_hot unchanged (standard deviation 2.88 over 40 cycles) and slowed OTA1 from
+a time constant of 0.80 to 0.90 ns through the added drain capacitance, because the integrators settle linearly at
+ss_hot rather than slew. The current was moved from the branches to the tail instead (1.6 mA tail, 0.31 mA
+branches), for 8 % more gm and 3 % less supply current.
+
+**Replica off after the current shift.** With the branches cut and the tail raised, the output common mode fell to
+0.531 V at tt, because the replica's tail no longer matched the sinks. The replica tail was trimmed from 22 to
+20.2 um, which gives 0.537 to 0.567 V over the four corners.
+
 ## First integrator
 
 **Array step ahead of Cs and the wrap capacitor.** The array's units followed sel one selector delay after clks, about 0.3 ns before ph1d at tt and 0.7 ns at ss_hot, while Cs and the wrap capacitor moved on ph1d. In a carry cycle OTA1 took an 8-unit kick for that time, clipped, and left 0.5 unit (tt) to 2.1 units (ss_hot) of charge error in the wrap testbench. Each unit's level is now latched on ph1d, so the array steps with the other two charges.
@@ -32,6 +42,38 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **Wrap charge read before phase 1 ended.** The wrap testbench first read x1 6.5 ns after the clock edge, which at the slow corners lies before phase 1 ends, so settling still under way showed as charge error of alternating sign (0.34 unit at ss_hot). x1 is now read in phase 2, where OTA1 holds it, and the same run gives 0.07 unit.
 
+**Cs's charge behind the array's at the slow corners.** Cs's bottom plates were shorted by a mid-rail
+transmission gate of 1.1 kOhm at ss_cold, so its charge landed up to 0.5 ns after ph1d, behind the array, and OTA1
+briefly integrated the whole code (x1 peaks of 0.56 to 0.58 V in the wrap testbench at the slow corners). Two
+bootstrapped switches in series, about 60 Ohm each, now short the plates.
+
+**Faster Cs alone made the carry cycles worse.** With the fast short, the wrap plate still moved three gates after
+ph1d, and the carry peaks at ss_cold rose from 0.48 to 0.56 V. The carry enable was taken out of the clock path: a mux
+ahead of ph1d chooses the new level on a carry and the held level otherwise, and a single pass gate on the delayed
+phase writes the latch. Gating the pass gates with ph1d and wcar in series had left a rising latch node 980 ps late.
+
+**Array units kicked OTA1 even at a constant code.** The PDWA pointers move every cycle, so about seven units rise and
+seven fall at any code. A rising latch node was 150 to 250 ps late, because the NMOS half of its pass gate stops at
+ph1d less a threshold, and the positive plate sat one weak inverter behind the negative one, so x1 kicked 0.24 V in
+cycles of code 0 at ss_hot. Each unit now writes both latch nodes through its own pass gate, every pass gate takes its
+PMOS half on ph1db and its NMOS half one fast stage later on ph1dd, and each plate driver sits one stage after its
+latch node.
+
+**Summing nodes pulled low by the bootstrapped short.** The short's channel charge lowered the Cs bottom-plate common
+mode by about 55 mV and the summing nodes by 27 mV at ff_cold, which raised the charge error there from 0.019 to
+0.022 unit. A 50 fF capacitor from ph1dd to each bottom plate gives the charge back. It scales with the supply, and at
+ss_cold it raised the peak to 0.44 V until the wrap latch's PMOS pass devices and drivers were doubled, because a
+rising latch node was 200 ps late there.
+
+## Second integrator
+
+**Feed-forward of x1 delayed by its switches.** The x1 feed-forward capacitors were connected through 2/4 um
+transmission gates of 0.5 um length, which had 2 to 6 kOhm near mid-rail at ss_hot, about 1.2 ns with 200 fF, in
+series with OTA1's own 0.8 ns. y at the latch instant lagged x1, and the loop ran a period-4 limit cycle at ss_hot
+(codes -1 to 8). The same switches left their channel charge on the floating bottom plates when phase 1 ended,
+which stepped y by 0.3 to 0.8 LSB in phase 2. The feed-forward capacitors are now wired to u and x1 in both phases,
+which removes both effects. Wider switches with half-size dummies also worked, at more clock load.
+
 ## Comparator
 
 **Hysteresis from the set-reset latch.** A NAND set-reset latch loaded the two StrongARM outputs by its state, so after a 0 decision an input 1 mV above the trip point still decided 0. An equal inverter on each StrongARM output now drives a NOR set-reset latch, so both sides see the same load.
@@ -39,6 +81,12 @@ Each entry is a failure met while designing, with its cause and the fix that the
 **Offset too large in the first cut.** A preamp gain of 2.5 let the latch add about half of a 3 to 6 mV offset. A 40 kOhm load with 25 uA PMOS sources, 10 um input pairs and 6 um latch inputs gave 3.5 mV sigma over 30 samples.
 
 **Recovered warnings treated as failures.** Every transient's operating point needs gmin and source stepping under the kit's models, which prints singular-matrix warnings. The bench now fails only on aborted runs, errors, failed measurements and missing vectors.
+
+**First decision after an operating point.** In clocked operation every evaluation pulls the StrongARM tail node to
+ground, and the reset phase recharges it only to about 0.69 V at tt, against 0.86 V at the operating point. The first
+decision after an operating point therefore tripped up to 0.3 mV away from every later one on the outer pair, and the
+first offset testbench, which solved an operating point for each decision, had 3 of 16 outer offsets 0.2 to 0.3 mV
+off. The testbench now takes every decision in one clocked transient and drops the first one.
 
 ## Selector
 
@@ -68,3 +116,19 @@ of the same circuit; a setting may move the mean error by at most 0.0025 FS and 
 | trap, reltol 2e-3, step up to 0.5 ns | ss_hot | 26.8 | 0.0069 | 6.738 | -1 to 8, sigma 2.96 |
 
 The trial runs were `signoff sim signoff/dsm.toml modulator` at each corner on the schematic of the first landing.
+
+**Comparator testbench at 0.48 CPU-minute a sample.** Each of 28 short transients repeated the operating point's
+gmin stepping at a fixed 20 ps step. One transient for both comparators, stopped and resumed with alter between
+decisions at a 200 ps maximum step, takes 0.11 CPU-minute a sample at tt and 0.14 at ss_cold, with the same offsets
+as a reference that solved an operating point for each decision and read it in the third cycle (20 of 20 equal).
+
+**Wrap testbench at up to 13.6 CPU-minutes a corner.** The same settings were tried on the wrap testbench, on the
+first integrator of the first landing, where the charge error may move by at most 0.01 unit. The CPU time is the
+user time of the whole `signoff sim` run.
+
+| Setting | Corner | CPU-minutes | Charge error (units) | OTA1 peak (V) |
+|---|---|---|---|---|
+| gear, reltol 1e-4, step 100 ps | tt | 7.4 | 0.0095 | 0.450 |
+| gear, reltol 1e-4, step 100 ps | ss_hot | 7.2 | 0.0683 | 0.560 |
+| trap, reltol 2e-3, step up to 0.5 ns | tt | 1.8 | 0.0092 | 0.450 |
+| trap, reltol 2e-3, step up to 0.5 ns | ss_hot | 1.9 | 0.0680 | 0.560 |
