@@ -143,7 +143,7 @@ class Bench:
 
     def decide(self):
         stop = self.read_time(self.cycle)
-        lines = ["stop when time > %.6g" % stop]
+        lines = ["stop when time > %.12g" % stop]
         if self.cycle == 0:
             lines.append("tran %g %.6g 0 %g" % (MAX_STEP, self.read_time(self.cycles - 1) + READ_DELAY, MAX_STEP))
         else:
@@ -155,9 +155,10 @@ class Bench:
         lines.append("delete all")
         figures = self.session.command(lines)
 
-        # the stop lands up to one step late, and the next input still needs the reset phase to settle
+        # the stop lands on its breakpoint or up to one step late, and the next input still needs
+        # the reset phase to settle
         self.now = figures.get("now", 0.0)
-        if not stop < self.now < stop + 0.5e-9:
+        if not stop - 1e-12 <= self.now < stop + 0.5e-9:
             raise SimulationError("transient stopped at %g s, not after %g s" % (self.now, stop))
         decisions = {}
         for name in self.inputs:

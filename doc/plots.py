@@ -1,5 +1,5 @@
-"""Writes the README's plots from a run folder of the modulator testbench:
-python3 doc/plots.py build/signoff/dsm/spec/modulator/tt"""
+"""Writes the README's plot from run folders of the modulator testbench, one a corner:
+python3 doc/plots.py build/signoff/dsm/spec/modulator/tt build/signoff/dsm/spec/modulator/ss_hot"""
 import sys
 from pathlib import Path
 
@@ -15,25 +15,29 @@ from measure import transient  # noqa: E402
 
 
 def main():
-    folder = Path(sys.argv[1])
-    data = transient.read_wrdata(folder / "modulator.dat", modulator.PROBES)
-    vdd = float(np.median(data["v(vdd)"][-100:]))
+    folders = [Path(name) for name in sys.argv[1:]]
+    if not folders:
+        sys.exit("usage: python3 doc/plots.py RUN_FOLDER [RUN_FOLDER ...]")
     cycles = modulator.CYCLES
-    codes = modulator.output_codes(data, vdd) - 8
-    common = (data["v(xdsm.xint2.sump)"] + data["v(xdsm.xint2.sumn)"]) / 2
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=False)
-    top.step(np.arange(cycles), codes, where="mid", linewidth=0.8)
-    top.axhline(4, color="grey", linewidth=0.5)
-    top.set_ylabel("v")
+    for offset, folder in enumerate(folders):
+        data = transient.read_wrdata(folder / "modulator.dat", modulator.PROBES)
+        vdd = float(np.median(data["v(vdd)"][-100:]))
+        codes = modulator.output_codes(data, vdd) - 8
+        common = (data["v(xdsm.xint2.sump)"] + data["v(xdsm.xint2.sumn)"]) / 2
+        shown = data["time"] < modulator.FIRST + cycles * modulator.PERIOD
+        top.step(np.arange(cycles), codes + 10 * offset, where="mid", linewidth=0.8, label=folder.name)
+        bottom.plot(data["time"][shown] * 1e6, common[shown], linewidth=0.6, label=folder.name)
+
+    top.set_ylabel("v, offset by 10 a corner")
     top.set_xlabel("cycle after reset")
-    top.set_title("output code at +0.5 FS, tt, schematic")
-    shown = data["time"] < modulator.FIRST + cycles * modulator.PERIOD
-    bottom.plot(data["time"][shown] * 1e6, common[shown], linewidth=0.6)
+    top.set_title("output code at +0.5 FS, schematic")
+    top.legend(fontsize=7, loc="upper right")
     bottom.set_ylabel("int2 summing CM (V)")
     bottom.set_xlabel("time (us)")
     figure.tight_layout()
-    figure.savefig(Path(__file__).with_name("modulator_tt.png"), dpi=80)
+    figure.savefig(Path(__file__).with_name("modulator_codes.png"), dpi=80)
 
 
 if __name__ == "__main__":

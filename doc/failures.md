@@ -88,6 +88,12 @@ decision after an operating point therefore tripped up to 0.3 mV away from every
 first offset testbench, which solved an operating point for each decision, had 3 of 16 outer offsets 0.2 to 0.3 mV
 off. The testbench now takes every decision in one clocked transient and drops the first one.
 
+**Comparator testbench stopped on its own breakpoint.** The testbench sent each stop time with six digits and then
+required the transient to have passed the unrounded time. Where the rounding fell below it, ngspice stopped exactly
+on the rounded breakpoint, and 3 of 124 runs of a clean-clone CI run failed although their decisions were valid.
+The stop time is now sent with twelve digits and a stop on the breakpoint itself is accepted; the failed samples
+(tt 13 and 25, ff_cold 9) then gave their offsets, and the other samples kept theirs.
+
 ## Selector
 
 **Bench too slow in Icarus.** Bit-level always_comb loops and nested generate chains set off cascades of events, up to 6 ms a cycle. The logic is written as loop functions in continuous assignments.
