@@ -129,8 +129,8 @@ last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failin
 ## CPU list
 
 Measured in the run above on 8 cores, where up to eight single-threaded simulations shared the machine. The
-modulator's figures are the CPU time that its testbench reports, and the others are the wall time of each
-single-threaded run.
+figures of the two modulator testbenches are the CPU time that they report, and the others are the wall time
+of each single-threaded run.
 
 | Runs | Count | CPU-minutes |
 |---|---|---|
