@@ -40,8 +40,8 @@ def deck(header, netlist, vdd, stop, input_fs):
 .include "{netlist}"
 {levels}
 
-* trapezoidal steps of up to 0.5 ns at a relative tolerance of 2e-3 run twice as fast as gear at 1e-3 and
-* 50 ps, and move the mean code and the power less than two correct runs of this loop differ
+* trapezoidal steps of up to 0.5 ns at a relative tolerance of 2e-3 run nearly three times as fast as gear at
+* 1e-3 and 50 ps, and move the mean code and the power less than two correct runs of this loop differ
 .option method=trap reltol=2e-3
 
 * supplies and references, ramped together
