@@ -1,9 +1,19 @@
 COSIM = build/cosim
 SELECTOR = build/selector
 
-.PHONY: all cosim selector test modulator sizing clean
+.PHONY: all cosim selector test modulator sizing clean layout layout-plots
 
-all: cosim $(SELECTOR)/selector.vvp
+PYTHON_EXE ?= python3
+
+all: cosim $(SELECTOR)/selector.vvp layout
+
+# drawn cells of the first integrator, from the kit's PCells
+layout:
+	$(PYTHON_EXE) layout/draw.py build/gds
+
+# pictures of the drawn cells in doc/
+layout-plots: layout
+	$(PYTHON_EXE) doc/layout_plots.py build/gds
 
 test:
 	python3 -m pytest -q tests

@@ -42,7 +42,8 @@ def deck(header, netlist, vdd, stop, input_fs):
 
 * trapezoidal steps of up to 0.5 ns at a relative tolerance of 2e-3 run nearly three times as fast as gear at
 * 1e-3 and 50 ps, and move the mean code and the power less than two correct runs of this loop differ
-.option method=trap reltol=2e-3
+* KLU solves the extracted first integrator's matrix, with its 2,600 wiring capacitors, faster than SPARSE
+.option method=trap reltol=2e-3 klu
 
 * supplies and references, ramped together
 Vsup vdd_src 0 pwl(0 0 100n {vdd})

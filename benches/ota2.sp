@@ -19,7 +19,7 @@ xbias ibias vbn vbp vbcn vbcp vbpre vdd 0 bias
 cpre vbpre 0 0.2p
 
 * differential loop, broken at the ota inputs
-xdut inp inn outp outn outp outn vcm vbn vbp vbcn vbcp vddd 0 ota
+xdut inp inn outp outn outp outn vcm vbp vbcp vddd 0 ota
 vinjp inp sump dc 0 ac 0.5
 vinjn inn sumn dc 0 ac -0.5
 rsp sump vcmi 1g
@@ -32,7 +32,7 @@ clp outp 0 {cout}
 cln outn 0 {cout}
 
 * common-mode loop, broken at the sense gates
-xcm cinp cinn coutp coutn csp csn vcm vbn vbp vbcn vbcp vdd 0 ota
+xcm cinp cinn coutp coutn csp csn vcm vbp vbcp vdd 0 ota
 rlp coutp lpp 1meg
 rln coutn lpn 1meg
 clpp lpp 0 1
@@ -50,11 +50,19 @@ cclp coutp 0 {cout}
 ccln coutn 0 {cout}
 
 * transconductance into held outputs
-xgm ginp ginn goutp goutn vcm vcm vcm vbn vbp vbcn vbcp vdd 0 ota
+xgm ginp ginn goutp goutn vcm vcm vcm vbp vbcp vdd 0 ota
 vgp ginp vcmi dc 0 ac 0.5
 vgn ginn vcmi dc 0 ac -0.5
 vhp goutp vcm 0
 vhn goutn vcm 0
+
+* start near the working point: with the extracted ota at ff_cold, gmin and source stepping
+* both fail and the transient fallback leaves the common-mode copy in its other operating
+* point, outputs at vdd with the cascodes off
+.nodeset v(outp)=0.55 v(outn)=0.55 v(coutp)=0.55 v(coutn)=0.55
+.nodeset v(xdut.foldp)=0.26 v(xdut.foldn)=0.26 v(xdut.boostp)=0.72 v(xdut.boostn)=0.72
+.nodeset v(xcm.foldp)=0.26 v(xcm.foldn)=0.26 v(xcm.boostp)=0.72 v(xcm.boostn)=0.72
+.nodeset v(xgm.foldp)=0.26 v(xgm.foldn)=0.26 v(xgm.boostp)=0.72 v(xgm.boostn)=0.72
 
 .control
 set num_threads=1

@@ -18,6 +18,4 @@ XMctlp ctl clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 XMctln ctl clk bot vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ gate of Mon follows the input, so no oxide sees more than vdd
 XMin bot gate in vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* wire
-Cwgate gate vss 3f
 .ends bootsw

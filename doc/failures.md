@@ -65,6 +65,40 @@ mode by about 55 mV and the summing nodes by 27 mV at ff_cold, which raised the 
 ss_cold it raised the peak to 0.44 V until the wrap latch's PMOS pass devices and drivers were doubled, because a
 rising latch node was 200 ps late there.
 
+## Layout of the first integrator
+
+**Selection lines weighted their units.** In the first drawing of int1_sc, the Metal3 riser of sel12 ran beside a
+sumn drop of a top-plate switch for its whole length and coupled 1.43 fF into the summing node; sel3 and sel4 coupled
+0.4 fF into sump. A selection line swings 1.2 V early in phase 1, so unit 12 came out about 4 % light. Drops of a
+switched-capacitor node (sump, sumn, cstp, cstn, cwtp, cwtn, csm) now keep one slot clear of every riser that passes
+through the rows, which leaves 0.26 to 0.52 fF.
+
+**Side wires coupled the sampled input into the wrap plate.** The Cs, Cf1 and wrap wires left the core on pins 1.1 um
+apart, and their first fan-out runs were 0.5 um apart. csbp, which follows the input, coupled 5 to 8 fF into cwtp.
+The pins are now ordered vss, cwtp, sump, cstp, outp, csbp and cwbp from the edge, and the runs fan out 1.5 um apart
+to lanes 3 um apart, which leaves 1.7 fF.
+
+**Wrap group larger than sixteen units.** Each wrap column's bottom plates were first joined by a Metal5 strip under
+the TopMetal1 strip of the top plates, and the wrap drivers sat beside the wrap top-plate switch in the core. The group
+then carried 16.8 fF of plate-to-plate wiring against about 10 fF for sixteen array units, and each carry moved
+0.17 unit too much at tt. The plates are now joined at their edges, clear of the top-plate strip, and the drivers sit
+beside the output reset, which brought the carry error to 0.04 unit.
+
+**OTA testbench in the wrong operating point at ff_cold.** With the extracted OTA, gmin and source stepping failed at
+ff_cold, and the transient fallback left the common-mode copy of the OTA with its outputs at vdd and its cascodes
+off, so ota1's loop gain never crossed one. The testbenches now set the output, folding and booster nodes of each copy
+near their working values before the operating point.
+
+**Ideal elements in a drawn cell's schematic.** The estimated wire capacitors of ota, int1_sc and bootsw are ideal
+elements, which LVS refuses. They were removed, because the extraction now gives these wires, and the wires between
+int1_sc and the OTA, which neither cell draws, are estimated in levels/int1.spice instead.
+
+**Dummies that LVS kept.** Dummy input devices with their gates on vdd were counted as devices. Their gates, sources,
+drains and bulks are now all on the tail, and LVS drops them as shorted dummies.
+
+**Well spacing.** NWell islands of different nets must be 1.8 um apart (NW.b1), not the 0.62 um of wells of one
+net. The islands of the input pair, the replica's input device and the bootstrapped switches keep 2 um.
+
 ## Second integrator
 
 **Feed-forward of x1 delayed by its switches.** The x1 feed-forward capacitors were connected through 2/4 um
@@ -138,3 +172,13 @@ user time of the whole `signoff sim` run.
 | gear, reltol 1e-4, step 100 ps | ss_hot | 7.2 | 0.0683 | 0.560 |
 | trap, reltol 2e-3, step up to 0.5 ns | tt | 1.8 | 0.0092 | 0.450 |
 | trap, reltol 2e-3, step up to 0.5 ns | ss_hot | 1.9 | 0.0680 | 0.560 |
+
+**Extracted OTA with every finger a transistor.** Magic writes each finger of a drawn device as a transistor of
+its own, so the two extracted OTAs held 774 transistors where the schematic has 58, and the modulator testbench
+with the extracted first integrator took 58.5 CPU-minutes at tt (`signoff sim signoff/dsm.toml modulator --corner
+tt`, on a loaded machine) against the 50 that the project allows. The NMOS devices now use fingers twice as wide
+(the sinks, sense devices, cascodes and boosters), and the replica doubles with them so that it keeps their finger
+widths, which leaves 299 transistors in each OTA. The PMOS current sources keep their 10 um fingers: the kit's PMOS
+carries about a quarter less current a micrometre in one 20 um finger than in two of 10 um, so against the bias
+cell's 10 um reference the tail lost a third of its current (OTA current 2.28 instead of 2.80 mA, gm 8.0 instead of
+10.2 mS at tt). KLU in place of SPARSE then brought the same run to 42.3 CPU-minutes.
