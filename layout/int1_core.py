@@ -280,17 +280,19 @@ def core(kit):
     # lower rows, the n side mirroring the p side about the slices' centre
     nrow = Row(kit, "n", 2.15, gap=0)
     nrow.x = start
-    arrange(kit, nrow, parts["bootp"][0] + parts["shortp"][0] + get("stip stsp rsp wtip wtsp ropn wdpn"),
-            get("i2n i1dn i1fn irn wcn wvn wtn wq2n wqcn wqhn wqan wqbn wq1n wqb2n wqbcn wqbhn wqban wqbbn wqb1n wk1n wk2n"),
-            get("wdnn ronn wtsn wtin rsn stsn stin") + parts["shortn"][0] + parts["bootn"][0], keep, x0 + x1 - start)
+    # the wrap drivers sit beside the latch: wq and wqb first ran 60 fF of wiring out to them,
+    # which held the wrap plates 0.3 ns behind the array at ss_cold
+    arrange(kit, nrow, parts["bootp"][0] + parts["shortp"][0] + get("stip stsp rsp wtip wtsp ropn"),
+            get("i2n i1dn i1fn irn wcn wvn wtn wq2n wqcn wqhn wqan wqbn wq1n wdpn wk1n wk2n wdnn wqb2n wqbcn wqbhn wqban wqbbn wqb1n"),
+            get("ronn wtsn wtin rsn stsn stin") + parts["shortn"][0] + parts["bootn"][0], keep, x0 + x1 - start)
     nend = nrow.x
     prow = Row(kit, "p", 0, gap=0)
     prow.x = x0 - 2 * SLOT
     wells = []
     arrange(kit, prow, ["bootp.top"] + parts["bootp"][1] + ["shortp.top"] + parts["shortp"][1]
-            + ["vdd"] + parts["bootp"][2] + parts["shortp"][2] + get("ropp wdpp"),
-            get("i2p i1dp i1fp irp wcp wvp wtp wq2p wqcp wqhp wqap wqbp wq1p wqb2p wqbcp wqbhp wqbap wqbbp wqb1p wk1p wk2p"),
-            get("wdnp ronp") + parts["shortn"][2] + parts["bootn"][2]
+            + ["vdd"] + parts["bootp"][2] + parts["shortp"][2] + get("ropp"),
+            get("i2p i1dp i1fp irp wcp wvp wtp wq2p wqcp wqhp wqap wqbp wq1p wdpp wk1p wk2p wdnp wqb2p wqbcp wqbhp wqbap wqbbp wqb1p"),
+            get("ronp") + parts["shortn"][2] + parts["bootn"][2]
             + ["shortn.top"] + parts["shortn"][1] + ["bootn.top"] + parts["bootn"][1], keep, x1 + 2 * SLOT - 0.3, wells)
     span = max(nend, wells[-1][2] + 0.3)
     if span > lanes_right[0] - SLOT:

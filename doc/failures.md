@@ -84,6 +84,16 @@ then carried 16.8 fF of plate-to-plate wiring against about 10 fF for sixteen ar
 0.17 unit too much at tt. The plates are now joined at their edges, clear of the top-plate strip, and the drivers sit
 beside the output reset, which brought the carry error to 0.04 unit.
 
+**OTA1 peak in the wrap sequence past its range on the extraction.** The first CI run with the drawn first
+integrator (commit 8aaf339) ended SIGNOFF FAIL on one goal: OTA1 reached 0.51 V in the wrap sequence at ss_cold and
+ff_cold against 0.46 V. The drawn wiring held the wrap plates behind the array's. ph1dd came 0.14 ns later with its
+230 fF of wiring, but the carry path was the laggard. wlev and wcar change 0.4 ns after ph1, and through the mux and
+two inverters wnx_d settled 0.3 ns after ph1dd had opened the latch, so the wrap bottom plates moved about 0.6 ns
+after the schematic's and 0.1 to 0.3 ns after the array's (`signoff sim signoff/dsm.toml wrap --corner ss_cold`
+with the phases saved). The wrap drivers were also at the row's ends, 60 fF of wiring away from the latch on wq and
+wqb. The drivers now sit beside the latch, and the carry path is sized up twofold. OTA1's peak is 0.26 to 0.32 V at
+the four corners.
+
 **OTA testbench in the wrong operating point at ff_cold.** With the extracted OTA, gmin and source stepping failed at
 ff_cold, and the transient fallback left the common-mode copy of the OTA with its outputs at vdd and its cascodes
 off, so ota1's loop gain never crossed one. The testbenches now set the output, folding and booster nodes of each copy
