@@ -19,12 +19,12 @@ test:
 	python3 -m pytest -q tests
 
 # whole modulator on transistors at the typical corner
-modulator: cosim
+modulator: cosim layout
 	signoff sim signoff/dsm.toml modulator --corner tt
 
 # crossed corners, run by hand and kept out of CI
 .PHONY: crossed
-crossed: cosim
+crossed: cosim layout
 	signoff run -j 2 crossed/crossed.toml
 
 # gm/id and delay tables behind the sizes in cells/

@@ -32,7 +32,7 @@ def main():
 
     top.set_ylabel("v, offset by 10 a corner")
     top.set_xlabel("cycle after reset")
-    top.set_title("output code at +0.5 FS, schematic")
+    top.set_title("output code at +0.5 FS, extracted first integrator")
     top.legend(fontsize=7, loc="upper right")
     bottom.set_ylabel("int2 summing CM (V)")
     bottom.set_xlabel("time (us)")
