@@ -23,7 +23,6 @@ ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
 PIN = {n: (layer, 2) for n, (layer, _) in METAL.items()}
-TEXT = {n: (layer, 25) for n, (layer, _) in METAL.items()}
 
 SLOT = 0.56      # drop pitch: 0.30 um via pads with 0.26 um between them
 TRACK = 0.50     # Metal4 track pitch: 0.24 um tracks with 0.26 um between them
@@ -246,7 +245,9 @@ class Bus:
             reach.setdefault(net, []).append(x)
         for net, xs in reach.items():
             ty = self.tracks[net]
-            rect(cell, METAL[4], min(xs) - 0.25, ty - TRACK_W / 2, max(xs) + 0.25, ty + TRACK_W / 2)
+            # a net with one drop still gets 1 um of track, since 0.5 um is under Metal4's area rule (M4.d)
+            x1 = max(max(xs) + 0.25, min(xs) + 0.75)
+            rect(cell, METAL[4], min(xs) - 0.25, ty - TRACK_W / 2, x1, ty + TRACK_W / 2)
         return reach
 
     def _drop(self, cell, net, x, by, start, metal):

@@ -150,12 +150,6 @@ def draw(kit):
 
     reach = bus.wire(cell, [nrow, prow], extra)
 
-    # lengthen a track with a single drop, which alone is under the Metal4 area rule (M4.d)
-    for net, xs in reach.items():
-        if max(xs) - min(xs) < 0.5:
-            y = bus.tracks[net]
-            rect(cell, METAL[4], min(xs) - 0.25, y - 0.12, min(xs) + 0.75, y + 0.12)
-
     for net in PORTS:
         label(cell, 4, net, min(reach[net]), bus.tracks[net])
     return cell
