@@ -1,11 +1,11 @@
 COSIM = build/cosim
 SELECTOR = build/selector
 
-.PHONY: all cosim selector test modulator sizing clean layout layout-plots
+.PHONY: all cosim selector test modulator sizing clean layout layout-plots model estimates modes sweep
 
 PYTHON_EXE ?= python3
 
-all: cosim $(SELECTOR)/selector.vvp layout
+all: cosim $(SELECTOR)/selector.vvp layout model
 
 # drawn cells of the first integrator, from the kit's PCells
 layout:
@@ -45,6 +45,19 @@ $(COSIM)/selector_cosim.so: rtl/selector_cosim.v rtl/selector.sv
 		$(abspath rtl/selector_cosim.v) $(abspath rtl/selector.sv)
 	test -f $@
 
+# real-number model with the selector in its loop
+MODEL = build/model
+MODEL_SOURCES = model/model_params.sv model/dsm_model.sv model/dsm_bench.sv rtl/selector.sv
+
+model: $(MODEL)/dsm_model
+
+$(MODEL)/dsm_model: $(MODEL_SOURCES)
+	rm -rf $(MODEL)
+	mkdir -p $(MODEL)
+	verilator --binary -Wall -Wno-BLKSEQ -j 2 --top-module dsm_bench -O3 \
+		-CFLAGS -O2 -Mdir $(MODEL)/obj -o dsm_model $(MODEL_SOURCES)
+	cp $(MODEL)/obj/dsm_model $@
+
 # selector bench
 selector:
 	python3 benches/selector.py
@@ -55,3 +68,16 @@ $(SELECTOR)/selector_tb.sv: benches/selector.py
 
 $(SELECTOR)/selector.vvp: rtl/selector.sv $(SELECTOR)/selector_tb.sv
 	iverilog -g2012 -o $@ $^
+
+# per-corner figures that the model's sampled runs take from its plain runs
+estimates: cosim layout model
+	python3 model/estimates.py
+
+# longer model records on the parameter files of the last sign-off run, kept out of CI
+MODEL_RUNS = build/signoff/dsm/spec/model
+
+modes: model
+	python3 model/modes.py $(MODEL_RUNS)/tt_sample_*/model.params
+
+sweep: model
+	python3 model/sweep.py $(MODEL_RUNS)/tt/model.params

@@ -40,7 +40,9 @@ VREFP vrefp_source 0 0.85
 RREFP vrefp_source vrefp 1
 VREFN vrefn_source 0 0.25
 RREFN vrefn_source vrefn 1
-XLADDER vrefp vrefn tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 0 ladder
+VCM vcm_source 0 0.55
+RCM vcm_source vcm 1
+XLADDER vrefp vrefn vcm 0 tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vdd 0 ladder
 
 * latch clock, high for the evaluate half period
 VLAT lat_source 0 pulse(0 {{vdd}} {lat_rise} 50p 50p {{period/2-50p}} {{period}})

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure import transient  # noqa: E402
+from measure import blocks, transient  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = ["levels/int1.spice", "levels/int2.spice", "levels/dsm.spice", "levels/selector_cosim.spice"]
@@ -28,7 +28,8 @@ FIRST = START + (RESET_CYCLES + 1) * PERIOD
 SUPPLIES = ["vsup", "vrefp", "vrefn", "vcm", "vcmi"]
 PROBES = [*(f"v({bit})" for bit in CODE), "v(vdd)", "v(vrefp)", "v(vrefn)", "v(vcm)", "v(vcmi)",
           *(f"i({source})" for source in SUPPLIES), "v(xdsm.xint2.sump)", "v(xdsm.xint2.sumn)",
-          "v(xdsm.lat)", "v(xdsm.ph1)", "v(xdsm.yp)", "v(xdsm.yn)"]
+          "v(xdsm.lat)", "v(xdsm.ph1)", "v(xdsm.yp)", "v(xdsm.yn)", "v(xdsm.cyp)", "v(xdsm.cyn)", "v(chop)"]
+PROBES += [probe for probe in blocks.AGREEMENT_PROBES if probe not in PROBES]
 
 
 def deck(header, netlist, vdd, stop, input_fs):
@@ -44,6 +45,9 @@ def deck(header, netlist, vdd, stop, input_fs):
 * 1e-3 and 50 ps, and move the mean code and the power less than two correct runs of this loop differ
 * KLU solves the extracted first integrator's matrix, with its 2,600 wiring capacitors, faster than SPARSE
 .option method=trap reltol=2e-3 klu
+* the kit's rppd keeps an internal node that the matrix can lose while the ladder's end drivers are still off on
+* the supply ramp (singular matrix, timestep too small at 63 ns); 1 Tohm from every node holds it, 0.5 pA at most
+.option rshunt=1e12
 
 * supplies and references, ramped together
 Vsup vdd_src 0 pwl(0 0 100n {vdd})
@@ -68,8 +72,8 @@ Rinp vinp_src vinp 50
 Vinn vinn_src 0 pwl(0 0 100n {VCM - differential})
 Rinn vinn_src vinn 50
 
-xdsm vinp vinn clk rst vrefp vrefn vcm vcmi ibias clks {THERMOMETER} {SELECT} wlev wcar vdd 0 dsm
-xsel clks rst {THERMOMETER} {SELECT} wlev wcar {" ".join(CODE)} vdd 0 selector_cosim
+xdsm vinp vinn clk rst vrefp vrefn vcm vcmi ibias clks {THERMOMETER} {SELECT} wlev wcar chop vdd 0 dsm
+xsel clks rst {THERMOMETER} {SELECT} wlev wcar {" ".join(CODE)} chop vdd 0 selector_cosim
 
 .control
 save {" ".join(PROBES)}
@@ -86,8 +90,12 @@ def output_codes(data, vdd, cycles=CYCLES):
     return transient.logic_word(data["time"], bits, vdd, FIRST + np.arange(cycles) * PERIOD + PERIOD / 2)
 
 
-def y_settling(data, vdd, cycles):
-    """Settling error of the quantizer input at each latch instant, in LSB, against y late in phase 2."""
+def y_settling(data, vdd, cycles, bus="y"):
+    """Settling error of y at each latch instant, in LSB, against its value late in phase 2.
+
+    The comparators' bus (cyp, cyn) is y with the chop sign, which holds from the start of phase 1 to
+    the next, so its error carries the same sign in both readings.
+    """
     time = data["time"]
     latch = transient.crossings(time, data["v(xdsm.lat)"], vdd / 2)
     latch = latch[(latch > FIRST) & (latch < FIRST + cycles * PERIOD)]
@@ -97,13 +105,15 @@ def y_settling(data, vdd, cycles):
         raise ValueError(f"{latch.size} latch edges in {cycles} cycles")
     # OTA2 holds y through phase 2, so its value just before the next phase 1 is the settled one
     held = phase1[following] - 0.5e-9
-    return transient.settling_error(time, data["v(xdsm.yp)"] - data["v(xdsm.yn)"], latch, held, LSB_Y)
+    differential = data[f"v(xdsm.{bus}p)"] - data[f"v(xdsm.{bus}n)"]
+    return transient.settling_error(time, differential, latch, held, LSB_Y)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--input", type=float, default=INPUT_FS, help="DC input in FS")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="measured cycles after reset")
+    parser.add_argument("--no-agreement", action="store_true", help="skip the model run on the same input")
     arguments = parser.parse_args()
     cycles = arguments.cycles
 
@@ -126,16 +136,35 @@ def main():
     power = transient.delivered_power(data["time"], sources, FIRST, FIRST + cycles * PERIOD)
     common = (data["v(xdsm.xint2.sump)"] + data["v(xdsm.xint2.sumn)"]) / 2
     last = FIRST + (cycles - 1) * PERIOD
-    settling = y_settling(data, vdd, cycles)
+    settling = y_settling(data, vdd, cycles, "cy")
+    output_settling = y_settling(data, vdd, cycles, "y")
+    middles = FIRST + np.arange(cycles) * PERIOD + PERIOD / 2
+    chops = transient.logic_word(data["time"], [data["v(chop)"]], vdd, middles)
 
     print(f"mean_code = {np.mean(codes) - 8:.4f}")
     print(f"mean_error_fs = {transient.mean_error_fs(codes, arguments.input):.5f}")
     print(f"code_sigma = {np.std(codes):.4f}")
     print(f"y_settling_lsb = {np.sqrt(np.mean(settling ** 2)):.4f}")
     print(f"y_settling_worst_lsb = {np.max(np.abs(settling)):.4f}")
+    print(f"ota2_settling_lsb = {np.sqrt(np.mean(output_settling ** 2)):.4f}")
+    print(f"chop_mean = {np.mean(chops):.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"int2_sum_cm_v = {transient.average(data['time'], common, last, last + PERIOD):.4f}")
     print(f"cpu_minutes = {cpu / 60:.2f}")
+
+    # the model on the same input, with block runs at this corner and the run's own carry cycles
+    if not arguments.no_agreement:
+        before = sum(os.times()[:4])
+        try:
+            found = blocks.agreement(folder / "agreement", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                     vdd, os.environ["SIGNOFF_CORNER"], arguments.input, codes - 8, data, FIRST)
+        except (blocks.BlockError, RuntimeError, ValueError, FileNotFoundError) as error:
+            sys.exit(f"agreement model failed: {error}")
+        print(f"model_mean_code = {found['mean_code']:.4f}")
+        print(f"agreement_fs = {abs(found['mean_code'] - (np.mean(codes) - 8)) / 8:.5f}")
+        print(f"carry_error_up_units = {found['wrap']['wrap_error_up_units']:.4f}")
+        print(f"carry_error_down_units = {found['wrap']['wrap_error_down_units']:.4f}")
+        print(f"agreement_cpu_minutes = {(sum(os.times()[:4]) - before) / 60:.2f}")
     print("codes: " + " ".join(str(code - 8) for code in codes))
 
 

@@ -25,13 +25,14 @@ TESTBENCH = """module selector_tb;
     logic        wlev;
     logic        wcar;
     logic [4:0]  code;
+    logic        chop;
     logic [16:0] stimulus [0:DEPTH-1];
     string       stimulus_path;
     string       response_path;
     int          cycles;
     int          response;
 
-    selector dut (.clks, .rst, .t, .sel, .wlev, .wcar, .code);
+    selector dut (.clks, .rst, .t, .sel, .wlev, .wcar, .code, .chop);
 
     initial begin
         if (!$value$plusargs("stimulus=%s", stimulus_path) || !$value$plusargs("response=%s", response_path)
@@ -43,7 +44,7 @@ TESTBENCH = """module selector_tb;
             {rst, t} = stimulus[n];
             #5 clks = 1'b1;
             #5 clks = 1'b0;
-            $fwrite(response, "%b %b %b %b\\n", sel, wlev, wcar, code);
+            $fwrite(response, "%b %b %b %b %b\\n", sel, wlev, wcar, code, chop);
         end
         $fclose(response);
         $finish;
@@ -66,8 +67,10 @@ class Stimulus:
         self.vectors = []
 
     def apply(self, t, rst=0):
-        self.vectors.append((rst, t))
-        self.model.step(t, rst)
+        """Drive the comparators as the chopped quantizer does, inverted while the sign is set."""
+        q = t ^ 0xffff * self.model.chop
+        self.vectors.append((rst, q))
+        self.model.step(q, rst)
 
     def level(self, v):
         self.apply(thermometer(v + 8))
@@ -126,13 +129,13 @@ def stimulus(seed):
 def read_response(line):
     """One cycle of outputs in binary, and the count of its unknown bits."""
     words = line.split()
-    if [len(word) for word in words] != [16, 1, 1, 5] or set("".join(words)) - set("01xXzZ"):
+    if [len(word) for word in words] != [16, 1, 1, 5, 1] or set("".join(words)) - set("01xXzZ"):
         raise ValueError(f"garbled response line {line!r}")
     unknown = sum(letter in "xXzZ" for word in words for letter in word)
     if unknown:
         return None, unknown
-    sel, wlev, wcar, code = (int(word, 2) for word in words)
-    return Outputs(sel, wlev, wcar, code), 0
+    sel, wlev, wcar, code, chop = (int(word, 2) for word in words)
+    return Outputs(sel, wlev, wcar, code, chop), 0
 
 
 def check(vectors, responses):
@@ -153,13 +156,13 @@ def check(vectors, responses):
 
         # reset clears every output
         if rst:
-            if outputs != Outputs(0, 0, 0, 0):
+            if outputs != Outputs(0, 0, 0, 0, step.outputs.chop):
                 fail(cycle, f"not cleared by reset: {outputs}")
             checker = SelectorChecker()
             continue
 
         # against the reference
-        for name in ("sel", "wlev", "wcar", "code"):
+        for name in ("sel", "wlev", "wcar", "code", "chop"):
             if getattr(outputs, name) != getattr(step.outputs, name):
                 fail(cycle, f"{name} {getattr(outputs, name):#x}, reference {getattr(step.outputs, name):#x}")
         if ones(outputs.sel) != step.accumulator:

@@ -16,6 +16,11 @@ GRID = 10              # eight active rows and columns inside a ring of dummies
 # active columns, left to right: both sides interleaved, the wrap groups in the middle so
 # that every group's centroid is the array's
 COLUMNS = ["ap", "an", "wp", "wn", "wn", "wp", "an", "ap"]
+
+# The wiring of a wrap group couples its bottom plates to the summing node, so a carry moved
+# 0.04 unit more than sixteen array steps. One unit of each group is drawn short to take it back.
+TRIM_L = 5.00
+TRIMMED = ((6, 8), (5, 8))
 TOP_NET = {"ap": "sump", "an": "sumn", "wp": "cwtp", "wn": "cwtn"}
 
 
@@ -35,9 +40,10 @@ def array(kit):
     unit = kit.pcell("cmim", w=UNIT, l=UNIT)
     X = [g * PITCH_X for g in range(GRID)]
     Y = [r * PITCH_Y for r in range(GRID)]
+    trimmed = kit.pcell("cmim", w=UNIT, l=TRIM_L)
     for g in range(GRID):
         for r in range(GRID):
-            cell.add(gdstk.Reference(unit, (X[g], Y[r])))
+            cell.add(gdstk.Reference(trimmed if (g, r) in TRIMMED else unit, (X[g], Y[r])))
 
     bottom = {}
     low = Y[0] - 11.0                      # below the two bottom buses

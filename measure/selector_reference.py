@@ -2,6 +2,8 @@ from dataclasses import dataclass
 
 UNITS = 16
 HALF = 8
+SIGN_BITS = 15
+SIGN_SEED = 1
 
 
 @dataclass(frozen=True)
@@ -10,6 +12,7 @@ class Outputs:
     wlev: int
     wcar: int
     code: int
+    chop: int = 0
 
 
 @dataclass(frozen=True)
@@ -31,6 +34,16 @@ def corrected_level(t):
     return sum(1 << i for i in range(UNITS) if bits[i] + bits[i + 1] + bits[i + 2] >= 2)
 
 
+def next_sign(sign):
+    """One step of the chop sequence, x^15 + x^14 + 1, shifted towards the top bit."""
+    feedback = (sign >> 14 ^ sign >> 13) & 1
+    return (sign << 1 | feedback) & ((1 << SIGN_BITS) - 1)
+
+
+def chop_bit(sign):
+    return sign >> (SIGN_BITS - 1) & 1
+
+
 def ones(word):
     return bin(word).count("1")
 
@@ -48,11 +61,17 @@ class SelectorReference:
     def reset(self):
         self.accumulator = 0
         self.pointers = [0, 0]
-        self.outputs = Outputs(0, 0, 0, 0)
+        self.sign = SIGN_SEED
+        self.outputs = Outputs(0, 0, 0, 0, chop_bit(self.sign))
+
+    @property
+    def chop(self):
+        """The sign in effect for the decision that the next edge samples."""
+        return chop_bit(self.sign)
 
     def step(self, t, rst=0):
         _word(rst, 1, "rst")
-        code = ones(corrected_level(t))
+        code = ones(corrected_level(_word(t, UNITS, "t") ^ ((1 << UNITS) - 1) * self.chop))
         if rst:
             self.reset()
             return Step(self.outputs, 0, 0)
@@ -69,7 +88,8 @@ class SelectorReference:
                 sel |= 1 << (2 * ((self.pointers[parity] + offset) % HALF) + parity)
             self.pointers[parity] = (self.pointers[parity] + counts[parity]) % HALF
 
-        self.outputs = Outputs(sel, int(self.accumulator >= HALF), int(carry != 0), code)
+        self.sign = next_sign(self.sign)
+        self.outputs = Outputs(sel, int(self.accumulator >= HALF), int(carry != 0), code, self.chop)
         return Step(self.outputs, self.accumulator, carry)
 
 
@@ -79,10 +99,11 @@ class SelectorChecker:
     def __init__(self):
         self.previous = Outputs(0, 0, 0, 0)
         self.pointers = [0, 0]
+        self.signs = []
 
     def check(self, outputs):
         """Failed rules of one cycle after reset, as a list of short names."""
-        for name, bits in (("sel", UNITS), ("wlev", 1), ("wcar", 1), ("code", 5)):
+        for name, bits in (("sel", UNITS), ("wlev", 1), ("wcar", 1), ("code", 5), ("chop", 1)):
             _word(getattr(outputs, name), bits, name)
         if outputs.code > UNITS:
             raise ValueError(f"code {outputs.code} is above {UNITS}")
@@ -112,6 +133,13 @@ class SelectorChecker:
             if sum(units) != counts[parity] or any(not units[u] for u in run):
                 failed.append("rotation even" if parity == 0 else "rotation odd")
             self.pointers[parity] = (self.pointers[parity] + sum(units)) % HALF
+
+        # chop sign, s[n + 15] = s[n] xor s[n + 1], and never stuck
+        self.signs = (self.signs + [outputs.chop])[-(SIGN_BITS + 1):]
+        if len(self.signs) > SIGN_BITS and self.signs[-1] != self.signs[0] ^ self.signs[1]:
+            failed.append("chop sequence")
+        if len(self.signs) > SIGN_BITS and len(set(self.signs)) == 1:
+            failed.append("chop stuck")
 
         self.previous = outputs
         return failed

@@ -5,7 +5,8 @@ module selector (
     output logic [15:0] sel,
     output logic        wlev,
     output logic        wcar,
-    output logic [4:0]  code
+    output logic [4:0]  code,
+    output logic        chop
 );
 
     function automatic logic [4:0] ones(input logic [15:0] word);
@@ -40,13 +41,22 @@ module selector (
     logic [7:0]  even_pointer;
     logic [7:0]  odd_pointer;
 
+    // chop sign
+    // The comparators decide on a swapped input and swapped ladder while chop is set, so
+    // each decision is inverted here. chop still holds the sign of that decision at the edge.
+    logic [14:0] sign;
+    logic [15:0] decision;
+
+    assign chop     = sign[14];
+    assign decision = t ^ {16{chop}};
+
     // bubble correction
     // A three-input majority removes every isolated bubble and keeps a clean code as it is.
     // The corrected level feeds both the count and the shifter, so code and charge agree.
     logic [17:0] padded;
     logic [15:0] level;
 
-    assign padded = {1'b0, t, 1'b1};
+    assign padded = {1'b0, decision, 1'b1};
     assign level  = (padded[15:0] & padded[16:1]) | (padded[16:1] & padded[17:2])
                   | (padded[15:0] & padded[17:2]);
 
@@ -98,6 +108,7 @@ module selector (
             sel          <= 16'd0;
             wcar         <= 1'b0;
             code         <= 5'd0;
+            sign         <= 15'd1;
         end else begin
             accumulator <= next_accumulator;
             if (|even_step)
@@ -107,6 +118,7 @@ module selector (
             sel  <= interleaved(even_select, odd_select);
             wcar <= carry_up | carry_down;
             code <= ones(level);
+            sign <= {sign[13:0], sign[14] ^ sign[13]};
         end
 
     assign wlev = accumulator[7];

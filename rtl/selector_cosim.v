@@ -1,6 +1,6 @@
 module selector_cosim (
     input  wire [17:0] din,
-    output wire [22:0] dout
+    output wire [23:0] dout
 );
 
     selector core (
@@ -10,7 +10,8 @@ module selector_cosim (
         .sel  (dout[15:0]),
         .wlev (dout[16]),
         .wcar (dout[17]),
-        .code (dout[22:18])
+        .code (dout[22:18]),
+        .chop (dout[23])
     );
 
 endmodule

@@ -96,3 +96,38 @@ def test_garbled_outputs_raise():
         SelectorChecker().check(Outputs(1 << 16, 0, 0, 8))
     with pytest.raises(ValueError):
         SelectorChecker().check(Outputs(0, 0, 0, 17))
+
+
+def test_chop_sequence_is_maximal():
+    model = SelectorReference()
+    signs = []
+    for _ in range(2 * 32767):
+        signs.append(model.chop)
+        model.step(0xFFFF * model.chop)
+    assert signs[:32767] == signs[32767:]
+    assert all(signs[:32767] != signs[32767 // factor:32767 // factor + 32767] for factor in (7, 31, 151))
+    assert sum(signs[:32767]) == 16384
+    assert signs[:15] == [0] * 14 + [1]
+
+
+def test_chopped_decision_is_inverted():
+    plain, chopped = SelectorReference(), SelectorReference()
+    for _ in range(14):
+        plain.step(thermometer(8))
+        chopped.step(thermometer(8))
+    assert chopped.chop == plain.chop == 1
+    assert chopped.step(thermometer(12) ^ 0xFFFF).outputs.code == 12
+    assert plain.step(thermometer(12)).outputs.code == 4
+
+
+def test_checker_catches_wrong_chop_sequence():
+    model, checker = SelectorReference(), SelectorChecker()
+    found = []
+    for n in range(40):
+        outputs = model.step(0xFFFF * model.chop if n % 2 else 0xFF ^ 0xFFFF * model.chop).outputs
+        if n == 30:
+            outputs = Outputs(outputs.sel, outputs.wlev, outputs.wcar, outputs.code, 1 - outputs.chop)
+        found += checker.check(outputs)
+        if n == 30:
+            checker = SelectorChecker()
+    assert "chop sequence" in found

@@ -1,0 +1,155 @@
+import numpy as np
+import pytest
+
+from measure import blocks
+
+NETLIST = """* cells
+.subckt other a b
+r1 a b 1k
+.ends
+.subckt cell in out
++ vdd vss
+r1 in mid 1k
+r2 mid out 1k
+c1 mid vss 1f
+.ends
+"""
+
+
+def test_exposed_adds_inner_nets(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    text = blocks.exposed(path, "cell", ["mid"])
+    assert ".subckt cell in out\n+ vdd vss mid\n" in text
+    assert ".subckt other a b\n" in text
+
+
+def test_exposed_refuses_unknown_nets(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    with pytest.raises(blocks.BlockError):
+        blocks.exposed(path, "cell", ["nowhere"])
+    with pytest.raises(blocks.BlockError):
+        blocks.exposed(path, "cell", ["out"])
+    with pytest.raises(blocks.BlockError):
+        blocks.exposed(path, "missing", ["mid"])
+
+
+def test_transfer_points_span_the_output():
+    inputs = np.linspace(-1e-3, 1e-3, 201)
+    outputs = 0.5 * np.tanh(inputs / 3e-4)
+    chosen, levels = blocks.transfer_points(inputs, outputs, count=11)
+    assert len(chosen) == len(levels) == 11
+    assert chosen[0] == pytest.approx(-1e-3) and chosen[-1] == pytest.approx(1e-3)
+    assert np.all(np.diff(chosen) > 0)
+    assert np.allclose(np.interp(chosen, inputs, outputs), levels, atol=2e-3)
+
+
+def test_transfer_points_refuse_a_fold():
+    inputs = np.linspace(-1e-3, 1e-3, 101)
+    with pytest.raises(blocks.BlockError):
+        blocks.transfer_points(inputs, np.sin(inputs * 4e3))
+
+
+def test_carry_errors_against_the_capacitors():
+    units = np.full(16, 40e-15)
+    units[3] = 40.1e-15
+    caps = {"cu_f": list(units), "cw_f": 641e-15}
+    vref, unit = 0.6, units.mean() * 0.6
+    idle = -0.01 * unit
+    # in the loop a selected unit takes charge out, so every charge here has the sign -1; the
+    # array's fifteen-unit steps carry a dynamic excess that the twins must cancel
+    fifteen = units[:15].sum() * vref * 1.002
+    charges = [idle, idle - units[0] * vref, idle - fifteen, idle + fifteen, idle - fifteen,
+               idle + fifteen - caps["cw_f"] * vref - 0.05 * unit, idle - fifteen + caps["cw_f"] * vref + 0.02 * unit]
+    found = blocks.carry_errors(charges, vref, caps)
+    assert found["wrap_error_up_units"] == pytest.approx(0.05, abs=1e-9)
+    assert found["wrap_error_down_units"] == pytest.approx(-0.02, abs=1e-9)
+    assert found["unit_step_ratio"] == pytest.approx(1.0)
+    assert found["idle_units"] == pytest.approx(0.01)
+
+
+def test_simulate_reads_figures_and_refuses_missing_ones(tmp_path):
+    deck = """divider
+v1 a 0 1
+r1 a b 1k
+r2 b 0 3k
+.control
+op
+let half = v(b)
+print half
+.endc
+.end
+"""
+    values = blocks.simulate(tmp_path, "divider", deck, ["half"])
+    assert values["half"] == pytest.approx(0.75)
+    with pytest.raises(blocks.BlockError):
+        blocks.simulate(tmp_path, "divider", deck, ["half", "other"])
+
+
+def _loop_record(wrap_excess_units):
+    """Waveforms of the first integrator at +0.5 FS, four units a cycle and a carry every fourth,
+    whose held charge obeys the capacitors, with an excess on each carry."""
+    vdd, vref, unit_cap, period, step = 1.2, 0.6, 40e-15, blocks.PERIOD, 0.02e-9
+    units = np.full((16, 2), unit_cap)
+    caps = {"cs_f": 16 * unit_cap, "cw_f": 16 * unit_cap, "cf1_f": 320e-15,
+            "sides": {"cu": units, "cf1": np.array([320e-15, 320e-15]), "cp1": np.array([0.0, 0.0])}}
+    cycles = np.arange(24)
+    level = (4 * cycles) % 16
+    carry = np.r_[False, level[1:] < level[:-1]]
+    waiting = np.r_[1.0, np.where(level[:-1] >= 8, -1.0, 1.0)]
+
+    # held charge a cycle: Cs brings -0.15 V of input, Cw its plate's move, and each carry the excess
+    from_cw = np.where(carry, -16 * unit_cap * vref * waiting, 0.0)
+    moved = -0.15 * 16 * unit_cap + from_cw + np.where(carry, wrap_excess_units * unit_cap * vref, 0.0)
+    held = np.cumsum(moved)
+    selected = level[None, :] > np.arange(16)[:, None]
+    array = np.sum(unit_cap * (np.where(selected, 0.25, 0.85) - np.where(selected, 0.85, 0.25)), axis=0) / 2
+    x1 = 2 * (array - held) / 320e-15
+
+    time = np.arange(0, 24 * period, step)
+    cycle = np.minimum((time / period).astype(int), 23)
+    phase = time - cycle * period
+    phase1 = (phase >= 0.3e-9) & (phase < 6.9e-9)
+    plate = np.where(phase1, np.where(carry[cycle], -waiting[cycle], waiting[cycle]),
+                     np.where(level[cycle] >= 8, -1.0, 1.0))
+    constant = {"v(vrefp)": 0.85, "v(vrefn)": 0.25, "v(vinp)": 0.7, "v(vinn)": 0.4, "v(xdsm.xint1.sump)": 0.3,
+                "v(xdsm.xint1.sumn)": 0.3}
+    data = {name: np.full(time.size, value) for name, value in constant.items()}
+    data.update({"time": time, "v(xdsm.ph1)": np.where(phase1, vdd, 0.0),
+                 "v(wcar)": np.where(carry[cycle], vdd, 0.0), "v(wlev)": np.where(level[cycle] >= 8, vdd, 0.0),
+                 "v(xdsm.xint1.xsc.cwbp)": 0.55 + plate * vref / 2, "v(xdsm.xint1.xsc.cwbn)": 0.55 - plate * vref / 2,
+                 "v(xdsm.x1p)": 0.55 + x1[cycle] / 2, "v(xdsm.x1n)": 0.55 - x1[cycle] / 2})
+    for index in range(16):
+        data[f"v(sel{index})"] = np.where(selected[index, cycle], vdd, 0.0)
+    return data, caps
+
+
+@pytest.mark.parametrize("excess", [0.0, 0.04, -0.03])
+def test_carry_errors_from_run_finds_the_excess(excess):
+    data, caps = _loop_record(excess)
+    found = blocks.carry_errors_from_run(data, caps, 1.2, 2 * blocks.PERIOD, 0.0)
+    assert found["up_cycles"] >= 4 and found["down_cycles"] == 0
+    assert found["wrap_error_down_units"] is None
+    assert found["wrap_error_up_units"] == pytest.approx(excess, abs=1e-6)
+    assert found["residual_spread_units"] < 1e-6
+
+
+def test_transcapacitances_reads_each_plate(tmp_path):
+    (tmp_path / "header.spice").write_text("* no models\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(""".subckt pair sum bias
+c1 sum plate1 40.123f
+c2 sum plate2 39.877f
+c3 sum bias 5f
+r1 plate1 bias 1k
+r2 plate2 bias 1k
+.ends
+""")
+    text = blocks.exposed(cells, "pair", ["plate1", "plate2"])
+    holds = {"sum": 0.3, "plate1": 0.25, "plate2": 0.85}
+    (found,), _ = blocks.transcapacitances(tmp_path, "pair", tmp_path / "header.spice", text,
+                                           "xdut sum bias plate1 plate2 pair", {"bias": 0.5}, holds, ["sum"])
+    assert found["plate1"] == pytest.approx(40.123e-15, rel=1e-5)
+    assert found["plate2"] == pytest.approx(39.877e-15, rel=1e-5)
+    assert found["total"] == pytest.approx(85e-15, rel=1e-5)

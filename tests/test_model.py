@@ -1,0 +1,260 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import spectrum  # noqa: E402
+from model import modes  # noqa: E402
+from model import run as model  # noqa: E402
+
+NOMINAL = Path(__file__).parent / "cases" / "nominal.params"
+FS = 70.4e6
+OSR = 16
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    return model.read_params(NOMINAL)
+
+
+def variant(folder, params, **changes):
+    path = Path(folder) / "variant.params"
+    model.write_params(path, {**params, **changes})
+    return path
+
+
+def tone(points, amplitude=0.5):
+    return {"amplitude_fs": amplitude, "frequency_hz": spectrum.coherent_frequency(699e3, points, FS)}
+
+
+# parameter file
+
+def test_nominal_file_reads_back(tmp_path, nominal):
+    path = variant(tmp_path, nominal)
+    assert model.read_params(path) == nominal
+    assert len(nominal["cu_f"]) == 16
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("cf1_f = 3.2e-13\n", ""), "no value for cf1_f"),
+    (lambda text: text.replace("cf1_f = 3.2e-13", "cf1_f = 3.2e-13x"), "unreadable"),
+    (lambda text: text.replace("cf1_f = 3.2e-13", "cf1_f = "), "holds 0 values"),
+    (lambda text: text.replace("cs_f = 6.4e-13", "cs_f = 6.4e-13, 1e-15"), "holds 2 values"),
+    (lambda text: text.replace("cu_f = ", "cu_f = 4e-14, "), "holds 17 values"),
+    (lambda text: text.replace("cu_f = 4.0", "cu_f = , 4.0"), "unreadable"),
+    (lambda text: text + "cf1_f = 3.2e-13\n", "given twice"),
+    (lambda text: text + "cf3_f = 3.2e-13\n", "unknown name"),
+    (lambda text: text + "garbage\n", "no 'name = value'"),
+    (lambda text: text.replace("vref_v = 0.6", "vref_v = -0.6"), "must be positive"),
+    (lambda text: text.replace("ota1_in_v = -0.001, -0.00095", "ota1_in_v = -0.001, -0.00105"), "does not rise"),
+    (lambda text: text.replace("estimated = vref_v", "estimated = vref"), "unknown parameter"),
+])
+def test_garbled_parameter_file_fails(tmp_path, edit, message):
+    text = NOMINAL.read_text()
+    garbled = edit(text)
+    assert garbled != text
+    path = tmp_path / "garbled.params"
+    path.write_text(garbled)
+    with pytest.raises(RuntimeError, match=message):
+        model.run(path, tmp_path / "run", 64)
+
+
+def test_garbled_parameter_file_fails_in_python(tmp_path):
+    path = tmp_path / "garbled.params"
+    path.write_text(NOMINAL.read_text().replace("cs_f = 6.4e-13", "cs_f = six"))
+    with pytest.raises(ValueError):
+        model.read_params(path)
+    path.write_text(NOMINAL.read_text().replace("cs_f = 6.4e-13\n", ""))
+    with pytest.raises(ValueError):
+        model.read_params(path)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model.run(tmp_path / "none.params", tmp_path / "run", 64)
+    # the binary checks on its own too
+    folder = tmp_path / "run"
+    folder.mkdir()
+    result = subprocess.run([str(model.BINARY), f"+params={tmp_path / 'none.params'}",
+                             f"+codes={folder / 'codes.txt'}", "+cycles=8"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "cannot be opened" in result.stdout + result.stderr
+
+
+def test_missing_or_garbled_codes_raise(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model.read_codes(tmp_path / "none.txt")
+    path = tmp_path / "codes.txt"
+    path.write_text("1\n2\nx\n")
+    with pytest.raises(ValueError):
+        model.read_codes(path)
+    path.write_text("1\n9\n")
+    with pytest.raises(ValueError):
+        model.read_codes(path)
+    path.write_text("1\n2\n")
+    with pytest.raises(ValueError):
+        model.read_codes(path, 3)
+
+
+# ideal loop
+
+def test_ideal_loop_has_second_order_ntf(tmp_path):
+    """v/8 = (2 - z^-1) ua + (1 - z^-1)^2 (u + e), with e the quantizer's error, sample by sample."""
+    trace = model.run(NOMINAL, tmp_path, 1 << 14, ideal=True, trace=True, **tone(1 << 14))
+    code, _, _, y, u, ua = trace.T
+    error = code / 8 - y
+
+    def delayed(x, k):
+        return np.concatenate([np.zeros(k), x[:-k]])
+
+    second = error - 2 * delayed(error, 1) + delayed(error, 2)
+    expected = 2 * ua - delayed(ua, 1) + u - 2 * delayed(u, 1) + delayed(u, 2) + second
+    assert np.max(np.abs(code / 8 - expected)) < 1e-9
+    assert np.max(np.abs(error)) <= 1 / 16 + 1e-12
+    assert np.std(second) > 0.5 * np.std(error)
+
+
+def test_ideal_quantization_noise_matches_textbook(tmp_path):
+    points = 1 << 20
+    codes = model.run(NOMINAL, tmp_path, points, ideal=True, **tone(points))
+    result = spectrum.analyse(codes, tone_hz=tone(points)["frequency_hz"])
+    step = 1 / 8
+    textbook = 10 * math.log10(step ** 2 / 12 * math.pi ** 4 / (5 * OSR ** 5) / 0.5)
+    assert textbook == pytest.approx(-73.15, abs=0.01)
+    assert result["noise_dbfs"] == pytest.approx(textbook, abs=1.0)
+    assert result["signal_dbfs"] == pytest.approx(-6.02, abs=0.05)
+
+
+def test_error_spectrum_follows_ntf(tmp_path):
+    """Output less the STF's share of the input, in octave bands, against |1 - z^-1|^4 times the
+    quantizer error's own spectrum."""
+    points = 1 << 16
+    trace = model.run(NOMINAL, tmp_path, points, ideal=True, trace=True, **tone(points, 0.3))
+    code, _, _, y, u, ua = trace.T
+
+    def delayed(x, k):
+        return np.concatenate([np.zeros(k), x[:-k]])
+
+    signal = 2 * ua - delayed(ua, 1) + u - 2 * delayed(u, 1) + delayed(u, 2)
+    shape = spectrum.window(points)
+    shaped = np.abs(np.fft.rfft((code / 8 - signal) * shape)) ** 2
+    white = np.abs(np.fft.rfft((code / 8 - y) * shape)) ** 2
+    frequency = np.arange(white.size) / points
+    ntf = np.abs(1 - np.exp(-2j * np.pi * frequency)) ** 4
+    for low, high in [(1 / 256, 1 / 128), (1 / 64, 1 / 32), (1 / 8, 1 / 4)]:
+        band = (frequency >= low) & (frequency < high)
+        assert shaped[band].sum() / (white[band] * ntf[band]).sum() == pytest.approx(1, rel=0.05)
+
+
+# normal operation
+
+@pytest.mark.parametrize("level", [0.3, -0.45])
+def test_dc_input_gives_mean_code(tmp_path, nominal, level):
+    ideal = model.run(NOMINAL, tmp_path, 1 << 14, dc_fs=level, ideal=True)
+    path = variant(tmp_path, nominal, wrap_error_up_units=0.0, wrap_error_down_units=0.0)
+    codes = model.run(path, tmp_path, 1 << 14, dc_fs=level)
+    assert np.mean(ideal[64:]) / 8 == pytest.approx(level, abs=2e-4)
+    assert np.mean(codes[64:]) / 8 == pytest.approx(level, abs=5e-4)
+
+
+@pytest.mark.parametrize("level, up, down", [(-0.45, 0.0, -0.2), (0.45, 0.2, 0.0), (0.45, 0.0, -0.2)])
+def test_wrap_error_moves_the_mean_code(tmp_path, nominal, level, up, down):
+    """A carry every 16 / |v| cycles, each with its own extra feedback charge in units of a positive code."""
+    path = variant(tmp_path, nominal, wrap_error_up_units=up, wrap_error_down_units=down)
+    codes = model.run(path, tmp_path, 1 << 14, dc_fs=level, noise=False)
+    error = up if level > 0 else down
+    shift = -error * abs(level) * 8 / 16 / 8
+    assert np.mean(codes[64:]) / 8 - level == pytest.approx(shift, abs=5e-4)
+
+
+@pytest.mark.parametrize("offset", [0.5e-3, -0.3e-3])
+def test_ota1_offset_moves_the_mean_code(tmp_path, nominal, offset):
+    """Cs and Cw leave the summing node at -offset each cycle, an input of -2 * offset."""
+    inputs = np.array(nominal["ota1_in_v"]) + offset
+    path = variant(tmp_path, nominal, ota1_in_v=inputs.tolist(), wrap_error_up_units=0.0, wrap_error_down_units=0.0)
+    codes = model.run(path, tmp_path, 1 << 14, dc_fs=0.3, noise=False)
+    assert np.mean(codes[64:]) / 8 - 0.3 == pytest.approx(-2 * offset / nominal["vref_v"], abs=2e-4)
+
+
+def test_ota2_settles_linearly_then_slews(tmp_path, nominal):
+    """First step of y after reset at a DC input of 0.1 FS: from the u feed-forward (0.1) to 0.3 FS."""
+    beta = nominal["cf2_f"] / (nominal["cf2_f"] + nominal["cs2_f"] + nominal["cx_f"] + nominal["cuf_f"])
+    tau = nominal["ota2_cload_f"] / (beta * nominal["ota2_gm_s"])
+
+    def first_y(**changes):
+        path = variant(tmp_path, nominal, **changes)
+        return model.run(path, tmp_path, 4, dc_fs=0.1, noise=False, trace=True)[0, 3]
+
+    settled = first_y(settle2_s=1e-6)
+    start = 0.1 * nominal["cuf_f"] / nominal["cf2_f"] * 2
+    assert settled == pytest.approx(0.3, abs=3e-3)
+    assert first_y(settle2_s=tau) == pytest.approx(settled - (settled - start) / math.e, abs=1e-3)
+    slewed = start + 20e-6 / nominal["ota2_cload_f"] * tau / (nominal["vref_v"] / 2)
+    assert first_y(settle2_s=tau, ota2_islew_a=20e-6) == pytest.approx(slewed, abs=1e-3)
+
+
+def test_code_agrees_with_comparators(tmp_path):
+    trace = model.run(NOMINAL, tmp_path, 1 << 14, trace=True, **tone(1 << 14, 0.9))
+    code, count, chop, _, _, _ = trace.T
+    assert np.array_equal(code, count)
+    assert 0.45 < chop.mean() < 0.55
+    assert code.min() == -8 and code.max() == 8
+
+
+def test_noise_is_seeded(tmp_path):
+    first = model.run(NOMINAL, tmp_path, 4096, seed=5, **tone(4096))
+    again = model.run(NOMINAL, tmp_path, 4096, seed=5, **tone(4096))
+    other = model.run(NOMINAL, tmp_path, 4096, seed=6, **tone(4096))
+    quiet = model.run(NOMINAL, tmp_path, 4096, seed=5, noise=False, **tone(4096))
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+    assert not np.array_equal(first, quiet)
+
+
+# element matching and chopping
+
+def test_chop_alone_changes_nothing_without_offsets(tmp_path, nominal):
+    path = variant(tmp_path, nominal, threshold_offset_v=[0.0] * 16, estimated=[])
+    chopped = model.run(path, tmp_path, 4096, **tone(4096))
+    plain = model.run(path, tmp_path, 4096, chop=False, **tone(4096))
+    assert np.array_equal(chopped, plain)
+
+
+def test_ns_dem_removes_mismatch_harmonics(tmp_path, nominal):
+    units = 40e-15 * (1 + 0.01 * np.array([3, -2, 1, -1, 2, -3, 0, 1, -2, 2, -1, 3, -2, 0, 1, -2]) / 3)
+    path = variant(tmp_path, nominal, cu_f=units.tolist(), wrap_error_up_units=0.0, wrap_error_down_units=0.0,
+                   cw_f=float(units.sum()), threshold_offset_v=[0.0] * 16, threshold_static_v=[0.0] * 16)
+    points = 1 << 18
+    frequency = tone(points)["frequency_hz"]
+    result = {}
+    for dem in ("off", "ns"):
+        codes = model.run(path, tmp_path / dem, points, dem=dem, **tone(points))
+        result[dem] = spectrum.analyse(codes, tone_hz=frequency)
+    assert result["off"]["sfdr_dbc"] < 70
+    assert result["ns"]["sfdr_dbc"] > result["off"]["sfdr_dbc"] + 15
+
+
+def test_chopping_removes_offset_harmonics(tmp_path, nominal):
+    offsets = 5e-3 * np.array([1, -1, 1, 1, -1, -1, 1, -1, 1, 1, 1, -1, -1, 1, -1, 1])
+    path = variant(tmp_path, nominal, threshold_offset_v=offsets.tolist(), threshold_static_v=[0.0] * 16,
+                   wrap_error_up_units=0.0, wrap_error_down_units=0.0)
+    points = 1 << 18
+    frequency = tone(points)["frequency_hz"]
+    result = {}
+    for chop in (False, True):
+        codes = model.run(path, tmp_path / str(chop), points, chop=chop, **tone(points))
+        result[chop] = spectrum.analyse(codes, tone_hz=frequency)
+    assert result[False]["sfdr_dbc"] < 75
+    assert result[True]["sfdr_dbc"] > result[False]["sfdr_dbc"] + 8
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_modes_table_keeps_the_worst(order):
+    rows = [("NS-DEM", True, np.array([64.0, 61.5][::order]), np.array([85.0, 79.0][::order]))]
+    line = modes.table(rows).splitlines()[-1]
+    assert line == "| NS-DEM | on | 62.8 | 61.5 | 82.0 | 79.0 |"

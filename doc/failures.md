@@ -84,6 +84,17 @@ then carried 16.8 fF of plate-to-plate wiring against about 10 fF for sixteen ar
 0.17 unit too much at tt. The plates are now joined at their edges, clear of the top-plate strip, and the drivers sit
 beside the output reset, which brought the carry error to 0.04 unit.
 
+**Wrap group still 0.04 unit large.** The real-number model showed that a carry-cycle error of 0.045 unit, which
+acts as a wrap capacitor 0.3 % too large, leaves a residue that limits NS-DEM's SFDR to about 75 dBc (hand-set
+parameter file, 90 uV of input noise, 2^20 cycles). The model testbench then measured the drawn wrap group at 1.0020
+times the array's sixteen units at tt (small-signal, on the extraction), and its sample 2 at tt read 79.4 dBc, which
+rose to 84.0 dBc with the wrap group set equal to the array. One unit of each wrap group, the top unit of one column,
+is now drawn short, in the schematic too. At 4.90 um the group came out 0.9995 times the array; at 5.00 um it is
+1.0007, which with the carry cycles' own -0.0096 unit (the twin-cycle transient at tt) gives 16.00 units, and the
+plain model run at tt reads 92.5 dBc (`signoff sim signoff/dsm.toml model --corner tt --samples 0`). The cell's own
+testbench, which measures against one unit's step, reads a carry error of 0.020 to 0.026 unit over the corners
+(0.042 to 0.047 before). DRC, LVS and the int1_sc configuration pass with it.
+
 **OTA1 peak in the wrap sequence past its range on the extraction.** The first CI run with the drawn first
 integrator (commit 8aaf339) ended SIGNOFF FAIL on one goal: OTA1 reached 0.51 V in the wrap sequence at ss_cold and
 ff_cold against 0.46 V. The drawn wiring held the wrap plates behind the array's. ph1dd came 0.14 ns later with its
@@ -138,6 +149,61 @@ on the rounded breakpoint, and 3 of 124 runs of a clean-clone CI run failed alth
 The stop time is now sent with twelve digits and a stop on the breakpoint itself is accepted; the failed samples
 (tt 13 and 25, ff_cold 9) then gave their offsets, and the other samples kept theirs.
 
+## Chopped quantizer
+
+**Ladder common mode slow after a swap.** With only its two ends driven, the string's common mode decayed in 2.6 ns
+after a swap, and driver skew and preamp kickback left it 70 mV off. The centre unit is now two half units with their
+midpoint on vcm, which brings the decay to 0.47 ns. A centre off vcm moves both taps of a pair together, so it does
+not move a threshold.
+
+**Driver resistance narrowed the taps.** End drivers near 150 ohm shrank the taps' span by 5 mV at the outer
+thresholds, against the ladder testbench's 1 mV goal. The drivers are now 35 to 71 ohm (the two added, over the
+corners), and each end's outer unit is 27 ohm short, about half of the drivers' mean.
+
+**Transmission gate with its gates on the signal.** The always-on transmission gate that matches the top driver's
+inverter delay had its gates on chop, so it passed degraded levels, the bottom driver's gate sat mid-rail at ss_cold,
+the bottom end stuck mid-rail and three codes of the quantizer testbench were wrong. Its gates are on vdd and vss.
+
+**Bus short overlapping the new pair.** The first swap timing closed the new pair while the bus short was still on.
+Two long-channel inverters before the new pair give 0.24 ns of break before make.
+
+**Timestep too small on the supply ramp.** With end units 3.47 um long the modulator stopped with a singular matrix
+at an internal node of the rppd unit next to vrefn. 3.45 um runs. The cause was not found.
+
+**Taps not settled after a swap (open).** At a swap all sixteen preamp outputs flip and settle with a time constant
+of about 1.4 ns, and as they fall the input devices' gate charge is drawn from the taps. When phase 1 ends the taps
+are still 1.4 to 3.9 mV from their settled values over the corners (quantizer testbench), against 0.03 mV. A swap
+early in phase 2 instead, tried on a copy of the quantizer testbench at ss_cold with the selector's next sign, left
+0.13 mV. It stands in signoff/pending.
+
+**Static threshold error at ss_cold (open).** Without mismatch, at OTA2's output common mode, the thresholds' static
+error after the absorbed gain is 0.05 mV rms at tt and 0.36 to 0.38 mV at ss_cold, over the 0.3 mV goal. The two
+input pairs of each preamp sit at common modes that differ by the threshold, so their transconductances differ, and
+the difference between OTA2's output common mode and the ladder's centre then survives the swap. It stands in
+signoff/pending.
+
+**Bus floating through reset.** The y swap first held both pairs open with the bus shorted for the whole reset, so
+that every boost capacitor is charged before its switch first closes. The floating bus lost its common mode under
+the comparators' kickback, and when the straight pair first closed it kicked OTA2: the first codes after reset sat
+at full scale, and the -0.5 FS testbench's mean error rose to 0.0156 FS at tt and 0.0188 FS at ss_cold (goal 0.02;
+0.0000 and 0.0031 before chopping). Reset now opens the pairs and shorts the bus in phase 2 only, and the straight
+pair holds the bus on OTA2 in phase 1, which gave 0.0063 and 0.0000 FS (`signoff sim signoff/dsm.toml
+modulator_neg --corner C`).
+
+## Model testbench
+
+**OTA transfer sweep beside the loaded loops.** A DC sweep of one OTA into saturation in the same deck as the loaded
+loops made every point fall back to gmin and source stepping, and cost 5.8 CPU-minutes at tt. The transfer now runs
+in its own deck, swept outward from zero, and the slew current comes from two operating points.
+
+**Carry errors that belonged to the array.** Measured against the capacitors alone, the carry cycles at ff_cold gave
++0.0054 and +0.0050 unit, the same sign both ways, and the model showed HD2 at -77 dBc. The cause was the array's
+15-unit steps, which came out short by 0.021 unit falling and 0.011 unit rising. Each carry cycle is now compared
+with a twin cycle of the same array step and no carry.
+
+**A constant in ngspice's control language.** `let c = ...` printed 2.998e8, because `c` is the speed of light
+there. The vectors have longer names.
+
 ## Selector
 
 **Bench too slow in Icarus.** Bit-level always_comb loops and nested generate chains set off cascades of events, up to 6 ms a cycle. The logic is written as loop functions in continuous assignments.
@@ -149,6 +215,19 @@ The stop time is now sent with twelve digits and a stop on the breakpoint itself
 **Phase 1 shorter than phase 2.** ck came through two inverters and ckb through one, so phase 1 lost one gate delay to phase 2 (6.61 against 6.78 ns at tt). The ckb inverter is now a slow one of 0.4 um length, which balances the two within 20 ps.
 
 **clks inverted.** The selector clock was first taken through an odd number of stages from the phase 1 driver, so it rose when phase 1 fell. It is now taken from the phase 1 pre-driver through two inverters.
+
+## Real-number model
+
+**Parameter values read as failures.** Verilator's `$sscanf` returns -1, not 1, when the text ends right after the
+number, so every value of the parameter file was refused. Each value is now read with one `%f` conversion, and a
+second `%f%s` conversion must find nothing left over.
+
+**A garbled-file test that tested nothing.** The test that breaks the OTA table first edited a string that the
+parameter file does not hold, so it passed on an unchanged file. It now edits a string that exists and checks that
+the file changed.
+
+**Spectral check of the NTF.** Without a window, leakage from higher frequencies made the lowest band read 1.44 times
+|1 - z^-1|^4. The test now uses the Blackman-Harris window of the measurement.
 
 ## Simulation time
 

@@ -1,0 +1,234 @@
+# Real-number model
+
+The model is a SystemVerilog description of the modulator with one update a clock period, in real
+numbers, built by Verilator. It carries the two integrators as charge balances on their summing nodes,
+each OTA with its DC transfer and its settling in phase 1, the sixteen comparators with their static
+threshold errors and chopped offsets, and the selector of `rtl/selector.sv` as it is, so the element
+matching judged by the model is the logic that is built. Every value comes from a parameter file, which
+the model bench fills from block simulations at the same corner and mismatch sample.
+
+`make model` builds `build/model/dsm_model` from the files below (`verilator --binary`, part of
+`make all`).
+
+| File | Content |
+|---|---|
+| `model/model_params.sv` | package `model_params`: reads and checks the parameter file |
+| `model/dsm_model.sv` | module `dsm_model`: integrators, quantizer and the `selector` instance |
+| `model/dsm_bench.sv` | testbench: plusargs, input, clock, output codes |
+| `model/run.py` | `write_params`, `read_params`, `run` |
+| `model/modes.py` | DEM modes and chopping on the same parameter files |
+| `measure/spectrum.py` | `coherent_frequency`, `analyse`, `dynamic_range` |
+
+## Timing
+
+The model follows the transistor circuit's period n. The input u is differential in volts, and
+u(t_n) is its value when the comparators latch at the end of phase 1.
+
+| Event | First integrator | Second integrator | Quantizer and selector |
+|---|---|---|---|
+| end of phase 2 | Cs holds u_a[n] = u(t_n − T/2), and the wrap bottom plate sits at its waiting level (−vref if wlev is 1, +vref if 0) | Cs2 holds x1[n−1], and OTA2 holds y/2 with u_a[n] on Cuf | |
+| clks | | | the selector registers sel[n], wcar, code and chop from t[n−1] |
+| end of phase 1 | the array takes sel[n], the wrap plate moves on wcar, OTA1 settles for settle1_s | Cs2 dumps, Cx and Cuf see x1 and u(t_n), OTA2 settles for settle2_s | comparators decide t[n] |
+
+An array unit's differential bottom plate is +vref when selected and −vref when not. The output code
+v[n] is the selector's `code` less 8, registered one edge after the decision. The testbench also counts
+the ones of t XOR chop, and a test holds the two equal.
+
+## Equations
+
+### First integrator
+
+With noise-shaping DEM the array and Cf1 stay on the summing node, and Cs and Cw join it in phase 1
+with their top plates coming from vcmi. e is the differential summing-node voltage, e0 its value in
+phase 2, and x1 OTA1's differential output. Charge is conserved on the node from phase 2 to phase 1:
+
+    Cf1 (e1 − x1[n]) + (ΣCu_i + Cp1 + Cs + Cw) e1
+        = Cf1 (e0 − x1[n−1]) + (ΣCu_i + Cp1) e0 − Cs u_a[n] − Cw w_old + ΣCu_i (b_i,new − b_i,old) + Cw w_new + Q_wrap
+
+w_old is the waiting level, and w_new equals −w_old on a carry and w_old otherwise. With e = 0 this is
+Cf1 Δx1 = Cs u_a − ΣCu_i Δb_i − Cw Δw, so with Cs = 16 Cu a code of +8 balances u = +vref. Q_wrap is
+the carry cycle's own error, `wrap_error_up_units` on a carry up and `wrap_error_down_units` on a carry
+down, in units of 2 mean(Cu) vref. A positive error is extra feedback charge in the direction of a
+positive code, and it lowers the mean code by the error times the carry rate. It is counted against the
+charge of `cw_f` itself, so a Cw that differs from 16 units belongs in `cw_f` and not in the error.
+
+At the end of phase 1 Cs and Cw leave the node with the charge of the unsettled e1. The rest stays on
+Cf1, the array and Cp1, and OTA1 settles fully in phase 2, which gives the x1[n] that Cs2 samples and
+that the next period starts from.
+
+### Second integrator as the adder
+
+Cx and Cuf stay on OTA2's summing node and on x1 and u in both phases, cross-coupled, and Cs2 joins the
+node in phase 1 with its bottom plates at vcm:
+
+    Cf2 (e2 − y/2) + (Cx + Cuf + Cs2) e2 + Cx x1 + Cuf u(t_n) = Q2 − Cs2 x1[n−1]
+
+Q2 is the node's charge without Cs2, which holds through phase 2. With e2 = 0 this gives
+y/2 = (Cs2 Σ_{m<n} x1[m] + Cx x1[n] + Cuf u(t_n)) / Cf2, that is (x2 + u + 2 x1) / 2 in full-scale
+units. The loop's NTF is (1 − z⁻¹)² and its STF 2z^−½ − z^−3/2 + (1 − z⁻¹)².
+
+### Amplifiers
+
+Each OTA's output is x = F(−e), with F the DC transfer of the parameter file (piecewise linear and flat
+beyond its ends). Its input axis is scaled about the zero-output point so that the slope there equals
+the AC gain, because a DC sweep coarser than the gain's input range reads the gain low. The table's
+offset stays. An OTA1 offset V_os (the input at which the table's output is zero) moves the modulator's
+input by −2 V_os, because Cs and Cw take charge at −V_os from the node each cycle. Each balance is solved exactly on the piecewise-linear transfer.
+
+Settling in phase 1 starts from the held output and aims at the balance's solution:
+
+| | OTA1 | OTA2 |
+|---|---|---|
+| feedback factor β | Cf1 / (Cf1 + Cp1 + ΣCu_i + Cs + Cw) | Cf2 / (Cf2 + Cs2 + Cx + Cuf) |
+| time constant τ | ota1_cload_f / (β ota1_gm_s) | ota2_cload_f / (β ota2_gm_s) |
+| slew rate | ota1_islew_a / ota1_cload_f | ota2_islew_a / ota2_cload_f |
+| time | settle1_s | settle2_s |
+
+A step within the linear range Islew / (β gm) settles as exp(−t/τ). The part of a larger step beyond
+it slews first, and the linear range then settles for the time that is left. OTA2's target uses x1 at
+the end of OTA1's settling, so the two OTAs' settling is taken in sequence rather than together.
+
+### Quantizer
+
+Comparator k (k = 0 to 15) decides
+
+    q_k = (y/2 > T_k + e_k + (1 − 2 chop) o_k) XOR chop,    T_k = (k − 7.5) vref / 16
+
+with e_k the static threshold error (ladder and common mode) and o_k the comparator's own offset, both
+in volts on the differential OTA2 output. chop is the selector's output, and the selector undoes the
+XOR. With chopping off the threshold keeps +o_k, and t is still inverted by chop so that the
+selector's XOR cancels it.
+
+### Noise
+
+Devices are silent in a transient, so noise enters the model as two estimates from .noise runs, each
+white and Gaussian from a seeded generator (splitmix64 and Box-Muller), the same for the same seed:
+
+| Parameter | Added to | Covers |
+|---|---|---|
+| `noise_input_vrms` | u_a[n], Cs's sample | kT/C of Cs, Cw and the array drivers, OTA1 |
+| `noise_quantizer_vrms` | y/2 at the latch | OTA2 and the comparators |
+
+Each is the rms of one sample. White noise puts 1/16 of its power in band at OSR 16, so the
+architecture's 7.1e-9 V² in band at the input is 337 µV a sample.
+
+## Parameters
+
+The file holds one `name = value` a line, with `#` comments, SI units and comma-separated lists. The
+model stops with a message and a non-zero exit on a missing file, a missing or repeated name, an
+unknown name, a list of the wrong length or a value that does not read as a finite number. `estimated`
+names the parameters that a run takes as fixed estimates rather than from its own simulations. The
+model bench (`benches/model.py`) fills the file from the block runs in `measure/`.
+
+| Name | Meaning | Source |
+|---|---|---|
+| `corner` | corner name | bench |
+| `vref_v` | vrefp − vrefn | bench references |
+| `cs_f`, `cf1_f`, `cw_f` | Cs, Cf1 and Cw, mean of the two sides | `capacitors`, extracted int1_sc |
+| `cu_f` | 16 units, mean of the two sides' unit i | `capacitors`, extracted int1_sc with the sample's mismatch |
+| `cp1_f` | summing-node parasitic, per side | `capacitors`, extracted int1_sc |
+| `cs2_f`, `cf2_f`, `cx_f`, `cuf_f` | Cs2, Cf2, x1 and u feed-forward capacitors | int2_sc |
+| `ota1_gain`, `ota2_gain` | DC differential gain, CMFB closed | `ota` |
+| `ota1_in_v`, `ota1_out_v`, `ota2_in_v`, `ota2_out_v` | DC transfer, inputs rising | `ota` |
+| `ota1_gm_s`, `ota1_islew_a`, `ota1_cload_f` and OTA2's | transconductance, slew current, load in phase 1 | `ota` |
+| `settle1_s`, `settle2_s` | settling time in phase 1, OTA1's after ph1d | clock generator |
+| `threshold_static_v` | 16 static threshold errors e_k | `thresholds.measure` |
+| `threshold_offset_v` | 16 comparator offsets o_k | `thresholds.measure` |
+| `wrap_error_up_units`, `wrap_error_down_units` | carry cycle's charge less Cw's own, in units | `wrap_error` |
+| `noise_input_vrms`, `noise_quantizer_vrms` | noise a sample, estimates | `noise` (.noise) |
+| `estimated` | names of fixed estimates | bench |
+
+## Measurement
+
+`measure/spectrum.py` reads a record of codes with a 4-term Blackman-Harris window, scaled so that a
+tone reads its power in its peak bin. The tone must be coherent, and `coherent_frequency` picks the odd
+bin nearest a target, which is prime to a power-of-two record. At 2^20 points 699 kHz becomes bin 10,411
+(698.98 kHz), whose third harmonic lies in band at 2.097 MHz.
+
+| Figure | Definition |
+|---|---|
+| `signal_dbfs` | tone's peak bin against a full-scale sine (peak 8 codes) |
+| `sfdr_dbc` | tone less the largest in-band bin outside DC (bins 0 to 4) and the tone's main lobe (±4 bins) |
+| `noise_dbfs` | those in-band bins summed and divided by the window's noise bandwidth (2.00 bins) |
+| `sndr_db` | `signal_dbfs` less `noise_dbfs` |
+| `dynamic_range` | full scale less the level at which a line through the SNDR points below −20 dBFS reaches 0 dB |
+
+The quantization noise of an ideal second-order loop with a step of FS/8 at OSR 16 is
+δ²/12 · π⁴/(5 OSR⁵) = 2.42e-8 FS², −73.15 dBFS against a full-scale sine's power, in agreement with the
+architecture's −73.2 dBFS. The ideal model (`ideal=True`) reads −73.00 dBFS and an SNDR of 66.98 dB at
+−6 dBFS on a 2^20-cycle record.
+
+## Modes
+
+| Option | Values | Effect |
+|---|---|---|
+| `dem` | `ns` | the selector's sel, wlev and wcar drive the array and Cw |
+| | `dwa` | plain data-weighted averaging over 16 units from a rotating pointer in the model |
+| | `off` | the first v + 8 units |
+| `chop` | on, off | comparator offsets chopped, or static |
+| `ideal` | on, off | ideal ratios from the mean unit (Cs = Cw = 16 Cu, Cf1 = 8 Cu, Cs2 = Cf2/4, Cx = Cuf = Cf2/2), infinite gain, full settling, no offsets, wrap error or noise |
+| `noise` | on, off | both noise sources |
+| `seed` | integer | noise sequence |
+
+`dwa` and `off` have no charge difference and no wrap. Their array's top plates are switched like
+Cs's, so the array delivers ΣCu_i b_i each cycle and Cw stays off the node. The noise estimate is kept
+as it is.
+
+`python3 model/modes.py FILE...` runs the three DEM modes with and without chopping on the same
+parameter files, at −6 dBFS and 699 kHz for 2^20 cycles, and prints a table of the mean and worst SNDR
+and SFDR. On the nominal test case `tests/cases/nominal.params` (hand-set values, not a corner) it
+printed the table below, where one file makes the mean and the worst equal.
+
+| DEM | Chopping | SNDR (dB) | SFDR (dBc) |
+|---|---|---|---|
+| NS-DEM | on | 65.8 | 75.4 |
+| NS-DEM | off | 64.1 | 68.4 |
+| plain DWA | on | 66.3 | 85.6 |
+| plain DWA | off | 63.2 | 66.1 |
+| fixed units | on | 66.5 | 87.5 |
+| fixed units | off | 63.4 | 66.4 |
+
+NS-DEM reads lowest of the chopped rows because only it uses the wrap capacitor, and the case carries
+a carry error of ±0.045 unit.
+
+## Carry error
+
+A carry cycle's charge error does not go through the element matching's shaping. An error of opposite
+sign on the two carries acts like a Cw mismatch, a gain error with a residue shaped to first order.
+An error of one sign on both carries adds a charge at a rate that follows |v|, which puts a second
+harmonic in band. The nominal case with its other errors, at −6 dBFS and 699 kHz, 2^20 cycles, with
+90 µV of input noise:
+
+| Error (units) | SFDR, up +e and down −e (dBc) | SFDR, +e on both (dBc) |
+|---|---|---|
+| 0 | 88.0 | 88.0 |
+| 0.01 | 84.2 | 71.9 |
+| 0.02 | 81.8 | 65.7 |
+| 0.045 | 75.4 | 58.7 |
+| 0.068 | 71.7 | 55.1 |
+| 0.124 | 64.7 | 49.9 |
+
+A Cw of 15 units (`cw_f` of 600 fF) in the same case reads 48.5 dB SNDR and 51.4 dBc SFDR.
+
+More input noise decorrelates the residue. With 337 µV a sample the ±0.045 unit case reads 81.2 dBc
+and 64.1 dB SNDR. The specification's SFDR row therefore depends on both the sign of the measured carry errors and
+the noise estimate, and both must come from the same corner and sample.
+
+## Limits of the model
+
+The model has no clock jitter, no charge from the chopper's bus switches, no ladder settling, no
+comparator hysteresis or metastability and no parasitic on OTA2's summing node. Its noise is white, an
+estimate from .noise, and has no flicker corner. Before the first period the summing nodes are at vcmi,
+the outputs at vcm, the feed-forward capacitors hold zero input and the selector is reset.
+
+## CPU time
+
+Measured on this machine while other work shared its 8 cores. Every run is single-threaded.
+
+| Step | CPU time |
+|---|---|
+| `make model` (Verilator and the C++ build with two jobs) | 35 to 41 s user, 3 s system |
+| one 2^20-cycle run of `dsm_model` | 1.6 to 2.6 s |
+| `analyse` of a 2^20-point record, with reading the codes | 1.2 s |
+| `model/modes.py` on one parameter file (six runs) | 15.9 s |
+| `tests/test_model.py` and `tests/test_spectrum.py` | about 7 s |
