@@ -26,6 +26,9 @@ DECK = """comparator offset, delay and power
 .include {header}
 .include {netlist}
 .param period={period}
+* one ss_cold mismatch sample stopped with a timestep too small on vdd once the ladder had its end drivers;
+* 1 Tohm from every node lets it run and moves no trip point that the testbench resolves
+.option rshunt=1e12
 
 * supply and bias
 VSUP vdd_source 0 {{vdd}}

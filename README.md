@@ -5,13 +5,15 @@ kolshapeadc is the receive modulator of an ADSL2+ modem front end in IHP SG13G2.
 the 2.2 MHz downstream band at an oversampling ratio of 16. Feedback-DAC mismatch is kept out of the band by
 noise-shaping element matching: a modulo-16 accumulator in thermometer form, partitioned data weighted
 averaging over the even and odd units, the array's charge difference taken by the first integrator, and a
-wrap capacitor that restores the 16 units lost at each accumulator wrap.
+wrap capacitor that restores the 16 units lost at each accumulator wrap. The flash quantizer chops its
+comparators' offsets: a pseudo-random sign from the selector swaps the comparator bus and the ladder's ends,
+and the selector inverts the decisions back, so each comparator's own offset becomes noise.
 
 ```
- vinp/vinn --[bootsw]--> int1: Cs, OTA1, Cf1 --x1--> int2: OTA2 sums x2 + u + 2 x1 --y/2--> 16 comparators --t--> selector
-                            ^  16-unit array                ^ u and x1 feed-forward           ^ ladder taps          |
-                            |  wrap capacitor                                                                          |
-                            +--------------- sel[15:0], wlev, wcar (accumulator, carry, PDWA pointers) <--------------+
+ vinp/vinn --[bootsw]--> int1: Cs, OTA1, Cf1 --x1--> int2: OTA2 sums x2 + u + 2 x1 --y/2--> yswap --> 16 comparators --t--> selector
+                            ^  16-unit array                ^ u and x1 feed-forward            ^          ^ ladder taps       |  |
+                            |  wrap capacitor                                                  +-- chop --+-------------------+  |
+                            +--------------- sel[15:0], wlev, wcar (accumulator, carry, PDWA pointers) <------------------------+
 ```
 
 The analog blocks are hand-written SPICE subcircuits in `cells/`, one a file, on sg13_lv devices, cap_cmim
@@ -19,66 +21,85 @@ and rppd. The integrators and the top level are netlists of these cells in `leve
 two cells, the OTA and the switched-capacitor network int1_sc, are drawn by the gdstk script in `layout/`
 from the kit's device PCells, and every testbench that uses them simulates their extracted netlists. The
 selector is synthesisable SystemVerilog in `rtl/`, and runs inside ngspice through d_cosim and Verilator. The
+real-number model in `model/` is SystemVerilog too, built by Verilator with the selector in its loop, and
+takes its parameters from block simulations at each corner and mismatch sample (doc/model.md). The
 testbenches are in `benches/`, the sizing tables in `sizing/`, and the measurement code in `measure/`.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-20, of commit
-84cd784, which ended SIGNOFF OPEN: every item that failed stands in `signoff/pending` (the model's rows and the
-selector's flow rows, not built yet), and the two drawn cells' own configurations ended SIGNOFF PASS. The last
+The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-21, of commit
+e536890. That run ended SIGNOFF FAIL on the modulator's configuration for two items that were not then in
+`signoff/pending`: the settling error of y at ss_hot (0.110 LSB against the goal of 0.1, now a pending row), and
+one of the 120 comparator samples (ss_cold, sample 17), whose transient stopped with a timestep too small and gave
+no offset, so the comparator rows were not measured. The comparator testbench now puts 1 Tohm from every node
+to ground, with which all 17 samples of `signoff sim signoff/dsm.toml comparator --corner ss_cold --samples 17`
+ran, with the same offsets as before for the samples that ran both ways. Every other failing item stood in
+`signoff/pending`. The three planted faults of the modulator's configuration were caught: the OTA bias slip by
+ota1_gain (28.6 to 42.8 dB), the selector's carry sign by its testbench, and the 15-unit wrap capacitor by
+model_sndr (48.3 to 50.8 dB). The last
 column says which netlists a figure comes from. Extracted means the OTA and int1_sc as extracted from their
-layouts with capacitance only, and the rest of the circuit as schematics with junction areas and estimated
-wire loads. Limits are the specification's; rows marked goal are the project's own, and each goal holds at
-every corner.
+layouts with capacitance only, and the rest of the circuit as schematics with junction areas and estimated wire
+loads. Model figures come from the real-number model with parameters from block runs on those netlists at the
+same corner and sample. Limits are the specification's; rows marked goal are the project's own, and each goal
+holds at every corner.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| Mean code error, 200 cycles at +0.5 FS, whole modulator (FS) | at most 0.02 | 0.0013 | 0.0025 | 0.0019 | 0.0006 | extracted |
-| Mean code error, 40 cycles at -0.5 FS after reset (FS) | goal at most 0.02 | 0.0000 | 0.0000 | 0.0031 | 0.0063 | extracted |
-| Standard deviation of the 200 codes at +0.5 FS | goal at most 1.2 | 0.73 | 0.73 | 0.70 | 0.76 | extracted |
-| Settling error of y at the latch instant, rms (LSB) | goal at most 0.1 | 0.037 | 0.050 | 0.028 | 0.065 | extracted |
-| Settling error of y at the latch instant, worst (LSB) | | 0.056 | 0.140 | 0.056 | 0.087 | extracted |
-| Power, supply and references (mW) | at most 10 at tt | 8.47 | 6.93 | 6.66 | 10.28 | extracted |
-| Second summing node common mode at the end of the run (V) | goal 0.2 to 0.4 | 0.293 | 0.313 | 0.311 | 0.267 | extracted |
+| Mean code error, 200 cycles at +0.5 FS, whole modulator (FS) | at most 0.02 | 0.0006 | 0.0025 | 0.0013 | 0.0006 | extracted |
+| Model against transistors, mean code of the same 200 cycles (FS) | at most 0.005 | 0.0019 | 0.0013 | 0.0000 | 0.0013 | model, extracted |
+| Mean code error, 40 cycles at -0.5 FS after reset (FS) | goal at most 0.02 | 0.0063 | 0.0000 | 0.0000 | 0.0063 | extracted |
+| Standard deviation of the 200 codes at +0.5 FS | goal at most 1.2 | 0.73 | 0.74 | 0.69 | 0.74 | extracted |
+| Settling error of y on the comparator bus at the latch instant, rms (LSB) | goal at most 0.1 | 0.065 | **0.110** | 0.063 | 0.083 | extracted |
+| Settling error of y on the comparator bus, worst (LSB) | | 0.102 | 0.216 | 0.139 | 0.124 | extracted |
+| Settling error of OTA2's output at the latch instant, rms (LSB) | | 0.042 | 0.077 | 0.052 | 0.044 | extracted |
+| Power, supply and references (mW) | at most 10 at tt | 8.49 | 6.94 | 6.68 | 10.31 | extracted |
+| Second summing node common mode at the end of the run (V) | goal 0.2 to 0.4 | 0.292 | 0.312 | 0.311 | 0.267 | extracted |
+| Model SNDR at -6 dBFS, 699 kHz, 2^20 cycles (dB) | at least 62 | 64.6 | 64.3 | 65.1 | 65.0 | model |
+| Model SFDR at -6 dBFS, worst of 10 mismatch samples (dBc) | at least 80 (stretch 86) | 87.6 | 86.8 | 81.5 | 89.2 | model |
+| Model SFDR, same samples with chopping off, worst (dBc) | | 63.9 | 63.8 | 64.3 | 63.8 | model |
+| Model dynamic range (dB) | stretch at least 70 | 72.9 | 72.2 | 74.0 | 73.7 | model |
+| Model STF at 0.1, 1.1 and 2.1 MHz (dB) | | -0.06, -0.06, -0.06 | -0.04, -0.04, -0.04 | -0.04, -0.04, -0.04 | -0.08, -0.08, -0.08 | model |
+| In-band noise estimate from .noise (V^2) | | 6.5e-9 | 7.2e-9 | 4.7e-9 | 5.5e-9 | extracted |
+| Static threshold error after the absorbed gain, rms over 10 samples (mV) | goal at most 0.3 | 0.11 to 0.21 | 0.18 to **0.48** | 0.27 to **0.69** | 0.09 to 0.18 | schematic |
+| Ladder taps after a swap, worst error when phase 1 ends (mV) | goal at most 0.03 | **1.92** | **3.13** | **3.82** | **1.43** | schematic |
+| Comparator bus after a swap, worst error when phase 1 ends (LSB) | goal at most 0.1 | 0.023 | 0.063 | 0.088 | 0.021 | schematic |
+| Ladder end drivers, sum and difference (ohm) | goal at most 400 and 60 | 48.4, 8.8 | 70.9, 2.3 | 70.9, 0.5 | 34.9, 7.5 | schematic |
+| Bus short at a swap (ns) | | 0.34 | 0.50 | 0.41 | 0.23 | schematic |
 | OTA open-loop gain, CMFB closed (dB) | at least 50 | 64.3 | 59.9 | 62.1 | 66.9 | extracted |
 | OTA1 phase margin, loop gain with the integrator's network (deg) | at least 60 | 80.1 | 79.7 | 81.2 | 80.6 | extracted |
 | OTA1 CM loop phase margin (deg) | at least 45 | 62.0 | 58.6 | 50.9 | 66.6 | extracted |
 | OTA2 phase margin (deg) | at least 60 | 75.0 | 73.9 | 76.8 | 75.8 | extracted |
 | OTA2 CM loop phase margin (deg) | at least 45 | 73.6 | 72.5 | 66.5 | 77.7 | extracted |
 | OTA output common mode (V) | | 0.554 | 0.537 | 0.540 | 0.572 | extracted |
-| OTA supply current, one OTA with its replica (mA) | | 2.81 | 2.55 | 2.48 | 3.10 | extracted |
 | OTA transconductance (mS) | | 10.2 | 8.7 | 10.7 | 12.3 | extracted |
-| OTA alone, gain with its own bias devices (dB) | project row, at least 50 | 64.5 | 60.2 | 62.4 | 67.1 | extracted |
-| int1_sc alone, worst cycle after gain and constant charge (units) | project row, at most 0.05 | 0.044 | 0.042 | 0.042 | 0.047 | extracted |
-| int1_sc alone, one unit's step against the kit's cmim (units) | | 1.015 | 1.014 | 1.014 | 1.017 | extracted |
-| int1_sc alone, constant charge a cycle (units) | | -0.011 | -0.010 | -0.010 | -0.011 | extracted |
-| Wrap sequence, worst charge per cycle (units) | goal at most 0.25 | 0.124 | 0.126 | 0.117 | 0.150 | extracted |
-| Wrap sequence, OTA1 peak output in phase 1 (V) | goal at most 0.46 | 0.26 | 0.31 | 0.32 | 0.26 | extracted |
-| Wrap sequence, x1 at the end of phase 1 against its held value (units) | stretch, at most 0.1 | 0.025 | 0.100 | 0.103 | 0.033 | extracted |
-| Comparator offset sigma, centre taps, 30 samples (mV) | at most 8 | 3.53 | 3.58 | 3.31 | 3.51 | schematic |
-| Comparator offset sigma, outermost taps, 30 samples (mV) | project row, at most 8 | 3.34 | 3.53 | 3.12 | 3.19 | schematic |
-| Comparator decision after lat, 1 mV overdrive (ns) | goal at most 1.0 | 0.32 | 0.57 | 0.68 | 0.20 | schematic |
-| Comparator power, one comparator (uW) | | 81 | 67 | 60 | 97 | schematic |
-| Ladder, worst threshold error (mV) | goal at most 1.0 | 0.066 | 0.060 | 0.060 | 0.072 | schematic |
+| Wrap sequence, worst charge per cycle (units) | goal at most 0.25 | 0.105 | 0.106 | 0.097 | 0.130 | extracted |
+| Wrap sequence, OTA1 peak output in phase 1 (V) | goal at most 0.46 | 0.26 | 0.31 | 0.32 | 0.25 | extracted |
+| Wrap sequence, x1 at the end of phase 1 against its held value (units) | stretch, at most 0.1 | 0.025 | 0.100 | **0.103** | 0.033 | extracted |
+| Comparator offset sigma, centre taps, 30 samples (mV) | at most 8 | 3.19 | 3.04 | 2.84 (29) | 3.36 | schematic |
+| Comparator offset sigma, outermost taps, 30 samples (mV) | project row, at most 8 | 3.63 | 3.73 | 3.45 (29) | 3.52 | schematic |
+| Comparator decision after lat, 1 mV overdrive (ns) | goal at most 1.0 | 0.32 | 0.57 | 0.69 | 0.20 | schematic |
+| Ladder, worst threshold error in either chop state (mV) | goal at most 1.0 | 0.025 | 0.469 | 0.511 | 0.310 | schematic |
 | Clock non-overlap (ns) | goal at least 0.15 | 0.28 | 0.44 | 0.45 | 0.18 | schematic |
 | ph1d after ph1 (ns) | goal at least 0.5 | 0.77 | 1.17 | 0.96 | 0.52 | schematic |
-| Phase 1 and phase 2 widths (ns) | | 6.66, 6.65 | 6.39, 6.39 | 6.39, 6.40 | 6.81, 6.80 | schematic |
 | Selector bench, failed checks in 5,198 cycles | 0 | 0 | | | | RTL |
 | Selector outputs unknown after reset in Icarus | 0 | 0 | | | | RTL |
-| Model SNDR, SFDR and agreement | | not built | | | | |
 
-The phase margin is read on the loop gain beta times A, with the integrator's feedback network and load
-in place, at its unity crossing (beta is 0.14 for OTA1 and 0.44 for OTA2). The comparator offsets are the
-sigma of 30 mismatch samples with fixed seeds at each corner, each trip point found in one clocked transient.
-The settling error of y is the difference between the quantizer input when the comparators latch and its
-value late in phase 2, where OTA2 holds it, in the quantizer's 37.5 mV LSB. The power at ff_cold passes 10 mW;
-the specification states power at the typical corner alone.
+Bold figures are missed, and each stands in `signoff/pending` (x1's settling is a stretch row and gates nothing).
+The int1_sc and ota configurations' own rows (int1_sc alone and OTA alone) are given under Layout. At ss_cold
+the comparator rows hold 29 samples, because sample 17's transient stopped. The phase margin is read on the loop
+gain beta times A, with the integrator's feedback network and load in place, at its unity crossing (beta is 0.14
+for OTA1 and 0.44 for OTA2). The settling error of y is the difference between the comparator bus when the
+comparators latch and its value late in phase 2, in the quantizer's 37.5 mV LSB; before the chopped quantizer it
+was read on OTA2's output, where the last run gave 0.037 / 0.050 / 0.028 / 0.065 LSB (CI run of 84cd784). The
+power at ff_cold passes 10 mW; the specification states power at the typical corner alone.
 
 ### Extraction against schematic
 
-The schematic figures were run with `signoff sim signoff/dsm.toml BENCH --corner C --schematic`, on the tree of
+This comparison is of the design before the chopped quantizer and before the wrap group was trimmed. The
+schematic figures were run with `signoff sim signoff/dsm.toml BENCH --corner C --schematic`, on the tree of
 84cd784 for the modulator and the wrap sequence, and of 8aaf339 for the OTA testbenches (the two commits have
-the same OTA). Each cell shows schematic / extracted.
+the same OTA), and the extracted ones come from the clean-clone CI run of 84cd784. Each cell shows schematic /
+extracted.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -101,7 +122,8 @@ lower on the extraction at the cold corners (0.32 against 0.41 V at ss_cold) and
 stays within its goal at every corner. The worst charge of a cycle rises to 0.12 to 0.15 unit. Two parts of it are
 known from the int1_sc testbench: every drawn unit is 1.5 % larger than the kit's cmim, while the extracted Cs
 carries 7 fF (1.1 %) of fringe, so input and array differ by about 0.4 %, about 0.06 unit on the sequence's 16-unit
-steps (an estimate from these figures, not a run of its own); and the drawn wrap group's carry error is 0.04 unit.
+steps (an estimate from these figures, not a run of its own); and the drawn wrap group's carry error was 0.04
+unit, which the trimmed group brought to 0.020 to 0.026 unit (doc/failures.md).
 x1's settling at the end of phase 1 reaches 0.103 unit at ss_cold on the extraction (0.018 on the schematic), past
 its stretch bound of 0.1, which gates nothing. The settling error of y at the latch rises from 0.008 to 0.037 LSB
 at tt and from 0.035 to 0.065 LSB at ff_cold, and stays within its goal at every corner. The schematic runs' CPU
@@ -143,6 +165,92 @@ The thinnest margins are OTA1's CM phase margin at ss with bcs passives in the c
 OTA1's peak in the wrap sequence at sf in the cold (0.438 V against the goal of 0.46 V). The run took 7 minutes
 of wall time with three simulations at a time.
 
+## Chopped quantizer
+
+The sixteen comparators share one bus (cyp, cyn) behind the y swap, and the ladder's two ends are driven by
+inverters supplied from vrefp and vrefn. The selector registers a pseudo-random sign, chop, on clks (a 15-bit
+LFSR, x^15 + x^14 + 1, seeded at reset only), and XORs the comparators' outputs with it ahead of bubble
+correction. While chop is set the bus is crossed (cyp from yn, cyn from yp) and the ladder's ends are swapped,
+so every comparator sees its input and its threshold with the opposite sign and its decision inverts exactly.
+A comparator's own offset, preamp and latch, then changes sign with chop and becomes noise that the NTF shapes.
+Errors of the ladder itself are reflected through the same resistors, change sign with their threshold and stay
+static, so the ladder units are 4 x 3.86 um (four times the first cut's area, 268 ohm each), and the ladder's
+centre is tied to vcm so that its common mode settles in 0.5 ns after a swap.
+
+The swap runs only when chop changes, early in phase 1. The old pair opens at once, the bus pair is shorted for
+0.2 to 0.7 ns so that the inverted bus charge is not dumped on OTA2, and the new pair closes about 1 ns after
+chop. The switches are bootstrapped NMOS devices of 150 ohm at tt and 230 ohm at ss_cold. In reset the pairs
+open and the bus is shorted in phase 2 only, which charges every boost capacitor before its switch first closes,
+while the straight pair holds the bus on OTA2 in phase 1.
+
+## Real-number model
+
+The model (doc/model.md) updates once a clock period: OTA1's summing node as a charge balance with Cs, the
+sixteen unit capacitors and Cw of the sample, each OTA with its DC transfer and its settling in phase 1, int2 as
+the adder, the sixteen thresholds with their static errors and chopped offsets, and `rtl/selector.sv` itself in
+the loop, so the element matching that is judged is the logic that is built. The `model` testbench
+(benches/model.py) first simulates its blocks through the netlist that sign-off gives at the same corner and
+sample: the OTAs' gain, DC transfer, transconductance, slew current and load; .noise of OTA1 and of the sampling
+switch, turned into one white noise a sample at the input and one at the quantizer (an estimate from .noise,
+because ngspice's devices are silent in transient); every capacitor of the extracted int1_sc by small-signal
+analysis; the sixteen thresholds in both chop states through the real ladder, its drivers and the y swap at
+OTA2's output common mode; and the carry cycles' own charge error from a short transient. A sampled run
+simulates only the capacitors and the thresholds, and takes the rest from `model/estimates.toml`, which
+`make estimates` writes from the plain runs of each corner.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Carry cycles' charge error, up and down, twin-cycle transient (units) | -0.010, +0.010 | -0.009, +0.010 | -0.012, +0.012 | -0.016, +0.016 |
+| Wrap group against the sixteen array units, small-signal | 1.0007 | 1.0005 | 1.0005 | 1.0009 |
+| OTA1 settling time constant in phase 1 (ns) | 0.64 | 0.77 | 0.61 | 0.53 |
+| Noise a sample referred to the input (uV rms) | 323 | 340 | 274 | 296 |
+| CPU time of a plain run, and of a sampled run on average (CPU-minutes) | 1.52, 0.45 | 1.12, 0.45 | 1.38, 0.45 | 1.37, 0.45 |
+
+The figures come from the plain runs of the model testbench in the CI run of e536890, and the sampled runs' CPU
+time is the mean over all 40. The in-band noise estimate stays within the architecture's budget of 7.1e-9 V^2 at
+every corner but ss_hot, where it is 7.2e-9 V^2, and OTA1's share is above its 1.2e-9 V^2 at every corner. The
+worst spur at -6 dBFS lies near 2.1 MHz at every corner, where the ideal loop has its idle tones. The static
+threshold error, which chopping leaves in place, misses its goal of 0.3 mV at ss_cold and ss_hot, and at ss_cold
+the worst sample's SFDR falls to 81.5 dBc, under the stretch row.
+
+DEM modes and chopping were compared on the ten mismatch samples of tt from the same run (`make modes`, which
+runs `model/modes.py` on their parameter files, 2^20 cycles, 699 kHz at -6 dBFS, one noise seed for all). Plain
+DWA here has no charge difference and no wrap capacitor, and fixed units take the first v + 8 units.
+
+| DEM | Chopping | SNDR mean (dB) | SNDR worst (dB) | SFDR mean (dBc) | SFDR worst (dBc) |
+|---|---|---|---|---|---|
+| NS-DEM | on | 64.4 | 64.2 | 91.9 | 88.4 |
+| NS-DEM | off | 63.4 | 61.1 | 72.7 | 63.8 |
+| plain DWA | on | 64.4 | 64.2 | 91.9 | 88.9 |
+| plain DWA | off | 63.4 | 61.1 | 72.7 | 63.9 |
+| fixed units | on | 63.4 | 62.8 | 73.2 | 69.8 |
+| fixed units | off | 63.1 | 60.4 | 73.3 | 62.7 |
+
+Chopping is what holds SFDR above 80 dBc: without it the comparators' own offsets (2.1 to 3.5 mV rms over the
+40 samples) leave spurs near -64 dBc. With the samples' unit spread of 0.12 to 0.20 % and the trimmed wrap group,
+plain DWA reaches the same SFDR as noise-shaping DEM in the model. Fixed units lose about 20 dB of SFDR.
+
+SNDR and SFDR against input level on the plain run's parameters at tt (`make sweep`, `model/sweep.py`, 2^20
+cycles, NS-DEM and chopping on):
+
+| Input (dBFS) | SNDR (dB) | SFDR (dBc) | Worst spur (kHz) |
+|---|---|---|---|
+| -80 | -9.7 | 18.6 | 2175.4 |
+| -70 | 0.2 | 28.6 | 2199.1 |
+| -60 | 10.8 | 38.4 | 2196.1 |
+| -50 | 20.6 | 49.1 | 2096.7 |
+| -40 | 30.6 | 58.2 | 2140.9 |
+| -30 | 40.5 | 68.9 | 1992.7 |
+| -20 | 50.5 | 78.1 | 2121.0 |
+| -12 | 58.6 | 86.3 | 2134.5 |
+| -6 | 64.5 | 93.3 | 2077.4 |
+| -3 | 67.6 | 95.0 | 2176.9 |
+| -2 | 68.5 | 96.1 | 2139.3 |
+| -1 | 69.6 | 98.1 | 2029.3 |
+
+The 2^20-cycle sweep puts the dynamic range at 70.4 dB, 2.5 dB below the model testbench's 65,536-point sweep
+(72.9 dB at tt), which the stretch row reads. The cause of the difference has not been looked into.
+
 ## Layout
 
 `make layout` runs `layout/draw.py`, which makes each of the kit's device PCells (sg13_lv_nmos, sg13_lv_pmos,
@@ -167,7 +275,7 @@ along the array's lower edge, with the phase, reference and supply tracks runnin
 Cf1 of the two sides are mirrored about the array's axis. The switches, bootstrapped switches, phase inverters
 and wrap latch stand in two rows below the slices, with the p side mirroring the n side.
 
-| Cell | Size (um) | Checks in the CI run of 84cd784 | Extracted wiring (fF) |
+| Cell | Size (um) | Checks in the CI runs of 84cd784 and e536890 | Extracted wiring (fF, run of 84cd784) |
 |---|---|---|---|
 | ota | 251 x 50 (12,537 um2) | no DRC error in the kit's deck, LVS match (299 transistors extracted), capacitance extracted | 977 |
 | int1_sc | 223 x 178 (39,599 um2) | no DRC error in the kit's deck, LVS match, capacitance extracted | 2,915 |
@@ -186,6 +294,12 @@ extraction makes every unit about 1.5 % larger than the kit's cmim alone (0.6 fF
 to its bottom plate's rim) and Cs 1.1 % larger. A planted fault drops one unit of the positive wrap group from
 the drawing, and LVS catches it.
 
+The cells' own rows in the CI run of e536890, at tt / ss_hot / ss_cold / ff_cold: the OTA alone gains 64.5 /
+60.2 / 62.4 / 67.1 dB (at least 50), and int1_sc's worst cycle after the unit gain and the constant charge is
+0.023 / 0.021 / 0.021 / 0.026 unit (at most 0.05), with one unit's step at 1.015 / 1.014 / 1.014 / 1.017 kit
+units. One unit of each wrap group is drawn 5.00 um long instead of 5.11 um, which takes back the charge that
+the group's wiring adds (doc/failures.md).
+
 ## Use
 
 The drawn cells, and their pictures in `doc/`:
@@ -193,21 +307,32 @@ The drawn cells, and their pictures in `doc/`:
     make layout
     make layout-plots
 
-The modulator on transistors with the extracted first integrator at the typical corner (about 39
-CPU-minutes):
+The modulator on transistors with the extracted first integrator at the typical corner (about 52
+CPU-minutes with the agreement model):
 
     make modulator
 
-The tests of the measurement code:
+The real-number model, and its longer records on the parameter files of the last sign-off run, outside CI:
+
+    make model
+    make modes
+    make sweep
+
+The per-corner estimates that the model's sampled runs take from its plain runs (`model/estimates.toml`,
+written by `model/estimates.py`):
+
+    make estimates
+
+The tests of the measurement code and the model:
 
     make test
 
-Each block's shortest testbench at the crossed corners, outside CI:
+Each block's shortest testbench at the crossed corners, outside CI (not rerun since the chopped quantizer):
 
     make crossed
 
 The whole sign-off is `bash .ci/run`, which installs the Python packages, builds the co-simulation library,
-the selector testbench and the layouts from source, runs the tests, prints the open items of
+the selector testbench, the model and the layouts from source, runs the tests, prints the open items of
 `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
 
 ## Tools
@@ -222,30 +347,31 @@ last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failin
 
 ## CPU list
 
-Measured in the run above on 8 cores. The figures of the two modulator testbenches are the CPU time that they
-report, and the others are the wall time of each single-threaded run. During that run four further
-single-threaded simulations (the schematic modulator and wrap runs of the table above) shared the machine for
-most of its 54 minutes, which slowed every simulation. The clean-clone run of 8aaf339, with the same extracted
-OTA and a first integrator that differs only in the wrap latch's carry path, had the machine to itself: its
-modulator runs took 37.5 to 39.8 CPU-minutes a corner, the whole run 44 minutes and 248 CPU-minutes.
+Measured in the CI run of e536890 above, on 8 cores. The figures of the modulator testbenches and of the model's
+plain runs are the CPU time that they report; the others are the wall time of each single-threaded run. For
+about its last ten minutes the run shared the machine with four short single-threaded runs (two comparator
+runs of 17 samples and the model's mode comparison and level sweep), which slowed the modulator runs' ends and
+the faults a little.
 
 | Runs | Count | CPU-minutes |
 |---|---|---|
-| modulator, 200 cycles at +0.5 FS, extracted first integrator | 4 corners | 46.0 to 48.2 each, 188.4 in all |
-| modulator at -0.5 FS, 40 cycles after reset | 4 corners | 11.7 to 12.4 each, 48.6 in all |
-| comparator offset and delay | 30 samples at each of 4 corners, and 4 plain runs | 0.18 a run on average, 0.26 at most, 21.7 in all |
-| wrap sequence | 4 corners | 4.7 to 5.3 each, 19.9 in all |
-| clock generator | 4 corners | 0.9 |
-| ota1, ota2 | 4 corners each | 4.3 |
+| modulator, 200 cycles at +0.5 FS, extracted first integrator, with the agreement model | 4 corners | 49.0 to 54.5 each and 0.6 to 1.0 for the agreement, 210.5 in all |
+| modulator at -0.5 FS, 40 cycles after reset | 4 corners | 11.4 to 12.2 each, 47.8 in all |
+| model, plain runs | 4 corners | 1.1 to 1.5 each |
+| model, sampled runs | 10 samples at each of 4 corners | 0.45 on average, 0.61 at most, 23.2 in all with the plain runs |
+| comparator offset and delay | 30 samples at each of 4 corners, and 4 plain runs | 0.18 a run on average, 0.23 at most, 22.2 in all |
+| wrap sequence | 4 corners | 6.3 to 6.8 each, 26.2 in all |
+| quantizer, swap settling | 4 corners | 1.2 to 1.4 each, 5.2 in all |
+| clock generator | 4 corners | 0.7 |
+| ota1, ota2 | 4 corners each | 3.7 |
 | selector bench in Icarus | 1 | 0.1 |
-| planted faults of dsm | 2 | about 1 (ota1 at 4 corners after the patched layout is drawn) |
-| int1_sc and ota configurations: DRC, LVS, extraction, one testbench at 4 corners, one fault | 2 | 3.7 for int1_cell, 0.2 for ota_cell, about 1 for the drawn checks |
-| build, layout and tests | 1 | 1 |
-| CI as a whole | | 281 (user and system time of the whole run) |
-| CI wall time | | 54 minutes |
+| planted faults of dsm | 3 | 190 s of wall time, run in parallel (ota1 and the model's plain run at 4 corners after the patched layout is drawn) |
+| int1_sc and ota configurations: DRC, LVS, extraction, one testbench at 4 corners, one fault | 2 | about 1 minute of wall time each |
+| CI as a whole | | 350 (user and system time of the whole run) |
+| CI wall time | | 64 minutes |
 
-The four modulator runs start first and set the wall time, about one modulator corner plus the build. The
-specification aims CI at 30 minutes. The extracted OTA holds each drawn finger as a transistor of its own, 299
-where the schematic has 29, so a 200-cycle run of the whole modulator takes about 39 CPU-minutes a corner on an
-idle core, against about 28 on the schematic. On a machine with 2 cores the same 250 to 280 CPU-minutes would
-take more than two hours, past CI's limit of 120 minutes; CI needs 4 cores or more.
+The four modulator runs start first and set the wall time, about one modulator corner plus the build and the
+faults. Each modulator run takes 49 to 55 CPU-minutes, past the architecture's budget of 50 at three corners.
+The specification aims CI at 30 minutes, which a 200-cycle run of the whole modulator at four corners on one
+core a corner cannot reach. On a machine with 2 cores the same 350 CPU-minutes would take about three hours,
+past CI's limit of 120 minutes; CI needs 4 cores or more, and on 4 cores the same count gives about 90 minutes (an estimate, not a run).

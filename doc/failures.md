@@ -190,6 +190,12 @@ at full scale, and the -0.5 FS testbench's mean error rose to 0.0156 FS at tt an
 pair holds the bus on OTA2 in phase 1, which gave 0.0063 and 0.0000 FS (`signoff sim signoff/dsm.toml
 modulator_neg --corner C`).
 
+**Comparator sample stopped on the new ladder.** In the CI run of e536890 one of the 120 comparator samples
+(ss_cold, sample 17) stopped with a timestep too small on vdd, once the ladder had its end drivers, and gave no
+offset. The comparator testbench and the modulator testbench now put 1 Tohm from every node to ground. The
+modulator testbench met the same stop on the supply ramp at 63 ns, at an internal node of the rppd unit next to
+vrefn. With it, all 17 samples of the comparator at ss_cold ran, with offsets equal to those of the run without it.
+
 ## Model testbench
 
 **OTA transfer sweep beside the loaded loops.** A DC sweep of one OTA into saturation in the same deck as the loaded
