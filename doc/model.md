@@ -138,6 +138,10 @@ model bench (`benches/model.py`) fills the file from the block runs in `measure/
 | `noise_input_vrms`, `noise_quantizer_vrms` | noise a sample, estimates | `noise` (.noise) |
 | `estimated` | names of fixed estimates | bench |
 
+A run with a mismatch seed simulates only what mismatch moves, the capacitors and the thresholds. Every
+other parameter of that run is a fixed estimate from `model/estimates.toml`, which holds the plain run of
+the same corner (written by `model/estimates.py`, `make estimates`), and is listed under `estimated`.
+
 ## Measurement
 
 `measure/spectrum.py` reads a record of codes with a 4-term Blackman-Harris window, scaled so that a
