@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import ac
 from measure.transient import crossings
 
 VREFP, VREFN, VCM, VCMI = 0.85, 0.25, 0.55, 0.30
@@ -352,13 +353,10 @@ print points
 
 
 def unity_frequency(frequency, response):
-    magnitude = np.log10(np.abs(response))
-    below = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
-    if below.size == 0:
-        raise BlockError("the loop gain never falls through one")
-    k = below[0]
-    share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
-    return 10 ** (np.log10(frequency[k]) + share * np.log10(frequency[k + 1] / frequency[k]))
+    try:
+        return ac.unity_frequency(frequency, response)
+    except ValueError as error:
+        raise BlockError(f"loop gain: {error}") from None
 
 
 def transfer_points(inputs, outputs, count=TRANSFER_POINTS):
