@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.bisect import TripSearch  # noqa: E402
+from measure.ngspice import Session, SessionError  # noqa: E402
 
 PERIOD = 1 / 70.4e6
 LSB = 0.0375
@@ -73,51 +73,10 @@ VINN{tag} inn_{name}_source 0 pulse({negative} {negative} 1 100p 100p 1 2)
 RINN{tag} inn_{name}_source inn_{name} 100
 """
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)")
-FAILURE = re.compile(r"(?i)timestep too small|aborted|^error|^meas.*failed|no such vector")
-DONE = "@@done"
 
 
 class SimulationError(RuntimeError):
     pass
-
-
-class Session:
-    """One ngspice process in pipe mode, so the models load once for a whole search."""
-
-    def __init__(self, deck, folder):
-        self.process = subprocess.Popen(
-            ["ngspice", "-p", str(deck)], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.log = open(Path(folder) / "comparator.log", "w")
-        self.command([])
-
-    def command(self, lines):
-        for line in lines + ["echo " + DONE]:
-            self.process.stdin.write(line + "\n")
-        self.process.stdin.flush()
-        figures = {}
-        while True:
-            text = self.process.stdout.readline()
-            if not text:
-                raise SimulationError("ngspice stopped, see comparator.log")
-            self.log.write(text)
-            text = text.strip()
-            if text == DONE:
-                return figures
-            if "->" not in text and FAILURE.search(text):
-                raise SimulationError("ngspice: " + text)
-            match = FIGURE.match(text)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-
-    def close(self):
-        self.process.stdin.write("quit\n")
-        self.process.stdin.close()
-        code = self.process.wait(timeout=60)
-        self.log.close()
-        if code != 0:
-            raise SimulationError("ngspice exited with %d" % code)
 
 
 def lat_rise(cycle):
@@ -220,7 +179,7 @@ def main():
     deck = folder / "comparator.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 period=PERIOD, lat_rise=LAT_RISE, inputs=inputs))
-    session = Session(deck, folder)
+    session = Session(deck, folder, "comparator.log")
     bench = Bench(session, vdd, first, 1 + length + len(steps))
 
     # the first decision after the operating point starts from a charged latch tail, which moves
@@ -272,6 +231,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, ValueError, KeyError, OSError, subprocess.SubprocessError) as error:
+    except (SimulationError, SessionError, ValueError, KeyError, OSError, subprocess.SubprocessError) as error:
         print("comparator bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

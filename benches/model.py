@@ -8,8 +8,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import blocks, spectrum  # noqa: E402
+from measure import spectrum  # noqa: E402
 from model import run as model  # noqa: E402
+from model.capacitors import capacitors, summing_parasitic  # noqa: E402
+from model.parameters import parameters  # noqa: E402
+from model.spice import VREFN, VREFP, BlockError  # noqa: E402
+from model.thresholds import threshold_parameters  # noqa: E402
 
 ESTIMATES = ROOT / "model" / "estimates.toml"
 FS = model.FS_HZ
@@ -68,9 +72,9 @@ def tone(params_path, folder, cycles, amplitude, frequency, chop=True, seed=1):
 
 
 def plain(folder, header, netlist, vdd, corner):
-    params, support, details = blocks.parameters(header, netlist, folder, vdd, corner, quantizer=False)
+    params, support, details = parameters(header, netlist, folder, vdd, corner, quantizer=False)
     (folder / "estimates.toml").write_text(estimates_section(corner, params, support))
-    thresholds, found = blocks.threshold_parameters(header, netlist, folder, vdd, support["ota2_out_cm_v"])
+    thresholds, found = threshold_parameters(header, netlist, folder, vdd, support["ota2_out_cm_v"])
     params.update(thresholds)
     params_path = folder / "model.params"
     model.write_params(params_path, params)
@@ -129,14 +133,14 @@ def plain(folder, header, netlist, vdd, corner):
 
 def sampled(folder, header, netlist, vdd, corner, seed):
     entry = corner_estimates(corner)
-    caps = blocks.capacitors(header, netlist, folder / "capacitors", vdd)
-    thresholds, found = blocks.threshold_parameters(header, netlist, folder, vdd, entry["ota2_out_cm_v"])
+    caps = capacitors(header, netlist, folder / "capacitors", vdd)
+    thresholds, found = threshold_parameters(header, netlist, folder, vdd, entry["ota2_out_cm_v"])
     params = {name: entry[name] for name in ESTIMATED}
     params.update({
         "corner": corner,
-        "vref_v": blocks.VREFP - blocks.VREFN,
+        "vref_v": VREFP - VREFN,
         "cs_f": caps["cs_f"], "cf1_f": caps["cf1_f"], "cw_f": caps["cw_f"], "cu_f": caps["cu_f"],
-        "cp1_f": blocks.summing_parasitic(caps, entry["ota_in_cap_f"]),
+        "cp1_f": summing_parasitic(caps, entry["ota_in_cap_f"]),
         "estimated": ESTIMATED,
     })
     params.update(thresholds)
@@ -173,7 +177,7 @@ def main():
             sampled(folder, header, netlist, vdd, corner, int(seed))
         else:
             plain(folder, header, netlist, vdd, corner)
-    except (blocks.BlockError, RuntimeError, ValueError, FileNotFoundError) as error:
+    except (BlockError, RuntimeError, ValueError, FileNotFoundError) as error:
         sys.exit(f"model bench failed: {error}")
     print(f"cpu_minutes = {cpu_minutes():.3f}")
 

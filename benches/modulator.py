@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure import blocks, transient  # noqa: E402
+from measure import transient  # noqa: E402
+from model import agreement  # noqa: E402
+from model.spice import BlockError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = ["levels/int1.spice", "levels/int2.spice", "levels/dsm.spice", "levels/selector_cosim.spice"]
@@ -29,7 +31,7 @@ SUPPLIES = ["vsup", "vrefp", "vrefn", "vcm", "vcmi"]
 PROBES = [*(f"v({bit})" for bit in CODE), "v(vdd)", "v(vrefp)", "v(vrefn)", "v(vcm)", "v(vcmi)",
           *(f"i({source})" for source in SUPPLIES), "v(xdsm.xint2.sump)", "v(xdsm.xint2.sumn)",
           "v(xdsm.lat)", "v(xdsm.ph1)", "v(xdsm.yp)", "v(xdsm.yn)", "v(xdsm.cyp)", "v(xdsm.cyn)", "v(chop)"]
-PROBES += [probe for probe in blocks.AGREEMENT_PROBES if probe not in PROBES]
+PROBES += [probe for probe in agreement.AGREEMENT_PROBES if probe not in PROBES]
 
 
 def deck(header, netlist, vdd, stop, input_fs):
@@ -156,9 +158,9 @@ def main():
     if not arguments.no_agreement:
         before = sum(os.times()[:4])
         try:
-            found = blocks.agreement(folder / "agreement", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                     vdd, os.environ["SIGNOFF_CORNER"], arguments.input, codes - 8, data, FIRST)
-        except (blocks.BlockError, RuntimeError, ValueError, FileNotFoundError) as error:
+            found = agreement.agreement(folder / "agreement", os.environ["SIGNOFF_HEADER"],
+                                        os.environ["SIGNOFF_NETLIST"], vdd, os.environ["SIGNOFF_CORNER"], arguments.input, codes - 8, data, FIRST)
+        except (BlockError, RuntimeError, ValueError, FileNotFoundError) as error:
             sys.exit(f"agreement model failed: {error}")
         print(f"model_mean_code = {found['mean_code']:.4f}")
         print(f"agreement_fs = {abs(found['mean_code'] - (np.mean(codes) - 8)) / 8:.5f}")

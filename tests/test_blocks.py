@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import blocks
+from model import amplifiers, capacitors, spice, wrap
 
 NETLIST = """* cells
 .subckt other a b
@@ -19,7 +19,7 @@ c1 mid vss 1f
 def test_exposed_adds_inner_nets(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST)
-    text = blocks.exposed(path, "cell", ["mid"])
+    text = spice.exposed(path, "cell", ["mid"])
     assert ".subckt cell in out\n+ vdd vss mid\n" in text
     assert ".subckt other a b\n" in text
 
@@ -27,18 +27,18 @@ def test_exposed_adds_inner_nets(tmp_path):
 def test_exposed_refuses_unknown_nets(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST)
-    with pytest.raises(blocks.BlockError):
-        blocks.exposed(path, "cell", ["nowhere"])
-    with pytest.raises(blocks.BlockError):
-        blocks.exposed(path, "cell", ["out"])
-    with pytest.raises(blocks.BlockError):
-        blocks.exposed(path, "missing", ["mid"])
+    with pytest.raises(spice.BlockError):
+        spice.exposed(path, "cell", ["nowhere"])
+    with pytest.raises(spice.BlockError):
+        spice.exposed(path, "cell", ["out"])
+    with pytest.raises(spice.BlockError):
+        spice.exposed(path, "missing", ["mid"])
 
 
 def test_transfer_points_span_the_output():
     inputs = np.linspace(-1e-3, 1e-3, 201)
     outputs = 0.5 * np.tanh(inputs / 3e-4)
-    chosen, levels = blocks.transfer_points(inputs, outputs, count=11)
+    chosen, levels = amplifiers.transfer_points(inputs, outputs, count=11)
     assert len(chosen) == len(levels) == 11
     assert chosen[0] == pytest.approx(-1e-3) and chosen[-1] == pytest.approx(1e-3)
     assert np.all(np.diff(chosen) > 0)
@@ -47,8 +47,8 @@ def test_transfer_points_span_the_output():
 
 def test_transfer_points_refuse_a_fold():
     inputs = np.linspace(-1e-3, 1e-3, 101)
-    with pytest.raises(blocks.BlockError):
-        blocks.transfer_points(inputs, np.sin(inputs * 4e3))
+    with pytest.raises(spice.BlockError):
+        amplifiers.transfer_points(inputs, np.sin(inputs * 4e3))
 
 
 def test_carry_errors_against_the_capacitors():
@@ -62,7 +62,7 @@ def test_carry_errors_against_the_capacitors():
     fifteen = units[:15].sum() * vref * 1.002
     charges = [idle, idle - units[0] * vref, idle - fifteen, idle + fifteen, idle - fifteen,
                idle + fifteen - caps["cw_f"] * vref - 0.05 * unit, idle - fifteen + caps["cw_f"] * vref + 0.02 * unit]
-    found = blocks.carry_errors(charges, vref, caps)
+    found = wrap.carry_errors(charges, vref, caps)
     assert found["wrap_error_up_units"] == pytest.approx(0.05, abs=1e-9)
     assert found["wrap_error_down_units"] == pytest.approx(-0.02, abs=1e-9)
     assert found["unit_step_ratio"] == pytest.approx(1.0)
@@ -81,16 +81,16 @@ print half
 .endc
 .end
 """
-    values = blocks.simulate(tmp_path, "divider", deck, ["half"])
+    values = spice.simulate(tmp_path, "divider", deck, ["half"])
     assert values["half"] == pytest.approx(0.75)
-    with pytest.raises(blocks.BlockError):
-        blocks.simulate(tmp_path, "divider", deck, ["half", "other"])
+    with pytest.raises(spice.BlockError):
+        spice.simulate(tmp_path, "divider", deck, ["half", "other"])
 
 
 def _loop_record(wrap_excess_units):
     """Waveforms of the first integrator at +0.5 FS, four units a cycle and a carry every fourth,
     whose held charge obeys the capacitors, with an excess on each carry."""
-    vdd, vref, unit_cap, period, step = 1.2, 0.6, 40e-15, blocks.PERIOD, 0.02e-9
+    vdd, vref, unit_cap, period, step = 1.2, 0.6, 40e-15, spice.PERIOD, 0.02e-9
     units = np.full((16, 2), unit_cap)
     caps = {"cs_f": 16 * unit_cap, "cw_f": 16 * unit_cap, "cf1_f": 320e-15,
             "sides": {"cu": units, "cf1": np.array([320e-15, 320e-15]), "cp1": np.array([0.0, 0.0])}}
@@ -128,7 +128,7 @@ def _loop_record(wrap_excess_units):
 @pytest.mark.parametrize("excess", [0.0, 0.04, -0.03])
 def test_carry_errors_from_run_finds_the_excess(excess):
     data, caps = _loop_record(excess)
-    found = blocks.carry_errors_from_run(data, caps, 1.2, 2 * blocks.PERIOD, 0.0)
+    found = wrap.carry_errors_from_run(data, caps, 1.2, 2 * spice.PERIOD, 0.0)
     assert found["up_cycles"] >= 4 and found["down_cycles"] == 0
     assert found["wrap_error_down_units"] is None
     assert found["wrap_error_up_units"] == pytest.approx(excess, abs=1e-6)
@@ -146,9 +146,9 @@ r1 plate1 bias 1k
 r2 plate2 bias 1k
 .ends
 """)
-    text = blocks.exposed(cells, "pair", ["plate1", "plate2"])
+    text = spice.exposed(cells, "pair", ["plate1", "plate2"])
     holds = {"sum": 0.3, "plate1": 0.25, "plate2": 0.85}
-    (found,), _ = blocks.transcapacitances(tmp_path, "pair", tmp_path / "header.spice", text,
+    (found,), _ = capacitors.transcapacitances(tmp_path, "pair", tmp_path / "header.spice", text,
                                            "xdut sum bias plate1 plate2 pair", {"bias": 0.5}, holds, ["sum"])
     assert found["plate1"] == pytest.approx(40.123e-15, rel=1e-5)
     assert found["plate2"] == pytest.approx(39.877e-15, rel=1e-5)

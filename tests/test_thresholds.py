@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure import thresholds  # noqa: E402
+from model import thresholds  # noqa: E402
 
 NOMINAL = np.array(thresholds.NOMINAL)
 

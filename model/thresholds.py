@@ -1,26 +1,8 @@
-"""Static threshold errors and chopped offsets of the quantizer's sixteen comparators.
-
-One transient holds the comparators in their reset phase (lat low) and reads each preamp's
-differential output, which crosses zero at the comparator's threshold. It contains the ladder with
-its end drivers and the vcm tie, the y swap on the shared bus (cyp, cyn), the sixteen comparators
-and the bias cell. The bus is driven through the y swap at the common mode given by the caller, and
-a bench source in series with each comparator's inputs moves that comparator's own input, so all
-sixteen searches run together. Each state is searched by secant steps on the preamp's output, and a
-search whose last step exceeds 0.02 mV raises. chop is low for the first state and high for the second.
-
-The threshold of comparator k in state s is read on y = yp - yn, with t = q xor chop, as
-T_k + e_k + (1 - 2 s) o_k, where T_k = (k - 7.5) 37.5 mV. The mean of the two states gives the static
-error e_k (ladder taps, driver resistance, common-mode effects), which chopping leaves alone, and half
-their difference the comparator's own offset o_k, which chopping turns into noise.
-
-Not in the run: the StrongARM latch's own offset (about 1.5 mV sigma at the input, from its input
-pair), which is also chopped and belongs to o_k, kickback, and the settling of the taps and the bus
-after a swap (the quantizer testbench reads those).
-"""
-
 import math
-import subprocess
 from pathlib import Path
+
+from measure.ngspice import Session, SessionError
+from model.spice import BlockError
 
 LSB = 0.0375
 COUNT = 16
@@ -43,9 +25,6 @@ MAX_STEP = 0.5e-9
 
 # y on the bus during the search, so that the swap moves it
 BUS = 2 * LSB
-
-FAILURE = ("timestep too small", "aborted", "no such vector", "singular matrix", "error:")
-DONE = "@@done"
 
 
 class ThresholdError(RuntimeError):
@@ -112,37 +91,18 @@ set num_threads=1
 """
 
 
-class Session:
-    """One ngspice process in pipe mode, stopped at each read."""
+class Search:
+    """The threshold deck in one ngspice session, stopped at each read."""
 
     def __init__(self, path, folder):
-        self.log = open(Path(folder) / "thresholds.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.session = Session(path, folder, "thresholds.log")
         self.started = False
-        self.command([])
 
     def command(self, lines):
-        for line in lines + ["echo " + DONE]:
-            self.process.stdin.write(line + "\n")
-        self.process.stdin.flush()
-        figures = {}
-        while True:
-            text = self.process.stdout.readline()
-            if not text:
-                raise ThresholdError("ngspice stopped, see thresholds.log")
-            self.log.write(text)
-            text = text.strip()
-            if text == DONE:
-                return figures
-            if any(word in text.lower() for word in FAILURE):
-                raise ThresholdError("ngspice: " + text)
-            name, _, value = text.partition(" = ")
-            if value:
-                try:
-                    figures[name] = float(value)
-                except ValueError:
-                    pass
+        try:
+            return self.session.command(lines)
+        except SessionError as error:
+            raise ThresholdError(str(error)) from None
 
     def read(self, at):
         """Bus and preamp outputs at the first time point past at."""
@@ -173,13 +133,11 @@ class Session:
         self.command(lines)
 
     def close(self):
-        self.command(["resume"])
-        self.process.stdin.write("quit\n")
-        self.process.stdin.close()
-        code = self.process.wait(timeout=60)
-        self.log.close()
-        if code != 0:
-            raise ThresholdError("ngspice exited with %d" % code)
+        try:
+            self.command(["resume"])
+            self.session.close()
+        except SessionError as error:
+            raise ThresholdError(str(error)) from None
 
 
 def next_input(points, nominal):
@@ -263,21 +221,35 @@ def analyse(records):
 
 
 def measure(header, netlist, folder, vdd, common_mode_v):
-    """Run the quantizer's threshold search at one corner and sample, in folder."""
+    """Static errors and chopped offsets of the sixteen thresholds at one corner and sample.
+
+    The comparators are held in reset and each preamp's differential output, which crosses zero
+    at its threshold, is searched in both chop states on y at OTA2's output common mode. The
+    latch's own offset (about 1.5 mV sigma, chopped as well), kickback and the settling of the
+    taps and the bus after a swap are not in this run.
+    """
     if not 0.5 <= common_mode_v <= 0.6:
         raise ValueError("common mode of %g V lies outside OTA2's output range" % common_mode_v)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "thresholds.sp"
     path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), vdd, common_mode_v))
-    session = Session(path, folder)
+    session = Search(path, folder)
     try:
         records = [(state, search(session, state)) for state in (0, 1)]
     finally:
-        if session.process.poll() is None:
+        if session.session.process.poll() is None:
             try:
                 session.close()
-            except (ThresholdError, OSError, subprocess.SubprocessError):
-                session.process.kill()
+            except (ThresholdError, OSError):
+                session.session.kill()
                 raise
     return analyse(records)
+
+
+def threshold_parameters(header, netlist, folder, vdd, common_mode):
+    found = measure(header, netlist, Path(folder) / "thresholds", vdd, common_mode)
+    if len(found["static_v"]) != COUNT or len(found["offset_v"]) != COUNT:
+        raise BlockError("thresholds: not sixteen thresholds")
+    return {"threshold_static_v": [float(value) for value in found["static_v"]],
+            "threshold_offset_v": [float(value) for value in found["offset_v"]]}, found

@@ -1,0 +1,220 @@
+from pathlib import Path
+
+import numpy as np
+
+from measure.transient import crossings
+from model.spice import LEVEL_WIRE, PERIOD, UNITS, VCM, VCMI, VREFN, VREFP, BlockError, simulate
+
+WRAP_START = 6e-9
+# per cycle: selected units, wlev, wcar. After reset, idle and one unit, each carry cycle has a
+# twin that makes the same array step without a carry, so the pair's difference is the wrap's
+# own charge: fifteen, none, fifteen, carry up to none, carry down to fifteen.
+WRAP_SEQUENCE = [(0, 0, 0), (0, 0, 0), (1, 0, 0), (15, 1, 0), (0, 0, 0), (15, 1, 0), (0, 0, 1), (15, 1, 1)]
+
+
+def wrap_error(header, netlist, folder, vdd, caps):
+    """Charge error of the two carry cycles against the measured Cw, in mean units.
+
+    The summing nodes are held at vcmi and the charge into them is integrated on 1 pF, as in
+    benches/int1_cell.sp, over a cut sequence of eight cycles with the phases of that testbench.
+    A carry cycle less its twin without a carry is the wrap's own charge, so the array's own
+    step error stays out of the error that the model adds on each carry.
+    """
+    folder = Path(folder).resolve()
+    cycles = len(WRAP_SEQUENCE)
+    selects = []
+    for unit in range(UNITS):
+        levels = [vdd * int(count > unit) for count, _, _ in WRAP_SEQUENCE]
+        selects.append(f"vsel{unit} sel{unit} 0 {selector_steps(levels)}")
+    wlev = selector_steps([vdd * level for _, level, _ in WRAP_SEQUENCE])
+    wcar = selector_steps([vdd * carry for _, _, carry in WRAP_SEQUENCE])
+    stop = WRAP_START + cycles * PERIOD - 3.4e-9
+    reads = []
+    for cycle in range(1, cycles):
+        start = WRAP_START + cycle * PERIOD - 3.55e-9
+        reads.append(f"meas tran qa{cycle} find v(qdiff) at={start:.5e}")
+        reads.append(f"meas tran qb{cycle} find v(qdiff) at={start + PERIOD:.5e}")
+        reads.append(f"let charge{cycle} = (qb{cycle} - qa{cycle}) * 1p")
+        reads.append(f"print charge{cycle}")
+    newline = "\n"
+    deck = f"""int1_sc charge of the carry cycles
+.include {Path(header).resolve()}
+.include {Path(netlist).resolve()}
+.option method=trap reltol=2e-3
+.param tclk={PERIOD:.6e} t0={WRAP_START:g}
+
+vsup sup 0 pwl(0 0 4n {vdd})
+rsup sup vdd 0.1
+vrefp0 refp0 0 pwl(0 0 4n {VREFP})
+rrefp refp0 vrefp 2
+vrefn0 refn0 0 pwl(0 0 4n {VREFN})
+rrefn refn0 vrefn 2
+vcm0 cm0 0 pwl(0 0 4n {VCM})
+rcm cm0 vcm 2
+vcmi0 cmi0 0 pwl(0 0 4n {VCMI})
+rcmi cmi0 vcmi 2
+cdrefp vrefp 0 50p
+cdrefn vrefn 0 50p
+cdcm vcm 0 50p
+cdcmi vcmi 0 50p
+
+* summing nodes held, outputs and inputs at vcm
+vholdp holdp 0 pwl(0 0 4n {VCMI})
+rholdp holdp sump 20
+vholdn holdn 0 pwl(0 0 4n {VCMI})
+rholdn holdn sumn 20
+vout out0 0 pwl(0 0 4n {VCM})
+routp out0 outp 5
+routn out0 outn 5
+vin in0 0 pwl(0 0 4n {VCM})
+rinp in0 vinp 50
+rinn in0 vinn 50
+
+* differential charge out of the summing nodes, on 1 pF
+fqp 0 qdiff vholdp 0.5
+fqn qdiff 0 vholdn 0.5
+cqdiff qdiff 0 1p
+rqdiff qdiff 0 1t
+
+* phases with the clkgen timing at tt, as in benches/int1_cell.sp
+vph1 ph1s 0 pulse(0 {vdd} {{t0-50p}} 100p 100p 6.55n {{tclk}})
+rph1 ph1s ph1 50
+vph1d ph1ds 0 pulse(0 {vdd} {{t0+0.7n}} 100p 100p 5.95n {{tclk}})
+rph1d ph1ds ph1d 50
+vph2e ph2es 0 pulse(0 {vdd} {{t0+7.05n}} 100p 100p 6.45n {{tclk}})
+rph2e ph2es ph2e 50
+vph2 ph2s 0 pulse(0 {vdd} {{t0+7.15n}} 100p 100p 6.6n {{tclk}})
+rph2 ph2s ph2 50
+vrst rsts 0 pwl(0 0 4n {vdd} {{t0+8n}} {vdd} {{t0+8.1n}} 0)
+rrst rsts rst 50
+
+{newline.join(selects)}
+vwlev wlev 0 {wlev}
+vwcar wcar 0 {wcar}
+
+xdut vinp vinn sump sumn outp outn vrefp vrefn vcm vcmi ph1 ph1d ph2 ph2e rst
++ {" ".join(f"sel{unit}" for unit in range(UNITS))} wlev wcar vdd 0 int1_sc
+
+.control
+set num_threads=1
+set numdgt=12
+save v(qdiff) v(vrefp) v(vrefn)
+tran 10p {stop:.5e} 0 200p
+let vref_cell = v(vrefp) - v(vrefn)
+meas tran vref_at_cell find vref_cell at={stop - 0.1e-9:.5e}
+{newline.join(reads)}
+.endc
+.end
+"""
+    expected = ["vref_at_cell"] + [f"charge{cycle}" for cycle in range(1, cycles)]
+    values = simulate(folder, "wrap_error", deck, expected)
+    return carry_errors([values[f"charge{cycle}"] for cycle in range(1, cycles)], values["vref_at_cell"], caps) | {
+        "cpu_s": values["cpu_s"]}
+
+
+def selector_steps(levels):
+    """A PWL that moves 0.4 ns after phase 1 rises, as the selector's registered outputs do."""
+    points = [f"0 {levels[0]:g}"]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            edge = WRAP_START + cycle * PERIOD + 0.4e-9
+            points.append(f"{edge - 40e-12:.5e} {levels[cycle - 1]:g} {edge + 40e-12:.5e} {levels[cycle]:g}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def carry_errors(charges, vref, caps):
+    """Errors of the carry-up and carry-down cycles of WRAP_SEQUENCE, in mean units.
+
+    charges are the cycles after reset. A selected unit's charge counts as positive, so an up
+    carry ideally brings +Cw and a down carry -Cw.
+    """
+    idle, one, _, fifteen_to_none, none_to_fifteen, up, down = charges
+    units = np.asarray(caps["cu_f"])
+    sign = np.sign(one - idle)
+
+    def brought(charge, twin):
+        return sign * (charge - twin) / vref
+
+    return {
+        "wrap_error_up_units": float((brought(up, fifteen_to_none) - caps["cw_f"]) / units.mean()),
+        "wrap_error_down_units": float((brought(down, none_to_fifteen) + caps["cw_f"]) / units.mean()),
+        "unit_step_ratio": float(sign * (one - idle) / (units[0] * vref)),
+        "idle_units": float(sign * idle / (units.mean() * vref)),
+    }
+
+
+HELD_BEFORE = 0.5e-9
+END_OF_PHASE = 0.1e-9
+
+
+def carry_errors_from_run(data, caps, vdd, start, ota_in_cap, prefix="xdsm."):
+    """Carry errors, in mean units, from the carry cycles of a closed-loop transient.
+
+    The charge on the first summing nodes (Cf1, the array, the parasitic) is read late in each
+    phase 2, where OTA1 holds it, and its change over a cycle is compared with what Cs and Cw
+    bring from their measured plate voltages. A carry cycle's error is its excess over the mean
+    of the cycles without a carry, since both share the input's and the switches' constant
+    charge. Unlike the twin cycles of wrap_error, this excess also holds the difference between
+    the array's own step errors in the two kinds of cycle. Returns None for a direction with no
+    carry in the run.
+    """
+    time = data["time"]
+
+    def at(name, instants):
+        return np.interp(instants, time, data[name])
+
+    rising = crossings(time, data[f"v({prefix}ph1)"], vdd / 2)
+    falling = crossings(time, data[f"v({prefix}ph1)"], vdd / 2, rising=False)
+    rising = rising[rising > start]
+    if rising.size < 8:
+        raise BlockError("carry errors: fewer than eight phase 1 edges after the start")
+    falls = np.array([falling[np.searchsorted(falling, edge)] for edge in rising[:-1]])
+    before, after = rising[:-1] - HELD_BEFORE, rising[1:] - HELD_BEFORE
+    middle, previous_middle = rising[:-1] + (falls - rising[:-1]) / 2, rising[:-1] - 0.5 * PERIOD
+    end = falls - END_OF_PHASE
+
+    sides = caps["sides"]
+    units = np.asarray(sides["cu"])
+    feedback, parasitic = sides["cf1"], sides["cp1"] + LEVEL_WIRE + ota_in_cap
+
+    def cluster(instant, selected_at):
+        vrefp, vrefn = at("v(vrefp)", instant), at("v(vrefn)", instant)
+        selected = np.array([at(f"v(sel{unit})", selected_at) > vdd / 2 for unit in range(UNITS)])
+        charge = []
+        for index, (side, x1) in enumerate((("p", "x1p"), ("n", "x1n"))):
+            node = at(f"v({prefix}xint1.sum{side})", instant)
+            high = selected if side == "p" else ~selected
+            plates = np.where(high, vrefp, vrefn)
+            charge.append(feedback[index] * (node - at(f"v({prefix}{x1})", instant))
+                          + np.sum(units[:, index, None] * (node - plates), axis=0) + parasitic[index] * node)
+        return (charge[0] - charge[1]) / 2
+
+    def difference(name_p, name_n, instant):
+        return (at(name_p, instant) - at(name_n, instant)) / 2
+
+    moved = cluster(after, middle) - cluster(before, previous_middle)
+    node_end = difference(f"v({prefix}xint1.sump)", f"v({prefix}xint1.sumn)", end)
+    sampled = difference("v(vinp)", "v(vinn)", rising[:-1] - 0.6e-9)
+    wrap_before = difference(f"v({prefix}xint1.xsc.cwbp)", f"v({prefix}xint1.xsc.cwbn)", before)
+    wrap_after = difference(f"v({prefix}xint1.xsc.cwbp)", f"v({prefix}xint1.xsc.cwbn)", end)
+    from_cs = caps["cs_f"] * (-sampled - node_end)
+    from_cw = caps["cw_f"] * (-wrap_before - node_end + wrap_after)
+    residual = moved - from_cs - from_cw
+
+    carry = at("v(wcar)", middle) > vdd / 2
+    up = carry & (at("v(wlev)", before) > vdd / 2)
+    down = carry & ~up
+    if np.count_nonzero(~carry) < 4:
+        raise BlockError("carry errors: too few cycles without a carry")
+    vref = np.mean(at("v(vrefp)", middle) - at("v(vrefn)", middle))
+    unit = units.mean() * vref
+    reference = residual[~carry].mean()
+    result = {"cycles": int(residual.size), "up_cycles": int(up.sum()), "down_cycles": int(down.sum()),
+              "residual_spread_units": float(residual[~carry].std() / unit)}
+    for name, chosen in (("up", up), ("down", down)):
+        if chosen.any():
+            direction = np.sign(np.mean(from_cw[chosen]))
+            result[f"wrap_error_{name}_units"] = float(direction * (residual[chosen].mean() - reference) / unit)
+        else:
+            result[f"wrap_error_{name}_units"] = None
+    return result

@@ -19,6 +19,22 @@ the model bench fills from block simulations at the same corner and mismatch sam
 | `model/modes.py` | DEM modes and chopping on the same parameter files |
 | `measure/spectrum.py` | `coherent_frequency`, `analyse`, `dynamic_range` |
 
+The block runs that fill the parameter file are under `model/` too, one file for each kind of block.
+They use the measurement primitives of `measure/`, which imports nothing from `model/`.
+
+| File | Block runs |
+|---|---|
+| `model/spice.py` | `simulate` (one ngspice batch run), `exposed`, reference levels |
+| `model/capacitors.py` | `capacitors` (int1_sc), `int2_capacitors`, `summing_parasitic` |
+| `model/amplifiers.py` | `ota`: gain, DC transfer, transconductance, slew current and load |
+| `model/noise.py` | `noise`: the two noise estimates from .noise |
+| `model/wrap.py` | `wrap_error` (carry transient), `carry_errors_from_run` (modulator run) |
+| `model/thresholds.py` | `measure`: static thresholds and chopped offsets, in an ngspice session |
+| `model/phases.py` | `phases`: settling windows from the clock generator |
+| `model/parameters.py` | `parameters`: every block run of a plain run |
+| `model/agreement.py` | `agreement`: the model on the modulator run's input |
+| `measure/ngspice.py` | `Session`, the interactive ngspice process that the threshold run and the comparator bench share |
+
 ## Timing
 
 The model follows the transistor circuit's period n. The input u is differential in volts, and
@@ -118,7 +134,7 @@ The file holds one `name = value` a line, with `#` comments, SI units and comma-
 model stops with a message and a non-zero exit on a missing file, a missing or repeated name, an
 unknown name, a list of the wrong length or a value that does not read as a finite number. `estimated`
 names the parameters that a run takes as fixed estimates rather than from its own simulations. The
-model bench (`benches/model.py`) fills the file from the block runs in `measure/`.
+model bench (`benches/model.py`) fills the file from the block runs in `model/`.
 
 | Name | Meaning | Source |
 |---|---|---|
