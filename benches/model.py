@@ -14,6 +14,7 @@ from model.capacitors import capacitors, summing_parasitic  # noqa: E402
 from model.parameters import parameters  # noqa: E402
 from model.spice import VREFN, VREFP, BlockError  # noqa: E402
 from model.thresholds import threshold_parameters  # noqa: E402
+from model.wrap import net_wrap_error  # noqa: E402
 
 ESTIMATES = ROOT / "model" / "estimates.toml"
 FS = model.FS_HZ
@@ -129,6 +130,8 @@ def plain(folder, header, netlist, vdd, corner):
     print(f"unit_spread_pct = {units.std() / units.mean() * 100:.4f}")
     print(f"cw_over_array = {params['cw_f'] / units.sum():.5f}")
     print(f"cs_over_array = {params['cs_f'] / units.sum():.5f}")
+    net = net_wrap_error(params["wrap_error_up_units"], params["wrap_error_down_units"], params["cw_f"] / units.sum())
+    print(f"net_wrap_error_units = {net:.5f}")
 
 
 def sampled(folder, header, netlist, vdd, corner, seed):
@@ -163,6 +166,8 @@ def sampled(folder, header, netlist, vdd, corner, seed):
     print(f"threshold_offset_rms_mv = {np.sqrt(np.mean(np.square(found['offset_v']))) * 1e3:.4f}")
     print(f"unit_spread_pct = {units.std() / units.mean() * 100:.4f}")
     print(f"cw_over_array = {caps['cw_f'] / units.sum():.5f}")
+    net = net_wrap_error(entry["wrap_error_up_units"], entry["wrap_error_down_units"], caps["cw_f"] / units.sum())
+    print(f"sample_net_wrap_error_units = {net:.5f}")
 
 
 def main():

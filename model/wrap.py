@@ -122,6 +122,20 @@ def selector_steps(levels):
     return "pwl(" + " ".join(points) + ")"
 
 
+def net_wrap_error(up_units, down_units, cw_over_array):
+    """Net wrap error in units, positive when Cw acts larger than the sixteen units it restores.
+
+    A carry up with a positive error and a carry down with a negative one both move more charge
+    than Cw, so their half difference adds to Cw's own excess over the array.
+    """
+    values = (up_units, down_units, cw_over_array)
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in values):
+        raise ValueError("the net wrap error needs three finite numbers")
+    if cw_over_array <= 0:
+        raise ValueError("Cw over the array must be positive")
+    return (up_units - down_units) / 2 + UNITS * (cw_over_array - 1)
+
+
 def carry_errors(charges, vref, caps):
     """Errors of the carry-up and carry-down cycles of WRAP_SEQUENCE, in mean units.
 

@@ -153,3 +153,20 @@ r2 plate2 bias 1k
     assert found["plate1"] == pytest.approx(40.123e-15, rel=1e-5)
     assert found["plate2"] == pytest.approx(39.877e-15, rel=1e-5)
     assert found["total"] == pytest.approx(85e-15, rel=1e-5)
+
+
+@pytest.mark.parametrize("up, down, ratio, expected", [
+    (0.012, -0.012, 1.0, 0.012),
+    (-0.012, 0.012, 1.0, -0.012),
+    (-0.0122, 0.0123, 1.00053, -0.00377),
+    (0.01, 0.01, 1.0, 0.0),
+    (0.0, 0.0, 0.999, -0.016),
+])
+def test_net_wrap_error(up, down, ratio, expected):
+    assert wrap.net_wrap_error(up, down, ratio) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("up, down, ratio", [(float("nan"), 0.0, 1.0), (0.0, None, 1.0), (0.0, 0.0, 0.0)])
+def test_net_wrap_error_refuses_garbled_input(up, down, ratio):
+    with pytest.raises(ValueError):
+        wrap.net_wrap_error(up, down, ratio)

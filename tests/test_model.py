@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import spectrum  # noqa: E402
 from model import modes  # noqa: E402
 from model import run as model  # noqa: E402
+from model import wrap  # noqa: E402
 
 NOMINAL = Path(__file__).parent / "cases" / "nominal.params"
 FS = 70.4e6
@@ -170,6 +171,24 @@ def test_wrap_error_moves_the_mean_code(tmp_path, nominal, level, up, down):
     error = up if level > 0 else down
     shift = -error * abs(level) * 8 / 16 / 8
     assert np.mean(codes[64:]) / 8 - level == pytest.approx(shift, abs=5e-4)
+
+
+@pytest.mark.parametrize("level", [0.45, -0.45])
+@pytest.mark.parametrize("net", [0.2, -0.2])
+def test_net_wrap_error_is_a_cw_error(tmp_path, nominal, level, net):
+    """A positive net error acts as a Cw too large, a gain error that pulls the mean code towards
+    zero by net / 16 of the input, alike whether it comes from Cw or from the carry errors."""
+    array = float(np.sum(nominal["cu_f"]))
+    cases = {"ratio": {"cw_f": array * (1 + net / 16), "wrap_error_up_units": 0.0, "wrap_error_down_units": 0.0},
+             "carries": {"cw_f": array, "wrap_error_up_units": net, "wrap_error_down_units": -net}}
+    shift = -net * level / 16
+    for name, changes in cases.items():
+        ratio = changes["cw_f"] / array
+        assert wrap.net_wrap_error(changes["wrap_error_up_units"], changes["wrap_error_down_units"],
+                                   ratio) == pytest.approx(net)
+        path = variant(tmp_path, nominal, **changes)
+        codes = model.run(path, tmp_path / name, 1 << 14, dc_fs=level, noise=False)
+        assert np.mean(codes[64:]) / 8 - level == pytest.approx(shift, abs=5e-4), name
 
 
 @pytest.mark.parametrize("offset", [0.5e-3, -0.3e-3])
