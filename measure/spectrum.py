@@ -100,3 +100,20 @@ def dynamic_range(levels_dbfs, sndr_db):
     if slope <= 0:
         raise ValueError("the SNDR does not rise with the input level")
     return offset / slope
+
+
+def noise_dynamic_range(noise_dbfs):
+    """Full scale against the mean in-band noise power of several records at one low input level.
+
+    At low levels the loop's error holds idle tones that wander with the noise, so one record's
+    reading scatters by several dB on 65,536 points; the mean power of records that together
+    span 2^23 points holds within 0.2 dB."""
+    try:
+        values = np.asarray(noise_dbfs, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("the noise readings are not numbers") from None
+    if values.ndim != 1 or values.size < 1:
+        raise ValueError("the noise readings must be one list of one or more values")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a noise reading is not finite")
+    return -10 * math.log10(np.mean(10 ** (values / 10)))

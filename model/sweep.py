@@ -9,6 +9,8 @@ from measure import spectrum  # noqa: E402
 from model import run as model  # noqa: E402
 
 LEVELS_DBFS = [-80, -70, -60, -50, -40, -30, -20, -12, -6, -3, -2, -1]
+LOW_LEVEL_DBFS = -70
+LOW_RECORDS = 8
 
 
 def main():
@@ -32,8 +34,15 @@ def main():
         levels.append(level)
         sndr.append(found["sndr_db"])
         print(f"| {level} | {found['sndr_db']:.1f} | {found['sfdr_dbc']:.1f} | {found['spur_hz'] / 1e3:.1f} |")
+    low = []
+    for seed in range(arguments.seed, arguments.seed + LOW_RECORDS):
+        codes = model.run(arguments.params, arguments.folder / f"low_{seed}", arguments.cycles,
+                          amplitude_fs=10 ** (LOW_LEVEL_DBFS / 20), frequency_hz=frequency, seed=seed)
+        low.append(spectrum.analyse(codes, tone_hz=frequency)["noise_dbfs"])
     print()
-    print(f"dynamic range {spectrum.dynamic_range(levels, sndr):.1f} dB")
+    print(f"dynamic range {spectrum.dynamic_range(levels, sndr):.1f} dB from the line through the SNDR below -20 dBFS")
+    print(f"dynamic range {spectrum.noise_dynamic_range(low):.1f} dB from the mean noise of {LOW_RECORDS} records at "
+          f"{LOW_LEVEL_DBFS} dBFS")
     used = os.times()
     print(f"cpu time: {used.user + used.system + used.children_user + used.children_system:.1f} s")
 

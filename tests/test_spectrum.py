@@ -131,3 +131,25 @@ def test_dynamic_range_from_the_low_levels():
 def test_dynamic_range_needs_two_rising_points(levels, sndr):
     with pytest.raises(ValueError):
         spectrum.dynamic_range(levels, sndr)
+
+
+def test_noise_dynamic_range_of_known_noise():
+    noise = 10 ** (-70 / 20) * math.sqrt(0.5) * math.sqrt(POINTS / 2 / int(BAND * POINTS / FS))
+    readings = [spectrum.analyse(record(1e-3, noise, seed=seed)[0], FS, BAND, record(1e-3, noise)[1])["noise_dbfs"]
+                for seed in range(4)]
+    counted = expected_noise(noise) / 0.5
+    assert spectrum.noise_dynamic_range(readings) == pytest.approx(-10 * math.log10(counted), abs=0.1)
+    doubled = [reading + 10 * math.log10(2) for reading in readings]
+    assert spectrum.noise_dynamic_range(doubled) == pytest.approx(spectrum.noise_dynamic_range(readings) - 3.01,
+                                                                  abs=0.01)
+
+
+def test_noise_dynamic_range_takes_the_mean_power():
+    assert spectrum.noise_dynamic_range([-70.0, -80.0]) == pytest.approx(-10 * math.log10(0.55e-7))
+    assert spectrum.noise_dynamic_range([-80.0, -70.0]) == spectrum.noise_dynamic_range([-70.0, -80.0])
+
+
+@pytest.mark.parametrize("readings", [[], [float("nan")], ["x"], None, [[-70.0, -71.0]]])
+def test_noise_dynamic_range_refuses_garbled_readings(readings):
+    with pytest.raises(ValueError):
+        spectrum.noise_dynamic_range(readings)

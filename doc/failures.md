@@ -235,6 +235,17 @@ the file changed.
 **Spectral check of the NTF.** Without a window, leakage from higher frequencies made the lowest band read 1.44 times
 |1 - z^-1|^4. The test now uses the Blackman-Harris window of the measurement.
 
+**Dynamic range that moved with the record.** The line fitted through SNDR at −70 to −30 dBFS on one 65,536-point
+record gave 74.0 dB on the plain ss_cold parameters, and 70.7 and 72.1 dB on 2^18 and 2^20 points. At −70 dBFS the
+loop falls into idle tones, strongest near 2.1 MHz, which the thermal noise estimate only partly breaks up. Without
+noise the model's in-band error at −70 dBFS climbed over the first 250,000 cycles from −78.3 to −69.3 dBFS and stayed
+there as one tone, and with noise a single record read anywhere from −73.9 to −68.4 dBFS, by seed and length alike,
+while at −50 dBFS and above it held within 0.2 dB. Chopping was not the cause, since chopping off gave the same codes,
+nor the noise generator, since the reading moved with the length without noise too. The window and the DC and lobe
+exclusion read white input noise of known power within 0.1 dB on every length. With 10 mV of noise at the quantizer,
+which breaks up the idle tones, every record read within 0.7 dB of the others. The bench now takes the mean noise
+power of eight 2^20-point records at −70 dBFS with different noise seeds (Real-number model, Measurement).
+
 ## Simulation time
 
 **Modulator testbench four times its CPU budget.** With gear integration at a relative tolerance of 1e-3 and every
