@@ -1,7 +1,7 @@
 COSIM = build/cosim
 SELECTOR = build/selector
 
-.PHONY: all cosim selector test modulator sizing clean layout layout-plots model estimates modes sweep
+.PHONY: all cosim selector test modulator sizing clean layout layout-plots model estimates modes sweep sfdr-budget
 
 PYTHON_EXE ?= python3
 
@@ -81,3 +81,7 @@ modes: model
 
 sweep: model
 	python3 model/sweep.py $(MODEL_RUNS)/tt/model.params
+
+# each corner's worst sample again with each source of spurs removed in turn, kept out of CI
+sfdr-budget: model
+	python3 model/sfdr_budget.py $(MODEL_RUNS)/*/model.params

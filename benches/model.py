@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 import tomllib
@@ -13,7 +14,7 @@ from model import run as model  # noqa: E402
 from model.capacitors import capacitors, summing_parasitic  # noqa: E402
 from model.parameters import parameters  # noqa: E402
 from model.spice import VREFN, VREFP, BlockError  # noqa: E402
-from model.thresholds import threshold_parameters  # noqa: E402
+from model.thresholds import swap_and_step_errors, threshold_parameters  # noqa: E402
 from model.wrap import net_wrap_error  # noqa: E402
 
 ESTIMATES = ROOT / "model" / "estimates.toml"
@@ -23,7 +24,10 @@ RECORD = 1 << 20
 SHORT_RECORD = 1 << 16
 TONE_HZ = 699e3
 AMPLITUDE_FS = 0.5
-LEVELS_DBFS = [-70, -60, -50, -40, -30, -6]
+
+# low-level records whose noise powers are averaged, 2^23 points in all
+DR_LEVEL_DBFS = -70
+DR_SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]
 STF_HZ = {"stf_100k_db": 100e3, "stf_1100k_db": 1.1e6, "stf_2100k_db": 2.1e6}
 
 # what a sampled run takes from the plain run of its corner
@@ -31,6 +35,10 @@ ESTIMATED = ["cs2_f", "cf2_f", "cx_f", "cuf_f", "ota1_gain", "ota2_gain", "ota1_
              "ota2_in_v", "ota2_out_v", "ota1_gm_s", "ota1_islew_a", "ota1_cload_f", "ota2_gm_s", "ota2_islew_a",
              "ota2_cload_f", "settle1_s", "settle2_s", "wrap_error_up_units", "wrap_error_down_units",
              "noise_input_vrms", "noise_quantizer_vrms"]
+# measured once a corner and added to every sample's thresholds on their own cycles
+SWAP_STEP = ["threshold_swap_v", "threshold_step_v", "threshold_step_codes"]
+UNMEASURED = {"threshold_swap_v": [0.0] * 16, "threshold_step_v": [0.0] * 16, "threshold_step_codes": 1.0}
+UNMEASURED_NOTE = "swap-cycle and step-cycle thresholds: not measured, the model takes no change on those cycles"
 # not model parameters, but needed again by a sampled run
 SUPPORT = ["ota_in_cap_f", "ota2_out_cm_v"]
 ESTIMATE_NOTE = "noise: estimate from .noise, since the devices are silent in a transient"
@@ -41,23 +49,23 @@ def cpu_minutes():
     return (times.user + times.system + times.children_user + times.children_system) / 60
 
 
-def corner_estimates(corner):
+def corner_estimates(corner, swap_step):
     if not ESTIMATES.exists():
         raise SystemExit(f"{ESTIMATES} is missing, so a sampled run has no per-corner estimates")
     table = tomllib.loads(ESTIMATES.read_text())
     if corner not in table:
         raise SystemExit(f"{ESTIMATES} has no estimates for {corner}")
     entry = table[corner]
-    missing = [name for name in ESTIMATED + SUPPORT if name not in entry]
+    missing = [name for name in ESTIMATED + SUPPORT + (SWAP_STEP if swap_step else []) if name not in entry]
     if missing:
         raise SystemExit(f"{ESTIMATES} lacks {', '.join(missing)} at {corner}")
     return entry
 
 
-def estimates_section(corner, params, support):
+def estimates_section(corner, params, support, swap_step):
     """The plain run's figures as a section of model/estimates.toml."""
     lines = [f"[{corner}]", f'source = "plain run of the model bench at {corner}"']
-    for name in ESTIMATED + SUPPORT:
+    for name in ESTIMATED + SUPPORT + (SWAP_STEP if swap_step else []):
         value = params.get(name, support.get(name))
         if isinstance(value, list):
             lines.append(f"{name} = [{', '.join(repr(float(item)) for item in value)}]")
@@ -72,9 +80,19 @@ def tone(params_path, folder, cycles, amplitude, frequency, chop=True, seed=1):
     return spectrum.analyse(codes, fs=FS, tone_hz=frequency)
 
 
-def plain(folder, header, netlist, vdd, corner):
+def swap_and_step(header, netlist, folder, vdd, measured):
+    if not measured:
+        print(UNMEASURED_NOTE)
+        return dict(UNMEASURED)
+    return swap_and_step_errors(header, netlist, folder / "swap_step", vdd)
+
+
+def plain(folder, header, netlist, vdd, corner, measured):
     params, support, details = parameters(header, netlist, folder, vdd, corner, quantizer=False)
-    (folder / "estimates.toml").write_text(estimates_section(corner, params, support))
+    params.update(swap_and_step(header, netlist, folder, vdd, measured))
+    if not measured:
+        params["estimated"] = params["estimated"] + SWAP_STEP
+    (folder / "estimates.toml").write_text(estimates_section(corner, params, support, measured))
     thresholds, found = threshold_parameters(header, netlist, folder, vdd, support["ota2_out_cm_v"])
     params.update(thresholds)
     params_path = folder / "model.params"
@@ -83,12 +101,9 @@ def plain(folder, header, netlist, vdd, corner):
     frequency = spectrum.coherent_frequency(TONE_HZ, RECORD, FS)
     main = tone(params_path, folder / "tone", RECORD, AMPLITUDE_FS, frequency)
 
-    short = spectrum.coherent_frequency(TONE_HZ, SHORT_RECORD, FS)
-    levels, sndr = [], []
-    for level in LEVELS_DBFS:
-        found_level = tone(params_path, folder / f"level_{-level}", SHORT_RECORD, 10 ** (level / 20), short)
-        levels.append(level)
-        sndr.append(found_level["sndr_db"])
+    low = [tone(params_path, folder / f"low_{seed}", RECORD, 10 ** (DR_LEVEL_DBFS / 20), frequency, seed=seed)
+           for seed in DR_SEEDS]
+    low_noise = [found["noise_dbfs"] for found in low]
     stf = {}
     for name, target in STF_HZ.items():
         frequency_stf = spectrum.coherent_frequency(target, SHORT_RECORD, FS)
@@ -103,13 +118,16 @@ def plain(folder, header, netlist, vdd, corner):
     print(f"signal_dbfs = {main['signal_dbfs']:.3f}")
     print(f"noise_dbfs = {main['noise_dbfs']:.3f}")
     print(f"spur_khz = {main['spur_hz'] / 1e3:.1f}")
-    print(f"dr_db = {spectrum.dynamic_range(levels, sndr):.3f}")
-    print("level sweep, 65,536 points: " + ", ".join(f"{level} dBFS {value:.1f} dB" for level, value in
-                                                     zip(levels, sndr)))
+    print(f"dr_db = {spectrum.noise_dynamic_range(low_noise):.3f}")
+    print(f"low_level_noise_dbfs = {-spectrum.noise_dynamic_range(low_noise):.3f}")
+    print(f"low_level_noise_spread_db = {max(low_noise) - min(low_noise):.3f}")
     for name, value in stf.items():
         print(f"{name} = {value:.4f}")
     print(f"threshold_static_rms_mv = {found['static_rms_v'] * 1e3:.4f}")
     print(f"threshold_offset_rms_mv = {np.sqrt(np.mean(np.square(found['offset_v']))) * 1e3:.4f}")
+    if measured:
+        print(f"threshold_swap_rms_mv = {np.sqrt(np.mean(np.square(params['threshold_swap_v']))) * 1e3:.4f}")
+        print(f"threshold_step_rms_mv = {np.sqrt(np.mean(np.square(params['threshold_step_v']))) * 1e3:.4f}")
     print(f"noise_input_uvrms = {params['noise_input_vrms'] * 1e6:.2f}")
     print(f"noise_quantizer_uvrms = {params['noise_quantizer_vrms'] * 1e6:.2f}")
     for part, value in noise["in_band_v2"].items():
@@ -134,8 +152,8 @@ def plain(folder, header, netlist, vdd, corner):
     print(f"net_wrap_error_units = {net:.5f}")
 
 
-def sampled(folder, header, netlist, vdd, corner, seed):
-    entry = corner_estimates(corner)
+def sampled(folder, header, netlist, vdd, corner, seed, measured):
+    entry = corner_estimates(corner, measured)
     caps = capacitors(header, netlist, folder / "capacitors", vdd)
     thresholds, found = threshold_parameters(header, netlist, folder, vdd, entry["ota2_out_cm_v"])
     params = {name: entry[name] for name in ESTIMATED}
@@ -144,8 +162,13 @@ def sampled(folder, header, netlist, vdd, corner, seed):
         "vref_v": VREFP - VREFN,
         "cs_f": caps["cs_f"], "cf1_f": caps["cf1_f"], "cw_f": caps["cw_f"], "cu_f": caps["cu_f"],
         "cp1_f": summing_parasitic(caps, entry["ota_in_cap_f"]),
-        "estimated": ESTIMATED,
+        "estimated": ESTIMATED + SWAP_STEP,
     })
+    if measured:
+        params.update({name: entry[name] for name in SWAP_STEP})
+    else:
+        print(UNMEASURED_NOTE)
+        params.update(UNMEASURED)
     params.update(thresholds)
     params_path = folder / "model.params"
     model.write_params(params_path, params)
@@ -171,6 +194,12 @@ def sampled(folder, header, netlist, vdd, corner, seed):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="model bench on block runs at the corner and sample")
+    parser.add_argument("--swap-step-unmeasured", action="store_true",
+                        help="take no threshold change on swap and step cycles, while the quantizer's clocked "
+                             "transient does not give it")
+    arguments = parser.parse_args()
+    measured = not arguments.swap_step_unmeasured
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -179,9 +208,9 @@ def main():
     seed = os.environ.get("SIGNOFF_SEED", "")
     try:
         if seed:
-            sampled(folder, header, netlist, vdd, corner, int(seed))
+            sampled(folder, header, netlist, vdd, corner, int(seed), measured)
         else:
-            plain(folder, header, netlist, vdd, corner)
+            plain(folder, header, netlist, vdd, corner, measured)
     except (BlockError, RuntimeError, ValueError, FileNotFoundError) as error:
         sys.exit(f"model bench failed: {error}")
     print(f"cpu_minutes = {cpu_minutes():.3f}")

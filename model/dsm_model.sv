@@ -225,8 +225,10 @@ module dsm_model (
 
     // phase 1: charge transfer in both integrators, quantizer at its end
     real array_charge, wrap_charge, charge1, charge2, x1_target, x1_end, e1_end;
-    real y_target, y_end, e2_end, y_quantizer, threshold;
-    int  count;
+    real y_target, y_end, e2_end, y_quantizer, y_previous, threshold, nominal;
+    int  count, crossed;
+    logic chop_previous;
+    logic swapped;
 
     always @(posedge phase1) begin
         if (!rst) begin
@@ -277,14 +279,32 @@ module dsm_model (
 
         // quantizer: with chopping, each comparator's own offset changes sign with its input
         y_quantizer = y_end + (noisy && !ideal && !rst ? noise_quantizer_vrms * gaussian() : 0.0);
+
+        // swap cycles and code steps move the thresholds on that cycle only
+        swapped = chopping && !rst && chop != chop_previous;
+        crossed = 0;
+        for (int k = 0; k < UNITS; k++) begin
+            nominal = (k - 7.5) * vref_v / UNITS;
+            if ((y_previous > nominal) != (y_quantizer > nominal))
+                crossed++;
+        end
+        if (rst)
+            crossed = 0;
+
         for (int k = 0; k < UNITS; k++) begin
             threshold = (k - 7.5) * vref_v / UNITS;
-            if (!ideal)
+            if (!ideal) begin
                 threshold += threshold_static_v[k]
                            + (chopping && chop ? -threshold_offset_v[k] : threshold_offset_v[k]);
+                if (swapped)
+                    threshold += threshold_swap_v[k];
+                threshold += threshold_step_v[k] * crossed / threshold_step_codes;
+            end
             t[k] = (y_quantizer > threshold) ^ chop;
         end
         y_latched = y_quantizer;
+        y_previous = y_quantizer;
+        chop_previous = chop;
     end
 
 endmodule

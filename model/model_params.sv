@@ -16,6 +16,8 @@ package model_params;
     real   ota2_gm_s, ota2_islew_a, ota2_cload_f;
     real   settle1_s, settle2_s;
     real   threshold_static_v[UNITS], threshold_offset_v[UNITS];
+    real   threshold_swap_v[UNITS], threshold_step_v[UNITS];
+    real   threshold_step_codes;
     real   wrap_error_up_units, wrap_error_down_units;
     real   noise_input_vrms, noise_quantizer_vrms;
     string estimated[$];
@@ -31,6 +33,7 @@ package model_params;
             "ota1_gm_s", "ota1_islew_a", "ota1_cload_f",
             "ota2_gm_s", "ota2_islew_a", "ota2_cload_f",
             "settle1_s", "settle2_s", "threshold_static_v", "threshold_offset_v",
+            "threshold_swap_v", "threshold_step_v", "threshold_step_codes",
             "wrap_error_up_units", "wrap_error_down_units",
             "noise_input_vrms", "noise_quantizer_vrms", "estimated": return 1'b1;
             default: return 1'b0;
@@ -222,6 +225,13 @@ package model_params;
         values = list("threshold_offset_v", UNITS);
         foreach (threshold_offset_v[k])
             threshold_offset_v[k] = values[k];
+        values = list("threshold_swap_v", UNITS);
+        foreach (threshold_swap_v[k])
+            threshold_swap_v[k] = values[k];
+        values = list("threshold_step_v", UNITS);
+        foreach (threshold_step_v[k])
+            threshold_step_v[k] = values[k];
+        threshold_step_codes = positive("threshold_step_codes");
 
         // carry cycles and noise
         wrap_error_up_units = scalar("wrap_error_up_units");

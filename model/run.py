@@ -38,6 +38,9 @@ NAMES = {
     "settle2_s": 1,
     "threshold_static_v": UNITS,
     "threshold_offset_v": UNITS,
+    "threshold_swap_v": UNITS,
+    "threshold_step_v": UNITS,
+    "threshold_step_codes": 1,
     "wrap_error_up_units": 1,
     "wrap_error_down_units": 1,
     "noise_input_vrms": 1,
@@ -75,6 +78,8 @@ def _check(params):
     for name in params["estimated"]:
         if name not in NAMES:
             raise ValueError(f"estimated names the unknown parameter {name!r}")
+    if params["threshold_step_codes"] <= 0:
+        raise ValueError("threshold_step_codes must be positive")
 
 
 def write_params(path, params):

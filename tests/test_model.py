@@ -152,6 +152,25 @@ def test_error_spectrum_follows_ntf(tmp_path):
         assert shaped[band].sum() / (white[band] * ntf[band]).sum() == pytest.approx(1, rel=0.05)
 
 
+def test_dynamic_range_follows_the_input_noise(tmp_path, nominal):
+    """Input noise of 3 mV a sample puts 1/16 of its power in band, 55.05 dB below a full-scale
+    sine, and the loop's quantization noise (-73 dBFS) adds 0.07 dB. Sixteen records of 2^16
+    points and four of 2^18 must read it alike."""
+    sigma = 3e-3
+    path = variant(tmp_path, nominal, noise_input_vrms=sigma, noise_quantizer_vrms=0.0, wrap_error_up_units=0.0,
+                   wrap_error_down_units=0.0, threshold_static_v=[0.0] * 16, threshold_offset_v=[0.0] * 16)
+    expected = -10 * math.log10(sigma ** 2 / OSR / (nominal["vref_v"] ** 2 / 2) + 10 ** (-73 / 10))
+    found = {}
+    for points, seeds in ((1 << 16, 16), (1 << 18, 4)):
+        readings = []
+        for seed in range(1, seeds + 1):
+            codes = model.run(path, tmp_path / f"{points}_{seed}", points, seed=seed, **tone(points, 10 ** (-70 / 20)))
+            readings.append(spectrum.analyse(codes, tone_hz=tone(points)["frequency_hz"])["noise_dbfs"])
+        found[points] = spectrum.noise_dynamic_range(readings)
+    assert found[1 << 16] == pytest.approx(expected, abs=0.3)
+    assert found[1 << 18] == pytest.approx(expected, abs=0.3)
+
+
 # normal operation
 
 @pytest.mark.parametrize("level", [0.3, -0.45])
@@ -233,6 +252,37 @@ def test_noise_is_seeded(tmp_path):
     assert np.array_equal(first, again)
     assert not np.array_equal(first, other)
     assert not np.array_equal(first, quiet)
+
+
+@pytest.mark.parametrize("kind", ["swap", "step"])
+def test_swap_and_step_thresholds_act_on_their_cycles(tmp_path, nominal, kind):
+    """Thresholds shrunk by 0.4 LSB on swap cycles only, or by 0.2 LSB for each nominal threshold
+    that y crossed since the last decision (measured at a step of two codes)."""
+    lsb = nominal["vref_v"] / 16
+    levels = (np.arange(16) - 7.5) * lsb
+    shrink = -0.4 * lsb * np.sign(levels)
+    changes = {"threshold_static_v": [0.0] * 16, "threshold_offset_v": [0.0] * 16, "wrap_error_up_units": 0.0,
+               "wrap_error_down_units": 0.0}
+    if kind == "swap":
+        changes["threshold_swap_v"] = shrink.tolist()
+    else:
+        changes.update(threshold_step_v=shrink.tolist(), threshold_step_codes=2.0)
+    path = variant(tmp_path, nominal, **changes)
+    trace = model.run(path, tmp_path, 1 << 14, noise=False, trace=True, **tone(1 << 14, 0.7))
+    count, chop, y = trace[:, 1] + 8, trace[:, 2], trace[:, 3] * nominal["vref_v"] / 2
+
+    swapped = chop[1:] != chop[:-1]
+    crossed = np.sum((y[:-1, None] > levels) != (y[1:, None] > levels), axis=1)
+    if kind == "swap":
+        thresholds = levels + np.where(swapped[:, None], shrink, 0.0)
+    else:
+        thresholds = levels + shrink * crossed[:, None] / 2
+    expected = np.sum(y[1:, None] > thresholds, axis=1)
+    clear = np.all(np.abs(y[1:, None] - thresholds) > 1e-9, axis=1)
+    assert clear.mean() > 0.99
+    assert np.array_equal(count[1:][clear], expected[clear])
+    moved = expected != np.sum(y[1:, None] > levels, axis=1)
+    assert moved.mean() > 0.05
 
 
 # element matching and chopping

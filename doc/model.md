@@ -17,7 +17,7 @@ the model bench fills from block simulations at the same corner and mismatch sam
 | `model/dsm_bench.sv` | testbench: plusargs, input, clock, output codes |
 | `model/run.py` | `write_params`, `read_params`, `run` |
 | `model/modes.py` | DEM modes and chopping on the same parameter files |
-| `measure/spectrum.py` | `coherent_frequency`, `analyse`, `dynamic_range` |
+| `measure/spectrum.py` | `coherent_frequency`, `analyse`, `dynamic_range`, `noise_dynamic_range` |
 
 The block runs that fill the parameter file are under `model/` too, one file for each kind of block.
 They use the measurement primitives of `measure/`, which imports nothing from `model/`.
@@ -111,7 +111,12 @@ Comparator k (k = 0 to 15) decides
     q_k = (y/2 > T_k + e_k + (1 − 2 chop) o_k) XOR chop,    T_k = (k − 7.5) vref / 16
 
 with e_k the static threshold error (ladder and common mode) and o_k the comparator's own offset, both
-in volts on the differential OTA2 output. chop is the selector's output, and the selector undoes the
+in volts on the differential OTA2 output. Two more terms join e_k on their own cycles. On a swap cycle,
+where chop at the decision differs from chop at the previous decision, `threshold_swap_v` is added, and on
+a cycle where y has crossed m nominal thresholds since the previous decision, `threshold_step_v` times
+m / `threshold_step_codes` is added. The step term is thus taken to grow in proportion to the number of
+preamps that the step crosses, from the step at which it was measured. Both are zero unless measured,
+which gives the model as it was before they existed, code for code. chop is the selector's output, and the selector undoes the
 XOR. With chopping off the threshold keeps +o_k, and t is still inverted by chop so that the
 selector's XOR cancels it.
 
@@ -150,6 +155,8 @@ model bench (`benches/model.py`) fills the file from the block runs in `model/`.
 | `settle1_s`, `settle2_s` | settling time in phase 1, OTA1's after ph1d | clock generator |
 | `threshold_static_v` | 16 static threshold errors e_k | `thresholds.measure` |
 | `threshold_offset_v` | 16 comparator offsets o_k | `thresholds.measure` |
+| `threshold_swap_v` | 16 threshold changes on a swap cycle | `swap_and_step_errors` |
+| `threshold_step_v`, `threshold_step_codes` | 16 threshold changes on a code step, and that step in codes | `swap_and_step_errors` |
 | `wrap_error_up_units`, `wrap_error_down_units` | carry cycle's charge less Cw's own, in units | `wrap_error` |
 | `noise_input_vrms`, `noise_quantizer_vrms` | noise a sample, estimates | `noise` (.noise) |
 | `estimated` | names of fixed estimates | bench |
@@ -157,6 +164,19 @@ model bench (`benches/model.py`) fills the file from the block runs in `model/`.
 A run with a mismatch seed simulates only what mismatch moves, the capacitors and the thresholds. Every
 other parameter of that run is a fixed estimate from `model/estimates.toml`, which holds the plain run of
 the same corner (written by `model/estimates.py`, `make estimates`), and is listed under `estimated`.
+
+| Measured in every sampled run | Fixed per corner, from the plain run |
+|---|---|
+| `cs_f`, `cf1_f`, `cw_f`, `cu_f`, `cp1_f` (with the plain run's OTA input capacitance) | second integrator's capacitors, both OTAs, settling windows |
+| `threshold_static_v`, `threshold_offset_v` | `threshold_swap_v`, `threshold_step_v`, `threshold_step_codes` |
+| | `wrap_error_up_units`, `wrap_error_down_units`, both noise estimates |
+
+The swap-cycle and step-cycle changes come from settling of the ladder, its drivers and the preamps,
+which mismatch hardly moves, and a clocked threshold search costs about 1 to 2.5 CPU-minutes, more than
+a whole sampled run. `model/thresholds.py` has their function, `swap_and_step_errors`, which raises
+until the quantizer's clocked transient gives them. Until then the bench runs with
+`--swap-step-unmeasured`, takes them as zero, lists them under `estimated` and prints that they were not
+measured.
 
 ## Measurement
 
@@ -171,12 +191,49 @@ bin nearest a target, which is prime to a power-of-two record. At 2^20 points 69
 | `sfdr_dbc` | tone less the largest in-band bin outside DC (bins 0 to 4) and the tone's main lobe (±4 bins) |
 | `noise_dbfs` | those in-band bins summed and divided by the window's noise bandwidth (2.00 bins) |
 | `sndr_db` | `signal_dbfs` less `noise_dbfs` |
-| `dynamic_range` | full scale less the level at which a line through the SNDR points below −20 dBFS reaches 0 dB |
+| `dynamic_range` | full scale less the level at which a line through the SNDR points below −20 dBFS reaches 0 dB (`model/sweep.py`) |
+| `noise_dynamic_range` | full scale less the mean in-band noise power of several records at one low level (the bench's `dr_db`) |
 
 The quantization noise of an ideal second-order loop with a step of FS/8 at OSR 16 is
 δ²/12 · π⁴/(5 OSR⁵) = 2.42e-8 FS², −73.15 dBFS against a full-scale sine's power, in agreement with the
 architecture's −73.2 dBFS. The ideal model (`ideal=True`) reads −73.00 dBFS and an SNDR of 66.98 dB at
 −6 dBFS on a 2^20-cycle record.
+
+### Dynamic range
+
+At −70 dBFS the loop falls into idle tones, strongest near 2.1 MHz. On the plain ss_cold parameters
+without noise, the in-band error of successive 65,536-cycle stretches of one run climbed from −78.3 to
+−69.3 dBFS over the first 250,000 cycles and then stayed there as a single tone. The thermal noise
+estimate breaks the tones up only in part, so with noise one record's reading wanders with its seed and
+length, while from −50 dBFS up, where the signal itself keeps the quantizer busy, it holds within 0.2 dB.
+The line through SNDR at −70 to −30 dBFS on one 65,536-point record, which the bench first used, took
+its largest lever from the least steady point. Chopping was not the cause (the plain run has no comparator
+offsets, and chopping off gave the same codes), and with 10 mV of noise at the quantizer, which breaks up
+the idle tones, every record read within 0.7 dB of the others.
+
+In-band noise at −70 dBFS and 699 kHz on the plain ss_cold parameters of the model bench, mean power over
+noise seeds, and the range of single records:
+
+| Record (points) | Records | Mean (dBFS) | Single records (dBFS) | With 10 mV at the quantizer, 8, 4 and 2 records (dBFS) |
+|---|---|---|---|---|
+| 65,536 | 6 | −71.2 | −73.7 to −68.4 | −69.7 to −69.1 |
+| 262,144 | 6 | −71.9 | −72.9 to −71.0 | −69.3 to −69.0 |
+| 1,048,576 | 3 | −71.7 | −72.2 to −71.3 | −69.2 to −69.2 |
+
+The bench's `dr_db` is therefore full scale less the mean in-band noise power of eight 2^20-point records
+at −70 dBFS and 699 kHz with noise seeds 1 to 8 (`noise_dynamic_range`). The same reading with records of
+other lengths, as many as make 2^23 points, on the same parameters (`python3` runs of `model/run.py` and
+`measure/spectrum.py` on the plain ss_cold parameter file of the model bench):
+
+| Record (points) | 301 kHz (dB) | 699 kHz (dB) | 1103 kHz (dB) |
+|---|---|---|---|
+| 65,536 (128 records) | 71.57 | 71.76 | 71.76 |
+| 262,144 (32 records) | 71.73 | 71.78 | 71.90 |
+| 1,048,576 (8 records) | 71.62 | 71.61 | 71.56 |
+
+With half as many points the readings spread over 0.66 dB (71.50 to 72.16 dB). A test runs the reading on
+a loop whose input noise of 3 mV a sample sets its dynamic range to 54.98 dB, on sixteen 2^16-point and
+four 2^18-point records. `model/sweep.py` prints both readings.
 
 ## Modes
 
@@ -229,6 +286,17 @@ harmonic in band. The nominal case with its other errors, at −6 dBFS and 699 k
 | 0.124 | 64.7 | 49.9 |
 
 A Cw of 15 units (`cw_f` of 600 fF) in the same case reads 48.5 dB SNDR and 51.4 dBc SFDR.
+
+The carry errors and Cw's ratio to the array enter the residue the same way, so the bench prints their net,
+
+    net_wrap_error_units = (wrap_error_up_units − wrap_error_down_units) / 2 + 16 (cw_over_array − 1)
+
+A carry up with a positive error and a carry down with a negative one both move more charge than Cw, so a
+positive net error means that Cw acts too large. It is a gain error on the wraps, which pulls the mean code
+towards zero by the net error times the input over 16, and a test holds that shift equal whether it comes
+from `cw_f` or from the two carry errors. The plain run prints `net_wrap_error_units` from its own carry
+transient and capacitors. A sampled run prints `sample_net_wrap_error_units` from the corner's carry errors
+in `model/estimates.toml` and its own Cw over array, which holds Cw's random mismatch against the units.
 
 More input noise decorrelates the residue. With 337 µV a sample the ±0.045 unit case reads 81.2 dBc
 and 64.1 dB SNDR. The specification's SFDR row therefore depends on both the sign of the measured carry errors and
