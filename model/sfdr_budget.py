@@ -13,7 +13,9 @@ from model.wrap import net_wrap_error  # noqa: E402
 
 RECORD = 1 << 20
 TONE_HZ = 699e3
-LEVEL_DBFS = -6
+
+# -6 dBFS as the model bench runs it
+AMPLITUDE_FS = 0.5
 UNITS = 16
 
 
@@ -73,6 +75,9 @@ def removals(params, plain):
         ("comparator offsets", without_offsets(params), True),
         ("unit mismatch", without_mismatch(params), True),
         ("noise", {}, False),
+        ("net wrap error and static thresholds beyond their gain",
+         {**without_systematic_wrap(params, plain), **without_random_wrap(params, plain),
+          **without_static_beyond_gain(params)}, True),
     ]
 
 
@@ -86,7 +91,7 @@ def harmonic(spur_hz, tone_hz, points, fs=model.FS_HZ):
 
 def sfdr(path, folder, seed, noise=True, points=RECORD):
     frequency = spectrum.coherent_frequency(TONE_HZ, points, model.FS_HZ)
-    codes = model.run(path, folder, points, amplitude_fs=10 ** (LEVEL_DBFS / 20), frequency_hz=frequency, seed=seed,
+    codes = model.run(path, folder, points, amplitude_fs=AMPLITUDE_FS, frequency_hz=frequency, seed=seed,
                       noise=noise)
     found = spectrum.analyse(codes, tone_hz=frequency)
     found["harmonic"] = harmonic(found["spur_hz"], frequency, points)

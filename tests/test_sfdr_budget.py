@@ -87,3 +87,11 @@ def test_corners_need_a_plain_run(tmp_path, pair):
         sfdr_budget.corners([tmp_path / "plain.params"])
     table = sfdr_budget.corners([tmp_path / "plain.params", tmp_path / "sample.params"])
     assert len(table["tt"]["samples"]) == 1
+
+
+def test_both_wrap_parts_removed_leave_no_net_error(pair):
+    plain, sample = pair
+    rows = {source: changes for source, changes, _ in sfdr_budget.removals(sample, plain)}
+    both = {**sample, **rows["net wrap error and static thresholds beyond their gain"]}
+    assert net(both) == pytest.approx(0.0, abs=1e-12)
+    assert rows["none"] == {}

@@ -302,10 +302,40 @@ More input noise decorrelates the residue. With 337 µV a sample the ±0.045 uni
 and 64.1 dB SNDR. The specification's SFDR row therefore depends on both the sign of the measured carry errors and
 the noise estimate, and both must come from the same corner and sample.
 
+## SFDR budget
+
+`make sfdr-budget` (kept out of CI) runs `python3 model/sfdr_budget.py` on the parameter files of a
+sign-off run's model benches. For each corner it finds the sample with the lowest SFDR, with the sample's
+own noise seed, and runs it again at 699 kHz and −6 dBFS on 2^20 cycles with one source removed at a time,
+on edited copies of its parameter file. The systematic part of the net wrap error is the corner's carry
+errors with the ratio of Cw to the array from the plain run, and the random part is the sample's own ratio
+less the plain run's. Removing one part sets the carry errors or Cw so that only the other part is left.
+Static thresholds are reduced to their best-fit gain, the unit capacitors to their mean, and the noise is
+switched off.
+
+On the ss_cold parameter files of `signoff sim signoff/dsm.toml model --corner ss_cold --samples 10` (plain
+run and ten samples, swap-cycle and step-cycle thresholds not measured), the worst sample is sample 5 at
+81.5 dBc. Its net wrap error is −0.0075 unit, −0.0038 unit systematic and −0.0037 unit random.
+
+| Source removed | SFDR (dBc) | Worst spur (kHz) | Harmonic |
+|---|---|---|---|
+| none | 81.5 | 2096.9 | HD3 |
+| net wrap error, systematic | 83.4 | 2096.9 | HD3 |
+| net wrap error, random | 84.5 | 2096.9 | HD3 |
+| static thresholds beyond their gain | 84.1 | 2096.9 | HD3 |
+| swap-cycle and step-cycle thresholds | 81.5 | 2096.9 | HD3 |
+| comparator offsets | 85.4 | 2096.9 | HD3 |
+| unit mismatch | 81.4 | 2096.9 | HD3 |
+| noise | 84.7 | 2096.9 | HD3 |
+| net wrap error and static thresholds beyond their gain | 91.4 | 2096.9 | HD3 |
+
+The swap-cycle row changes nothing because those changes are not yet measured. The last row is not one of
+the single sources; it shows that the wrap and the static thresholds together set the spur.
+
 ## Limits of the model
 
-The model has no clock jitter, no charge from the chopper's bus switches, no ladder settling, no
-comparator hysteresis or metastability and no parasitic on OTA2's summing node. Its noise is white, an
+The model has no clock jitter, no charge from the chopper's bus switches, no ladder settling beyond the
+swap-cycle and step-cycle threshold changes (zero until measured), no comparator hysteresis or metastability and no parasitic on OTA2's summing node. Its noise is white, an
 estimate from .noise, and has no flicker corner. Before the first period the summing nodes are at vcmi,
 the outputs at vcm, the feed-forward capacitors hold zero input and the selector is reset.
 
@@ -320,3 +350,6 @@ Measured on this machine while other work shared its 8 cores. Every run is singl
 | `analyse` of a 2^20-point record, with reading the codes | 1.2 s |
 | `model/modes.py` on one parameter file (six runs) | 15.9 s |
 | `tests/test_model.py` and `tests/test_spectrum.py` | about 7 s |
+| plain run of the model bench, `signoff sim signoff/dsm.toml model --corner C --samples 0` | 2.39 (ss_cold), 3.01 (tt) CPU-minutes |
+| sampled run of the model bench | 0.74 to 0.82 CPU-minutes (ss_cold, ten samples) |
+| `model/sfdr_budget.py` on one corner's plain run and ten samples | about 1.6 CPU-minutes |
