@@ -211,8 +211,8 @@ its largest lever from the least steady point. Chopping was not the cause (the p
 offsets, and chopping off gave the same codes), and with 10 mV of noise at the quantizer, which breaks up
 the idle tones, every record read within 0.7 dB of the others.
 
-In-band noise at −70 dBFS and 699 kHz on the plain ss_cold parameters of the model bench, mean power over
-noise seeds, and the range of single records:
+In-band noise at −70 dBFS and 699 kHz on the parameters of `signoff sim signoff/dsm.toml model --corner
+ss_cold` at 201b4ac, mean power over noise seeds, and the range of single records:
 
 | Record (points) | Records | Mean (dBFS) | Single records (dBFS) | With 10 mV at the quantizer, 8, 4 and 2 records (dBFS) |
 |---|---|---|---|---|
@@ -222,8 +222,7 @@ noise seeds, and the range of single records:
 
 The bench's `dr_db` is therefore full scale less the mean in-band noise power of eight 2^20-point records
 at −70 dBFS and 699 kHz with noise seeds 1 to 8 (`noise_dynamic_range`). The same reading with records of
-other lengths, as many as make 2^23 points, on the same parameters (`python3` runs of `model/run.py` and
-`measure/spectrum.py` on the plain ss_cold parameter file of the model bench):
+other lengths, as many as make 2^23 points, on the same parameters:
 
 | Record (points) | 301 kHz (dB) | 699 kHz (dB) | 1103 kHz (dB) |
 |---|---|---|---|
@@ -231,7 +230,10 @@ other lengths, as many as make 2^23 points, on the same parameters (`python3` ru
 | 262,144 (32 records) | 71.73 | 71.78 | 71.90 |
 | 1,048,576 (8 records) | 71.62 | 71.61 | 71.56 |
 
-With half as many points the readings spread over 0.66 dB (71.50 to 72.16 dB). A test runs the reading on
+On the parameters of `signoff sim signoff/dsm.toml model --corner tt` at 2a359a0 the same nine readings
+lay between 70.67 and 70.89 dB, against about 70.6 dB in the architecture's noise budget and 72.9 dB from
+the fitted line on one 65,536-point record. With half as many points the ss_cold readings spread over
+0.66 dB (71.50 to 72.16 dB). A test runs the reading on
 a loop whose input noise of 3 mV a sample sets its dynamic range to 54.98 dB, on sixteen 2^16-point and
 four 2^18-point records. `model/sweep.py` prints both readings.
 
@@ -313,9 +315,10 @@ less the plain run's. Removing one part sets the carry errors or Cw so that only
 Static thresholds are reduced to their best-fit gain, the unit capacitors to their mean, and the noise is
 switched off.
 
-On the ss_cold parameter files of `signoff sim signoff/dsm.toml model --corner ss_cold --samples 10` (plain
-run and ten samples, swap-cycle and step-cycle thresholds not measured), the worst sample is sample 5 at
-81.5 dBc. Its net wrap error is −0.0075 unit, −0.0038 unit systematic and −0.0037 unit random.
+On the ss_cold parameter files of `signoff sim signoff/dsm.toml model --corner ss_cold --samples 10` at
+2a359a0 (plain run and ten samples, swap-cycle and step-cycle thresholds not measured), the worst sample
+is sample 5 at 81.5 dBc. Its net wrap error is −0.0075 unit, −0.0038 unit systematic and −0.0037 unit
+random.
 
 | Source removed | SFDR (dBc) | Worst spur (kHz) | Harmonic |
 |---|---|---|---|
