@@ -335,6 +335,11 @@ random.
 The swap-cycle row changes nothing because those changes are not yet measured. The last row is not one of
 the single sources; it shows that the wrap and the static thresholds together set the spur.
 
+A single sample's reading is less steady than its decimal suggests. The first run of the script drove the
+tone at 10^(−6/20) of full scale instead of the bench's 0.5, 0.02 dB more, and the same sample 5 read
+83.0 dBc instead of 81.5 dBc, so differences of a dB or two between rows of one sample are within that
+scatter.
+
 ## Limits of the model
 
 The model has no clock jitter, no charge from the chopper's bus switches, no ladder settling beyond the
