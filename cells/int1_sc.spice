@@ -104,7 +104,7 @@ XCwp11 cwtp cwbp cap_cmim w=5.11u l=5.11u
 XCwp12 cwtp cwbp cap_cmim w=5.11u l=5.11u
 XCwp13 cwtp cwbp cap_cmim w=5.11u l=5.11u
 XCwp14 cwtp cwbp cap_cmim w=5.11u l=5.11u
-XCwp15 cwtp cwbp cap_cmim w=5.11u l=5.0u                                                              $ short, for the group's wiring
+XCwp15 cwtp cwbp cap_cmim w=5.11u l=4.97u                                                             $ short, for the group's wiring and the carry cycles' own charge
 XCwn0 cwtn cwbn cap_cmim w=5.11u l=5.11u
 XCwn1 cwtn cwbn cap_cmim w=5.11u l=5.11u
 XCwn2 cwtn cwbn cap_cmim w=5.11u l=5.11u
@@ -120,15 +120,15 @@ XCwn11 cwtn cwbn cap_cmim w=5.11u l=5.11u
 XCwn12 cwtn cwbn cap_cmim w=5.11u l=5.11u
 XCwn13 cwtn cwbn cap_cmim w=5.11u l=5.11u
 XCwn14 cwtn cwbn cap_cmim w=5.11u l=5.11u
-XCwn15 cwtn cwbn cap_cmim w=5.11u l=5.0u
-XMwtip cwtp ph2e vcmi vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMwtin cwtn ph2e vcmi vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCwn15 cwtn cwbn cap_cmim w=5.11u l=4.97u
+XMwtip cwtp ph2e vcmi vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u     $ 4 um left a phase 2 wrap move 60 mV short 3.5 ns in, at ss_cold
+XMwtin cwtn ph2e vcmi vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMwtsp cwtp ph1 sump vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMwtsn cwtn ph1 sumn vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMwdpn cwbp wq vrefn vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u         $ 16 unit drivers, so the wrap moves with the array
-XMwdpp cwbp wq vrefp vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMwdpp cwbp wq vrefp vdd sg13_lv_pmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u     $ four times the nmos, so the plate is about as stiff at vrefp as at vrefn when ph1 opens
 XMwdnn cwbn wqb vrefn vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XMwdnp cwbn wqb vrefp vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMwdnp cwbn wqb vrefp vdd sg13_lv_pmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 
 * wrap level latch, open in phase 2 or on a carry in phase 1d
 * In phase 1 the latch takes the new level on a carry and its own level otherwise, chosen

@@ -18,8 +18,9 @@ GRID = 10              # eight active rows and columns inside a ring of dummies
 COLUMNS = ["ap", "an", "wp", "wn", "wn", "wp", "an", "ap"]
 
 # The wiring of a wrap group couples its bottom plates to the summing node, so a carry moved
-# 0.04 unit more than sixteen array steps. One unit of each group is drawn short to take it back.
-TRIM_L = 5.00
+# 0.04 unit more than sixteen array steps, less the carry cycles' own charge of about 0.005 unit.
+# One unit of each group is drawn short to take back the difference.
+TRIM_L = 4.97
 TRIMMED = ((6, 8), (5, 8))
 TOP_NET = {"ap": "sump", "an": "sumn", "wp": "cwtp", "wn": "cwtn"}
 
