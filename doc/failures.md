@@ -120,6 +120,29 @@ drains and bulks are now all on the tail, and LVS drops them as shorted dummies.
 **Well spacing.** NWell islands of different nets must be 1.8 um apart (NW.b1), not the 0.62 um of wells of one
 net. The islands of the input pair, the replica's input device and the bootstrapped switches keep 2 um.
 
+**Carry cycles short against the trimmed wrap group.** With the unit trimmed to 5.00 um the group came out 1.0005 to
+1.0009 times the array, while the carry cycles brought 0.010 to 0.016 unit too little. Both enter the loop as one
+wrap error, and their net was +0.0018, -0.0011, -0.0038 and -0.0010 unit at tt, ss_hot, ss_cold and ff_cold (plain
+runs of the model testbench at 201b4ac), so ss_cold missed the goal of 0.003 unit. A copy of the twin-cycle
+transient that reads the charge at several instants of each carry cycle and of its twin (benches/wrap_probe.py, on
+the extraction) showed three parts. About 0.005 unit came in phase 1 at every corner from the extracted coupling of
+each side's wrap bottom plate into the other side's top plate and summing node, and it fell to 0.002 unit with
+those capacitors cut from the copy. At ss_cold 0.007 unit came in phase 2 of the twin cycles, where the wrap plates
+follow the new level. The 4 um switch that resets the wrap top plate to vcmi has little overdrive at ss_cold, and
+the top plate was still 60 mV off 3.5 ns into phase 2. Three times that switch on the copy removed this part. At
+ff_cold 0.010 unit came as ph1 opened. The top-plate switch's channel charge divides between the summing node and
+the wrap plate, whose bottom is held by the driver's nmos from vrefn in one state and by its weaker pmos from vrefp
+in the other, so the division followed the wrap level. Twice the pmos on the copy halved this part.
+
+The reset switches of the wrap top plates are now 12 um wide and the wrap drivers' pmos 64 um, in the schematic and
+the drawing. The carry cycles then brought 0.0052, 0.0045, 0.0049 and 0.0070 unit too little, and the trimmed unit
+was redrawn 4.97 um long to match. The net wrap error is now +0.0005, -0.0018, -0.0021 and +0.0022 unit over the
+same corners (plain model runs at df380a6). What is left is mostly the group's own ratio. Its excess wiring of about
+1.2 fF is fixed, while the trim is cut from cmim, which moves with the capacitor corner, so the ratio's share
+changes by 0.0065 unit from the wcs to the bcs corners. The wrap testbench at df380a6 reads a worst charge of 0.081
+and 0.123 unit and an OTA1 peak of 0.31 and 0.26 V at ss_cold and ff_cold (`signoff sim signoff/dsm.toml wrap`), and
+the int1_sc configuration passes DRC, LVS and its row (0.022 to 0.030 unit).
+
 ## Second integrator
 
 **Feed-forward of x1 delayed by its switches.** The x1 feed-forward capacitors were connected through 2/4 um
