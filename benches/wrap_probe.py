@@ -35,7 +35,7 @@ def unit_and_wrap(run):
 
 
 def cross_couplings(netlist):
-    """Extracted capacitors from carry-moving nets into the other side's read nets, and direct to sump or sumn."""
+    """Extracted capacitors from the nets that a carry moves into the read nets, but each wrap capacitor's own."""
     cut, kept = [], []
     inside = False
     for line in netlist.splitlines():
@@ -46,7 +46,8 @@ def cross_couplings(netlist):
         fields = line.split()
         if inside and fields and fields[0].lower().startswith("c") and len(fields) == 4:
             nets = {fields[1], fields[2]}
-            if nets & MOVING and nets & (READ_P | READ_N) and not {"cwbp", "cwtp"} == nets and not {"cwbn", "cwtn"} == nets:
+            own = nets in ({"cwbp", "cwtp"}, {"cwbn", "cwtn"})
+            if nets & MOVING and nets & (READ_P | READ_N) and not own:
                 cut.append((fields[0], fields[1], fields[2], float(fields[3])))
                 continue
         kept.append(line)
@@ -66,7 +67,8 @@ def widened(netlist, pattern, factor):
     def scale(match):
         line = match.group(0)
         for key in ("w", "ad", "as"):
-            line = re.sub(rf"\b{key}=([0-9.]+)([up])", lambda m: f"{key}={float(m.group(1)) * factor:g}{m.group(2)}", line)
+            value = re.search(rf"\b{key}=([0-9.]+)([up])", line)
+            line = line.replace(value.group(0), f"{key}={float(value.group(1)) * factor:g}{value.group(2)}")
         return line
     result, count = re.subn(rf"(?m)^X\S+ {pattern} .*$", scale, netlist)
     if count == 0:
