@@ -135,13 +135,15 @@ the wrap plate, whose bottom is held by the driver's nmos from vrefn in one stat
 in the other, so the division followed the wrap level. Twice the pmos on the copy halved this part.
 
 The reset switches of the wrap top plates are now 12 um wide and the wrap drivers' pmos 64 um, in the schematic and
-the drawing. The carry cycles then brought 0.0052, 0.0045, 0.0049 and 0.0070 unit too little, and the trimmed unit
-was redrawn 4.97 um long to match. The net wrap error is now +0.0005, -0.0018, -0.0021 and +0.0022 unit over the
-same corners (plain model runs at df380a6). What is left is mostly the group's own ratio. Its excess wiring of about
-1.2 fF is fixed, while the trim is cut from cmim, which moves with the capacitor corner, so the ratio's share
-changes by 0.0065 unit from the wcs to the bcs corners. The wrap testbench at df380a6 reads a worst charge of 0.081
-and 0.123 unit and an OTA1 peak of 0.31 and 0.26 V at ss_cold and ff_cold (`signoff sim signoff/dsm.toml wrap`), and
-the int1_sc configuration passes DRC, LVS and its row (0.022 to 0.030 unit).
+the drawing. On the drawn cell the part at ph1's fall is then 0.001 unit at ff_cold, and the carry cycles brought
+0.0052, 0.0045, 0.0049 and 0.0070 unit too little, so the trimmed unit was redrawn 4.97 um long to match. The net
+wrap error is now +0.0005, -0.0018, -0.0021 and +0.0022 unit over the same corners (plain model runs at df380a6).
+What is left is mostly the group's own ratio. Its wiring exceeds that of sixteen units by 0.8 fF on the positive
+side and 1.8 fF on the negative, a fixed amount, while the trim is cut from cmim, which moves with the capacitor
+corner, so the ratio's share changes by 0.0065 unit from the wcs to the bcs corners. At tt, ss_hot, ss_cold and
+ff_cold the wrap testbench at df380a6 (`signoff sim signoff/dsm.toml wrap`) reads a worst charge of 0.099, 0.081,
+0.081 and 0.123 unit, an OTA1 peak of 0.25, 0.29, 0.31 and 0.26 V, and x1's settling at 0.024, 0.077, 0.078 and
+0.029 unit, so the stretch row on x1 now holds at ss_cold too. The int1_sc configuration passes DRC, LVS and its row (0.022 to 0.030 unit).
 
 ## Second integrator
 
