@@ -104,7 +104,7 @@ XCwp11 cwtp cwbp cap_cmim w=5.11u l=5.11u
 XCwp12 cwtp cwbp cap_cmim w=5.11u l=5.11u
 XCwp13 cwtp cwbp cap_cmim w=5.11u l=5.11u
 XCwp14 cwtp cwbp cap_cmim w=5.11u l=5.11u
-XCwp15 cwtp cwbp cap_cmim w=5.11u l=4.97u                                                             $ short, for the group's wiring and the carry cycles' own charge
+XCwp15 cwtp cwbp cap_cmim w=5.11u l=5.03u                                                             $ short, for the group's wiring and the carry cycles' own charge
 XCwn0 cwtn cwbn cap_cmim w=5.11u l=5.11u
 XCwn1 cwtn cwbn cap_cmim w=5.11u l=5.11u
 XCwn2 cwtn cwbn cap_cmim w=5.11u l=5.11u
@@ -120,7 +120,7 @@ XCwn11 cwtn cwbn cap_cmim w=5.11u l=5.11u
 XCwn12 cwtn cwbn cap_cmim w=5.11u l=5.11u
 XCwn13 cwtn cwbn cap_cmim w=5.11u l=5.11u
 XCwn14 cwtn cwbn cap_cmim w=5.11u l=5.11u
-XCwn15 cwtn cwbn cap_cmim w=5.11u l=4.97u
+XCwn15 cwtn cwbn cap_cmim w=5.11u l=5.03u
 XMwtip cwtp ph2e vcmi vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u     $ 4 um left a phase 2 wrap move 60 mV short 3.5 ns in, at ss_cold
 XMwtin cwtn ph2e vcmi vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMwtsp cwtp ph1 sump vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u

@@ -17,10 +17,10 @@ GRID = 10              # eight active rows and columns inside a ring of dummies
 # that every group's centroid is the array's
 COLUMNS = ["ap", "an", "wp", "wn", "wn", "wp", "an", "ap"]
 
-# The wiring of a wrap group couples its bottom plates to the summing node, so a carry moved
-# 0.04 unit more than sixteen array steps, less the carry cycles' own charge of about 0.005 unit.
-# One unit of each group is drawn short to take back the difference.
-TRIM_L = 4.97
+# A wrap group's wiring couples its bottom plates to its top plates about 0.9 fF more than
+# sixteen array units, and the carry cycles bring about 0.005 unit less than the group. One unit
+# of each group is drawn short to take back the difference.
+TRIM_L = 5.03
 TRIMMED = ((6, 8), (5, 8))
 TOP_NET = {"ap": "sump", "an": "sumn", "wp": "cwtp", "wn": "cwtn"}
 
@@ -75,11 +75,15 @@ def array(kit):
                 rect(cell, METAL[3], tx - 0.1, low, tx + 0.1, y + 0.145)
                 bottom.setdefault(name, []).append(snap(tx))
         else:
-            # wrap bottom plates: the column's plates joined at their edges, clear of the top-plate
-            # strip, so that the group carries no more plate-to-plate wiring than sixteen units
-            for y0 in (Y[k] + 5.11 for k in range(1, 8)):
-                rect(cell, METAL[5], x - 0.5, y0, x + 0.3, y0 + PITCH_Y - UNIT)
-                rect(cell, METAL[5], x + 4.81, y0, x + 5.61, y0 + PITCH_Y - UNIT)
+            # wrap bottom plates: the column's plates joined at their edges on Metal4, clear of the
+            # top-plate strip. Joins on Metal5 coupled 0.45 fF a side more into the top plates than
+            # the array's units see, and that excess does not follow the cmim corner as the trim does.
+            for k in range(1, 8):
+                low_via, high_via = Y[k] + 5.41, Y[k + 1] - 0.3
+                for jx in (x - 0.3, x + 5.41):
+                    cut(cell, 4, jx, low_via)
+                    cut(cell, 4, jx, high_via)
+                    rect(cell, METAL[4], jx - 0.15, low_via - 0.15, jx + 0.15, high_via + 0.15)
             net = "cwbp" if kind == "wp" else "cwbn"
             if c == 4:
                 # joined to its twin across the gap between them
