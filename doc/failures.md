@@ -136,14 +136,18 @@ in the other, so the division followed the wrap level. Twice the pmos on the cop
 
 The reset switches of the wrap top plates are now 12 um wide and the wrap drivers' pmos 64 um, in the schematic and
 the drawing. On the drawn cell the part at ph1's fall is then 0.001 unit at ff_cold, and the carry cycles brought
-0.0052, 0.0045, 0.0049 and 0.0070 unit too little, so the trimmed unit was redrawn 4.97 um long to match. The net
-wrap error is now +0.0005, -0.0018, -0.0021 and +0.0022 unit over the same corners (plain model runs at df380a6).
-What is left is mostly the group's own ratio. Its wiring exceeds that of sixteen units by 0.8 fF on the positive
-side and 1.8 fF on the negative, a fixed amount, while the trim is cut from cmim, which moves with the capacitor
-corner, so the ratio's share changes by 0.0065 unit from the wcs to the bcs corners. At tt, ss_hot, ss_cold and
-ff_cold the wrap testbench at df380a6 (`signoff sim signoff/dsm.toml wrap`) reads a worst charge of 0.099, 0.081,
-0.081 and 0.123 unit, an OTA1 peak of 0.25, 0.29, 0.31 and 0.26 V, and x1's settling at 0.024, 0.077, 0.078 and
-0.029 unit, so the stretch row on x1 now holds at ss_cold too. The int1_sc configuration passes DRC, LVS and its row (0.022 to 0.030 unit).
+0.0052, 0.0045, 0.0049 and 0.0070 unit too little. With the trimmed unit redrawn 4.97 um long the net wrap error
+came to +0.0005, -0.0018, -0.0021 and +0.0022 unit (plain model runs at df380a6). Most of that spread was the
+group's own ratio. Its wiring coupled the bottom plates to the top plates 0.8 fF more than sixteen array units on
+the positive side and 1.8 fF more on the negative. That excess is fixed, while the trim is cut from cmim, which
+moves with the capacitor corner, so the ratio's share changed by 0.0065 unit from the wcs to the bcs corners.
+
+**Wrap plates joined beside the top-plate strip.** Each wrap column's plates were joined at both edges on Metal5,
+which coupled into the top plates about 0.45 fF a side more than the array's units see. They are now joined on
+Metal4 below the plates, which leaves an excess of 0.36 fF on the positive side and 1.36 fF on the negative, and
+the trimmed unit is 5.03 um long. The net wrap error is +0.0008, -0.0005, -0.0008 and +0.0014 unit at tt, ss_hot,
+ss_cold and ff_cold (plain model runs at 857aa2b). Where the negative group's remaining 1 fF over the positive one
+comes from was not found. The int1_sc configuration passes DRC, LVS and its row (0.022 to 0.030 unit) at 857aa2b.
 
 ## Second integrator
 
