@@ -7,13 +7,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.selector_reference import Outputs, SelectorChecker, SelectorReference, ones  # noqa: E402
+from measure.selector_reference import SIGN_BITS, Outputs, SelectorChecker, SelectorReference, ones  # noqa: E402
 
 BUILD = ROOT / "build" / "selector"
 SIMULATION = BUILD / "selector.vvp"
 SEED = 7
 RESET_CYCLES = 10
 RANDOM_CYCLES = 4000
+RESET_REPEATS = 4
 DEPTH = 1 << 16
 
 TESTBENCH = """module selector_tb;
@@ -26,13 +27,14 @@ TESTBENCH = """module selector_tb;
     logic        wcar;
     logic [4:0]  code;
     logic        chop;
+    logic        chop_next;
     logic [16:0] stimulus [0:DEPTH-1];
     string       stimulus_path;
     string       response_path;
     int          cycles;
     int          response;
 
-    selector dut (.clks, .rst, .t, .sel, .wlev, .wcar, .code, .chop);
+    selector dut (.clks, .rst, .t, .sel, .wlev, .wcar, .code, .chop, .chop_next);
 
     initial begin
         if (!$value$plusargs("stimulus=%s", stimulus_path) || !$value$plusargs("response=%s", response_path)
@@ -44,7 +46,7 @@ TESTBENCH = """module selector_tb;
             {rst, t} = stimulus[n];
             #5 clks = 1'b1;
             #5 clks = 1'b0;
-            $fwrite(response, "%b %b %b %b %b\\n", sel, wlev, wcar, code, chop);
+            $fwrite(response, "%b %b %b %b %b %b\\n", sel, wlev, wcar, code, chop, chop_next);
         end
         $fclose(response);
         $finish;
@@ -123,19 +125,28 @@ def stimulus(seed):
             t ^= 1 << draw.randrange(16)
         source.apply(t)
 
+    # reset while the sign is set, and the first decisions after it
+    for _ in range(RESET_REPEATS):
+        while not source.model.chop:
+            source.level(draw.randrange(-8, 9))
+        for _ in range(3):
+            source.apply(draw.getrandbits(16), rst=1)
+        for _ in range(SIGN_BITS + 2):
+            source.level(draw.randrange(-8, 9))
+
     return source.vectors
 
 
 def read_response(line):
     """One cycle of outputs in binary, and the count of its unknown bits."""
     words = line.split()
-    if [len(word) for word in words] != [16, 1, 1, 5, 1] or set("".join(words)) - set("01xXzZ"):
+    if [len(word) for word in words] != [16, 1, 1, 5, 1, 1] or set("".join(words)) - set("01xXzZ"):
         raise ValueError(f"garbled response line {line!r}")
     unknown = sum(letter in "xXzZ" for word in words for letter in word)
     if unknown:
         return None, unknown
-    sel, wlev, wcar, code, chop = (int(word, 2) for word in words)
-    return Outputs(sel, wlev, wcar, code, chop), 0
+    sel, wlev, wcar, code, chop, chop_next = (int(word, 2) for word in words)
+    return Outputs(sel, wlev, wcar, code, chop, chop_next), 0
 
 
 def check(vectors, responses):
@@ -156,13 +167,13 @@ def check(vectors, responses):
 
         # reset clears every output
         if rst:
-            if outputs != Outputs(0, 0, 0, 0, step.outputs.chop):
+            if outputs != Outputs(0, 0, 0, 0, step.outputs.chop, step.outputs.chop_next):
                 fail(cycle, f"not cleared by reset: {outputs}")
             checker = SelectorChecker()
             continue
 
         # against the reference
-        for name in ("sel", "wlev", "wcar", "code", "chop"):
+        for name in ("sel", "wlev", "wcar", "code", "chop", "chop_next"):
             if getattr(outputs, name) != getattr(step.outputs, name):
                 fail(cycle, f"{name} {getattr(outputs, name):#x}, reference {getattr(step.outputs, name):#x}")
         if ones(outputs.sel) != step.accumulator:

@@ -13,6 +13,7 @@ class Outputs:
     wcar: int
     code: int
     chop: int = 0
+    chop_next: int = 0
 
 
 @dataclass(frozen=True)
@@ -44,6 +45,11 @@ def chop_bit(sign):
     return sign >> (SIGN_BITS - 1) & 1
 
 
+def next_chop_bit(sign):
+    """The sign of the decision after next, which the register holds one place below chop."""
+    return sign >> (SIGN_BITS - 2) & 1
+
+
 def ones(word):
     return bin(word).count("1")
 
@@ -62,7 +68,7 @@ class SelectorReference:
         self.accumulator = 0
         self.pointers = [0, 0]
         self.sign = SIGN_SEED
-        self.outputs = Outputs(0, 0, 0, 0, chop_bit(self.sign))
+        self.outputs = Outputs(0, 0, 0, 0, chop_bit(self.sign), next_chop_bit(self.sign))
 
     @property
     def chop(self):
@@ -89,7 +95,8 @@ class SelectorReference:
             self.pointers[parity] = (self.pointers[parity] + counts[parity]) % HALF
 
         self.sign = next_sign(self.sign)
-        self.outputs = Outputs(sel, int(self.accumulator >= HALF), int(carry != 0), code, self.chop)
+        self.outputs = Outputs(sel, int(self.accumulator >= HALF), int(carry != 0), code, self.chop,
+                               next_chop_bit(self.sign))
         return Step(self.outputs, self.accumulator, carry)
 
 
@@ -103,7 +110,7 @@ class SelectorChecker:
 
     def check(self, outputs):
         """Failed rules of one cycle after reset, as a list of short names."""
-        for name, bits in (("sel", UNITS), ("wlev", 1), ("wcar", 1), ("code", 5), ("chop", 1)):
+        for name, bits in (("sel", UNITS), ("wlev", 1), ("wcar", 1), ("code", 5), ("chop", 1), ("chop_next", 1)):
             _word(getattr(outputs, name), bits, name)
         if outputs.code > UNITS:
             raise ValueError(f"code {outputs.code} is above {UNITS}")
@@ -133,6 +140,10 @@ class SelectorChecker:
             if sum(units) != counts[parity] or any(not units[u] for u in run):
                 failed.append("rotation even" if parity == 0 else "rotation odd")
             self.pointers[parity] = (self.pointers[parity] + sum(units)) % HALF
+
+        # the sign announced a cycle ahead
+        if self.previous.chop_next != outputs.chop:
+            failed.append("chop next")
 
         # chop sign, s[n + 15] = s[n] xor s[n + 1], and never stuck
         self.signs = (self.signs + [outputs.chop])[-(SIGN_BITS + 1):]

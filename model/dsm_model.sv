@@ -36,7 +36,8 @@ module dsm_model (
         .wlev(wlev),
         .wcar(wcar),
         .code(code),
-        .chop(chop)
+        .chop(chop),
+        .chop_next()
     );
 
     // capacitors in use

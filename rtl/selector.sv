@@ -6,7 +6,8 @@ module selector (
     output logic        wlev,
     output logic        wcar,
     output logic [4:0]  code,
-    output logic        chop
+    output logic        chop,
+    output logic        chop_next
 );
 
     function automatic logic [4:0] ones(input logic [15:0] word);
@@ -42,13 +43,15 @@ module selector (
     logic [7:0]  odd_pointer;
 
     // chop sign
-    // The comparators decide on a swapped input and swapped ladder while chop is set, so
-    // each decision is inverted here. chop still holds the sign of that decision at the edge.
+    // The quantizer swaps to chop_next in phase 2, after its comparators have decided, so the
+    // sign of the next decision is known a cycle ahead. chop is the sign of the decision that this
+    // edge samples, and the XOR undoes it with that sign.
     logic [14:0] sign;
     logic [15:0] decision;
 
-    assign chop     = sign[14];
-    assign decision = t ^ {16{chop}};
+    assign chop      = sign[14];
+    assign chop_next = sign[13];
+    assign decision  = t ^ {16{chop}};
 
     // bubble correction
     // A three-input majority removes every isolated bubble and keeps a clean code as it is.

@@ -1,6 +1,6 @@
 module selector_cosim (
     input  wire [17:0] din,
-    output wire [23:0] dout
+    output wire [24:0] dout
 );
 
     selector core (
@@ -11,7 +11,8 @@ module selector_cosim (
         .wlev (dout[16]),
         .wcar (dout[17]),
         .code (dout[22:18]),
-        .chop (dout[23])
+        .chop (dout[23]),
+        .chop_next (dout[24])
     );
 
 endmodule

@@ -131,3 +131,40 @@ def test_checker_catches_wrong_chop_sequence():
         if n == 30:
             checker = SelectorChecker()
     assert "chop sequence" in found
+
+
+def test_next_chop_is_the_following_chop():
+    model = SelectorReference()
+    model.step(0, rst=1)
+    steps = [model.step(0xFFFF * model.chop) for _ in range(60)]
+    assert all(now.outputs.chop_next == after.outputs.chop for now, after in zip(steps, steps[1:]))
+    assert [step.outputs.chop_next for step in steps[:14]] == [0] * 12 + [1, 0]
+
+
+def test_reset_clears_both_signs():
+    model = SelectorReference()
+    while not model.chop:
+        model.step(0xFFFF * model.chop)
+    assert model.step(0x00FF, rst=1).outputs == Outputs(0, 0, 0, 0, 0, 0)
+    assert model.chop == 0
+
+
+def test_first_decisions_after_reset_are_not_inverted():
+    model = SelectorReference()
+    while not model.chop:
+        model.step(0)
+    model.step(0xFFFF, rst=1)
+    assert [model.step(thermometer(12)).outputs.code for _ in range(3)] == [12, 12, 12]
+
+
+def test_checker_catches_wrong_next_chop():
+    model, checker = SelectorReference(), SelectorChecker()
+    model.step(0, rst=1)
+    found = []
+    for n in range(30):
+        outputs = model.step(0xFFFF * model.chop).outputs
+        if n == 20:
+            outputs = Outputs(outputs.sel, outputs.wlev, outputs.wcar, outputs.code, outputs.chop, 1 - outputs.chop_next)
+        found.append(checker.check(outputs))
+    assert found[21] == ["chop next"]
+    assert all(not failed for n, failed in enumerate(found) if n != 21)
