@@ -52,8 +52,8 @@ VLAT lat_source 0 pulse(0 {{vdd}} {lat_rise} 50p 50p {{period/2-50p}} {{period}}
 RLAT lat_source lat 50
 
 {inputs}
-XCENTRE inp_centre inn_centre tp0 tn0 lat q_centre vbpre vdd_centre 0 comparator
-XOUTER inp_outer inn_outer tp7 tn7 lat q_outer vbpre vdd_outer 0 comparator
+XCENTRE inp_centre inn_centre tp0 tn0 lat vdd_centre q_centre vbpre vdd_centre 0 comparator
+XOUTER inp_outer inn_outer tp7 tn7 lat vdd_outer q_outer vbpre vdd_outer 0 comparator
 CQCENTRE q_centre 0 5f
 CQOUTER q_outer 0 5f
 

@@ -5,33 +5,76 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure import transient  # noqa: E402
+from measure import thresholds, transient  # noqa: E402
 
 PERIOD = 14.2e-9
 START = 5e-9
 LSB = 0.0375
 TAPS = [f"tp{k}" for k in range(8)] + [f"tn{k}" for k in range(8)]
-NAMES = ["ph1", "chop", "yp", "yn", "cyp", "cyn", "short", "vrefp", "vrefn", "top", "bottom", "ip", "in",
-         *TAPS, *(f"q{k}" for k in range(16))]
+NAMES = ["ph1", "chop", "yp", "yn", "cyp", "cyn", "short", "vrefp", "vrefn", "clks", "ph2", "lat", "sign", "enable",
+         "equaliseb", "top", "bottom", "ip", "in", *TAPS, *(f"q{k}" for k in range(16))]
 
 # chop and y of each cycle from 2 on, as the deck drives them
-CHOP = {2: 0, 3: 0, 4: 1, 5: 1, 6: 1, 7: 0, 8: 1, 9: 0}
-CODE = {2: 2, 3: 2, 4: 2, 5: 2, 6: 2, 7: 2, 8: 6, 9: -6}
+CHOP = {2: 0, 3: 0, 4: 1, 5: 1, 6: 1, 7: 0, 8: 1, 9: 0, 10: 0, 11: 0, 12: 0}
+CODE = {2: 2, 3: 2, 4: 2, 5: 2, 6: 2, 7: 2, 8: 6, 9: -6, 10: -6, 11: -3, 12: -3}
 
-# each swap cycle against a settled cycle of the same state and the same y
+# each swap cycle, and the cycle of a 3 LSB step, against a settled cycle of the same state and y
 SWAPS = {4: 6, 7: 3}
+STEPS = {11: 12}
 SETTLED = {0: 3, 1: 6}
 
 
-def phase1_ends(time, phase1, vdd):
+def phase1_ends(time, phase1, vdd, cycles=CHOP):
     falls = transient.crossings(time, phase1, vdd / 2, rising=False)
     ends = {}
-    for cycle in CHOP:
+    for cycle in cycles:
         inside = falls[(falls > START + cycle * PERIOD) & (falls < START + (cycle + 1) * PERIOD)]
         if inside.size != 1:
             raise ValueError(f"{inside.size} ends of phase 1 in cycle {cycle}")
         ends[cycle] = inside[0]
     return ends
+
+
+def absorbed_rms(errors):
+    """Rms of sixteen threshold errors after the best-fit gain, which the loop absorbs."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != (thresholds.COUNT,) or not np.all(np.isfinite(errors)):
+        raise ValueError("sixteen finite threshold errors are needed")
+    nominal = np.asarray(thresholds.NOMINAL)
+    gain = np.dot(errors, nominal) / np.dot(nominal, nominal)
+    return float(np.sqrt(np.mean((errors - gain * nominal) ** 2)))
+
+
+def pair_errors(columns, vdd, swaps=SWAPS, steps=STEPS, chops=CHOP):
+    """Threshold errors left by the taps when phase 1 ends, in volts read on y, for swap and step cycles.
+
+    columns holds time, ph1, chop and the sixteen taps. Each threshold is its comparator's pair
+    difference (refp - refn), compared with the same pair in the settled cycle given for each cycle.
+    """
+    time = columns["time"]
+    cycles = sorted(set(swaps) | set(swaps.values()) | set(steps) | set(steps.values()))
+    ends = phase1_ends(time, columns["ph1"], vdd, cycles)
+    states = transient.logic_word(time, [columns["chop"]], vdd, [ends[cycle] for cycle in cycles])
+    state = {cycle: int(value) for cycle, value in zip(cycles, states)}
+    for cycle in cycles:
+        if cycle in chops and state[cycle] != chops[cycle]:
+            raise ValueError(f"chop is {state[cycle]} in cycle {cycle}, not {chops[cycle]}")
+
+    found = {}
+    for kind, pairs in (("swap", swaps), ("step", steps)):
+        found[kind] = {}
+        for cycle, settled in pairs.items():
+            if state[cycle] != state[settled]:
+                raise ValueError(f"cycles {cycle} and {settled} are in different chop states")
+            sign = 1 if state[cycle] == 0 else -1
+            errors = []
+            for k in range(thresholds.COUNT):
+                refp, refn = thresholds.references(k)
+                pair = columns[refp] - columns[refn]
+                now, final = transient.sample(time, pair, [ends[cycle], ends[settled]])
+                errors.append(sign * (now - final))
+            found[kind][cycle] = errors
+    return found
 
 
 def driver_resistances(data, instant, state):
@@ -46,6 +89,34 @@ def driver_resistances(data, instant, state):
     return (at["top"] - at["vrefn"]) / sink, (at["vrefp"] - at["bottom"]) / source
 
 
+def latch_timing(data, vdd):
+    """Sign latch opening after lat rises, and its closing ahead of the next clks edge, each cycle."""
+    time = data["time"]
+    after = START + 2 * PERIOD
+    opens = transient.crossings(time, data["enable"], vdd / 2)
+    closes = transient.crossings(time, data["enable"], vdd / 2, rising=False)
+    latches = transient.crossings(time, data["lat"], vdd / 2)
+    clocks = transient.crossings(time, data["clks"], vdd / 2)
+    opens = opens[opens > after]
+    closes = closes[closes > opens[0]] if opens.size else closes[:0]
+    opens = opens[:closes.size + 1][opens[:closes.size + 1] < closes[-1]] if closes.size else opens[:0]
+    latches = latches[(latches > after) & (latches < time[-1] - PERIOD / 2)]
+    clocks = clocks[clocks > after]
+    if opens.size != closes.size or opens.size < len(CHOP) - 1 or np.any(closes < opens):
+        raise ValueError(f"{opens.size} openings and {closes.size} closings of the sign latch")
+    delays, margins = [], []
+    for start, end in zip(opens, closes):
+        latch = latches[latches < start]
+        following = clocks[clocks > end]
+        if latch.size == 0 or following.size == 0:
+            continue
+        delays.append(start - latch[-1])
+        margins.append(following[0] - end)
+    if len(margins) < len(CHOP) - 2:
+        raise ValueError(f"only {len(margins)} sign latch cycles lie between lat and clks edges")
+    return np.array(delays), np.array(margins)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -58,6 +129,9 @@ def main():
     chops = transient.logic_word(time, [data["chop"]], vdd, instants)
     if list(chops) != list(CHOP.values()):
         raise ValueError(f"chop ran {list(chops)}, not {list(CHOP.values())}")
+    signs = transient.logic_word(time, [data["sign"]], vdd, instants)
+    if list(signs) != list(chops):
+        raise ValueError(f"the latched sign ran {list(signs)} at the latch instants, not chop's {list(chops)}")
     decided = np.array(instants) + 3e-9
     errors = 0
     for cycle, at, chop in zip(CHOP, decided, chops):
@@ -75,18 +149,21 @@ def main():
             worst = max(worst, abs(now - final))
     print(f"tap_settling_mv = {1e3 * worst:.5f}")
 
-    # the same for each pair's difference, which sets the threshold
-    worst = 0.0
-    for swap, settled in SWAPS.items():
-        for k in range(8):
-            pair = data[f"tp{k}"] - data[f"tn{k}"]
-            now, final = transient.sample(time, pair, [ends[swap], ends[settled]])
-            worst = max(worst, abs(now - final))
-    print(f"threshold_settling_mv = {1e3 * worst:.5f}")
+    # thresholds left by the taps, raw and after the absorbed gain
+    found = pair_errors(data, vdd)
+    print(f"threshold_settling_mv = {1e3 * max(np.max(np.abs(e)) for e in found['swap'].values()):.5f}")
+    print(f"pair_swap_rms_mv = {1e3 * max(absorbed_rms(e) for e in found['swap'].values()):.5f}")
+    print(f"pair_step_rms_mv = {1e3 * max(absorbed_rms(e) for e in found['step'].values()):.5f}")
 
-    # bus against its value late in phase 2
+    # bus against its value late in phase 2, or just before the sign latch opens if the sign changes
     bus = data["cyp"] - data["cyn"]
     held = np.array([START + (cycle + 1) * PERIOD - 0.5e-9 for cycle in CHOP])
+    opens = transient.crossings(time, data["enable"], vdd / 2)
+    index = np.searchsorted(opens, instants)
+    if index.max() >= opens.size or np.any(opens[index] > held):
+        raise ValueError("the sign latch did not open in every phase 2")
+    flips = transient.logic_word(time, [data["sign"]], vdd, held) != signs
+    held = np.where(flips, opens[index] - 0.1e-9, held)
     settling = transient.settling_error(time, bus, np.array(instants), held, LSB)
     print(f"bus_settling_lsb = {np.max(np.abs(settling)):.5f}")
     swaps = [index for index, cycle in enumerate(CHOP) if cycle in SWAPS or cycle in (8, 9)]
@@ -102,6 +179,18 @@ def main():
     widths = falls - rises
     print(f"short_ns = {1e9 * widths.min():.4f}")
     print(f"short_max_ns = {1e9 * widths.max():.4f}")
+
+    # sign latch and equaliser
+    delays, margins = latch_timing(data, vdd)
+    print(f"sign_latch_after_lat_ns = {1e9 * delays.min():.4f}")
+    print(f"sign_latch_margin_ns = {1e9 * margins.min():.4f}")
+    starts = transient.crossings(time, data["equaliseb"], vdd / 2, rising=False)
+    stops = transient.crossings(time, data["equaliseb"], vdd / 2)
+    starts, stops = starts[starts > START + 2 * PERIOD], stops[stops > START + 2 * PERIOD]
+    if starts.size != 4 or stops.size != 4 or np.any(stops < starts):
+        raise ValueError(f"{starts.size} equaliser pulses after reset, not 4")
+    print(f"equalise_ns = {1e9 * (stops - starts).min():.4f}")
+    print(f"equalise_max_ns = {1e9 * (stops - starts).max():.4f}")
 
     # end drivers in both states
     total, difference = 0.0, 0.0

@@ -1,4 +1,4 @@
-.subckt comparator inp inn refp refn lat q vbpre vdd vss
+.subckt comparator inp inn refp refn lat equaliseb q vbpre vdd vss
 
 * preamp pairs
 * each pair sets one input against its own tap, so near a decision both pairs sit
@@ -21,6 +21,11 @@ XMP1 outp vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.7p ps=21.36u pd=
 XMP2 outn vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 XRL1 vdd outp vss rppd w=0.5u l=77u b=0   $ 40 kohm, gain 4 at tt and 6 at ss_cold
 XRL2 vdd outn vss rppd w=0.5u l=77u b=0
+
+* equaliser
+* shorts the preamp outputs while the ladder and the bus swap, so that the outputs do not swing
+* through the old decision and the input devices draw little gate charge from the taps
+XMEQ outp equaliseb outn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ about 1.5 kohm near vdd, against the 40 kohm loads
 
 * strongarm latch
 XML tailx lat vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ decision in 0.7 ns at ss_cold

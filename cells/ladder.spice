@@ -1,7 +1,7 @@
-.subckt ladder vrefp vrefn vcm chop tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vdd vss
+.subckt ladder vrefp vrefn vcm sign tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vdd vss
 
 * end drivers
-* the top end sits at vrefp and the bottom end at vrefn while chop is low, and the two swap while it
+* the top end sits at vrefp and the bottom end at vrefn while sign is low, and the two swap while it
 * is high, so every threshold changes sign with the y bus. The two drivers of a state add 35 to 71 ohm
 * over the corners. Each end's outer unit is 27 ohm short, about half of the drivers' mean, so the
 * outer thresholds stay within about 0.5 mV of nominal at every corner.
@@ -13,14 +13,14 @@ XMBN bottom gbottom vrefn vss sg13_lv_nmos w=52u l=0.13u ng=13 as=9.52p ad=9.52p
 * gate drive
 * the bottom gate's first stage is an always-on transmission gate in place of an inverter, so both
 * gates move together and the swap kicks little charge into vcm
-XMI1N chopb chop vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMI1P chopb chop vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMG1N chopt vdd chop vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ same drive as the inverter beside it
-XMG1P chopt vss chop vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMI2N gtop chopb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u   $ 0.35 pF of driver gates in about 0.1 ns
-XMI2P gtop chopb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
-XMI3N gbottom chopt vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-XMI3P gbottom chopt vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+XMI1N signb sign vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMI1P signb sign vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMG1N signt vdd sign vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ same drive as the inverter beside it
+XMG1P signt vss sign vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMI2N gtop signb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u   $ 0.35 pF of driver gates in about 0.1 ns
+XMI2P gtop signb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+XMI3N gbottom signt vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMI3P gbottom signt vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
 
 * string
 * 4 x 3.86 um units: four times the first cut's area, with l stretched against the halved end

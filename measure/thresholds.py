@@ -64,7 +64,7 @@ def deck(header, netlist, vdd, common_mode_v):
     for k in range(COUNT):
         refp, refn = references(k)
         comparators.append(f"Vap{k} ip{k} cyp 0\nVan{k} cyn in{k} 0\n"
-                           f"xcmp{k} ip{k} in{k} {refp} {refn} 0 q{k} vbpre vdd 0 comparator\n"
+                           f"xcmp{k} ip{k} in{k} {refp} {refn} 0 vdd q{k} vbpre vdd 0 comparator\n"
                            f"Cq{k} q{k} 0 5f")
     outputs = " ".join(f"v(xcmp{k}.outp) v(xcmp{k}.outn)" for k in range(COUNT))
     return f"""* quantizer thresholds in both chop states
