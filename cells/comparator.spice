@@ -13,19 +13,20 @@ XMT1 tail1 vbpre vss vss sg13_lv_nmos w=6u l=1u ng=2 as=2.04p ad=1.02p ps=13.36u
 XMT2 tail2 vbpre vss vss sg13_lv_nmos w=6u l=1u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
 
 * loads
-* the pmos sources carry five sixths of the current, so 40 kohm sets the gain
-* while dropping only 0.25 to 0.3 V, which keeps the latch inputs high at 1.08 V
+* the pmos sources carry five sixths of the current, so the resistors set the gain while dropping
+* little, which keeps the latch inputs high at 1.08 V. 20 kohm rather than 40 halves the gain and the
+* outputs' recovery time after a swap, which the taps follow (0.14 against 0.012 mV at ss_cold).
 XMB vbp vbpre vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 5 uA
 XMPB vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ one fifth of a load
 XMP1 outp vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u   $ 25 uA
 XMP2 outn vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
-XRL1 vdd outp vss rppd w=0.5u l=77u b=0   $ 40 kohm, gain 4 at tt and 6 at ss_cold
-XRL2 vdd outn vss rppd w=0.5u l=77u b=0
+XRL1 vdd outp vss rppd w=0.5u l=38.5u b=0   $ 20 kohm
+XRL2 vdd outn vss rppd w=0.5u l=38.5u b=0
 
 * equaliser
 * shorts the preamp outputs while the ladder and the bus swap, so that the outputs do not swing
 * through the old decision and the input devices draw little gate charge from the taps
-XMEQ outp equaliseb outn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ about 1.5 kohm near vdd, against the 40 kohm loads
+XMEQ outp equaliseb outn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ about 1.5 kohm near vdd, against the 20 kohm loads
 
 * strongarm latch
 XML tailx lat vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ decision in 0.7 ns at ss_cold

@@ -170,11 +170,18 @@ Two long-channel inverters before the new pair give 0.24 ns of break before make
 **Timestep too small on the supply ramp.** With end units 3.47 um long the modulator stopped with a singular matrix
 at an internal node of the rppd unit next to vrefn. 3.45 um runs. The cause was not found.
 
-**Taps not settled after a swap (open).** At a swap all sixteen preamp outputs flip and settle with a time constant
-of about 1.4 ns, and as they fall the input devices' gate charge is drawn from the taps. When phase 1 ends the taps
-are still 1.4 to 3.9 mV from their settled values over the corners (quantizer testbench), against 0.03 mV. A swap
-early in phase 2 instead, tried on a copy of the quantizer testbench at ss_cold with the selector's next sign, left
-0.13 mV. It stands in signoff/pending.
+**Taps not settled after a swap.** With the swap early in phase 1, all sixteen preamp outputs flipped and
+settled with a time constant of about 1.4 ns, and when phase 1 ended the taps were still 1.4 to 3.9 mV from their
+settled values over the corners (quantizer testbench), against 0.03 mV. The selector now gives the next sign a cycle
+ahead, and a sign latch in the quantizer passes it to the ladder and the y swap about 1.5 ns into phase 2, once every
+decision is held, which brought the worst tap to 0.14 mV at ss_cold. The error did not come from the input devices'
+gate-drain capacitance alone. A probe run at ss_cold showed the taps on the high half of the string pulled down by
+18 mV 3 ns after the swap, while the ladder's end moved by 0.3 mV, so the currents of many taps added up along the
+string, and the tail node of each pair that the swap moves up followed the preamp outputs' slow recovery.
+Cross-coupled dummy devices that cancel the gate-drain capacitance made it worse (0.23 mV), and so did cascodes with
+their gates on vdd (0.83 mV), which leave the pairs' drains too low at ss_cold and slow to recover. A longer
+equaliser pulse also made it worse (0.20 mV for 2.2 ns against 0.14 mV for 1.5 ns), because the outputs then start
+their recovery later.
 
 **Static threshold error at ss_cold (open).** Without mismatch, at OTA2's output common mode, the thresholds' static
 error after the absorbed gain is 0.05 mV rms at tt and 0.36 to 0.38 mV at ss_cold, over the 0.3 mV goal. The two
