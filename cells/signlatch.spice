@@ -1,11 +1,11 @@
 .subckt signlatch next ph2 sign equaliseb vdd vss
 
-* the latch opens about 1 ns into phase 2, once every comparator's set-reset latch holds its
-* decision, and closes as ph2 falls. ph2 itself gates the enable: a delayed copy alone would keep
+* the latch opens 1.6 ns after lat rises at ss_cold, once every comparator's set-reset latch holds
+* its decision, and closes as ph2 falls. ph2 itself gates the enable: a delayed copy alone would keep
 * the latch open past clks, pass the selector's next sign into phase 1 and invert every decision.
 
 * phase 2 delayed
-XMP1N p1 ph2 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long, about 0.2 ns a stage
+XMP1N p1 ph2 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long, about 0.2 ns a stage at ss_cold
 XMP1P p1 ph2 vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP2N p2 p1 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP2P p2 p1 vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -33,7 +33,7 @@ XMKP1 held heldb k_p vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 XMKP2 k_p enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sign buffer
-XMSN sign heldb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ ladder gate drive, y swap logic and 40 fF of wire in about 60 ps
+XMSN sign heldb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ drives the ladder's gate drive, the y swap's logic and 40 fF of wire
 XMSP sign heldb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * sign delayed

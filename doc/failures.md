@@ -181,7 +181,10 @@ string, and the tail node of each pair that the swap moves up followed the pream
 Cross-coupled dummy devices that cancel the gate-drain capacitance made it worse (0.23 mV), and so did cascodes with
 their gates on vdd (0.83 mV), which leave the pairs' drains too low at ss_cold and slow to recover. A longer
 equaliser pulse also made it worse (0.20 mV for 2.2 ns against 0.14 mV for 1.5 ns), because the outputs then start
-their recovery later.
+their recovery later. What fixed it was a faster preamp. Comparator loads of 20 kOhm instead of 40 kOhm halve the
+gain and the outputs' recovery time, and the worst tap fell to 0.012 mV at ss_cold, with the sign latch opening
+0.4 ns earlier and a 0.8 ns equaliser pulse (copies of the quantizer testbench's run folder at ss_cold; 27 kOhm gave
+0.094 mV).
 
 **Static threshold error at ss_cold (open).** Without mismatch, at OTA2's output common mode, the thresholds' static
 error after the absorbed gain is 0.05 mV rms at tt and 0.36 to 0.38 mV at ss_cold, over the 0.3 mV goal. The two
