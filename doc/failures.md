@@ -189,8 +189,14 @@ gain and the outputs' recovery time, and the worst tap fell to 0.012 mV at ss_co
 **Static threshold error at ss_cold (open).** Without mismatch, at OTA2's output common mode, the thresholds' static
 error after the absorbed gain is 0.05 mV rms at tt and 0.36 to 0.38 mV at ss_cold, over the 0.3 mV goal. The two
 input pairs of each preamp sit at common modes that differ by the threshold, so their transconductances differ, and
-the difference between OTA2's output common mode and the ladder's centre then survives the swap. It stands in
-signoff/pending.
+the difference between OTA2's output common mode and the ladder's centre then survives the swap. An operating point
+of the outermost comparator at ss_cold shows the cause: with its gates at 0.41 V the low pair's tail node sits at
+54 mV, its tail device is in triode and carries 15.3 uA against the other tail's 25.8 uA. No tail device holds its
+current at 54 mV: at that voltage even a deep weak-inversion tail from a local bias carried a third less than at
+0.3 V. Three preamps were tried on a DC sweep of the sixteen thresholds in both chop states, run by hand
+outside the benches at ss_cold (0.5406 V of common mode, no mismatch), where the preamp as built reads 0.360 mV. Tails of the same current and twice the length gave 0.343 mV. Input pairs of twice the width gave
+0.275 mV, at twice the input capacitance on the bus that OTA2 drives, and were not taken. Cascodes on the pairs with
+their gates on vdd gave 0.404 mV. It stands in signoff/pending.
 
 **Bus floating through reset.** The y swap first held both pairs open with the bus shorted for the whole reset, so
 that every boost capacitor is charged before its switch first closes. The floating bus lost its common mode under
