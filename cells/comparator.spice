@@ -14,8 +14,8 @@ XMT2 tail2 vbpre vss vss sg13_lv_nmos w=6u l=1u ng=2 as=2.04p ad=1.02p ps=13.36u
 
 * loads
 * the pmos sources carry five sixths of the current, so the resistors set the gain while dropping
-* little, which keeps the latch inputs high at 1.08 V. 20 kohm rather than 40 halves the gain and the
-* outputs' recovery time after a swap, which the taps follow (0.14 against 0.012 mV at ss_cold).
+* little, which keeps the latch inputs high at 1.08 V. 20 kohm rather than 40 lowers the gain and
+* halves the outputs' recovery after a swap, which the taps follow (0.14 against 0.012 mV at ss_cold).
 XMB vbp vbpre vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 5 uA
 XMPB vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ one fifth of a load
 XMP1 outp vbp vdd vdd sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u   $ 25 uA
