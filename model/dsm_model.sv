@@ -37,7 +37,9 @@ module dsm_model (
         .wcar(wcar),
         .code(code),
         .chop(chop),
+        /* verilator lint_off PINCONNECTEMPTY */
         .chop_next()
+        /* verilator lint_on PINCONNECTEMPTY */
     );
 
     // capacitors in use
