@@ -155,16 +155,12 @@ def main():
     print(f"pair_swap_rms_mv = {1e3 * max(absorbed_rms(e) for e in found['swap'].values()):.5f}")
     print(f"pair_step_rms_mv = {1e3 * max(absorbed_rms(e) for e in found['step'].values()):.5f}")
 
-    # bus against its value late in phase 2, or just before the sign latch opens if the sign changes
+    # bus against its value late in phase 2, turned back where the sign latch has swapped it
     bus = data["cyp"] - data["cyn"]
     held = np.array([START + (cycle + 1) * PERIOD - 0.5e-9 for cycle in CHOP])
-    opens = transient.crossings(time, data["enable"], vdd / 2)
-    index = np.searchsorted(opens, instants)
-    if index.max() >= opens.size or np.any(opens[index] > held):
-        raise ValueError("the sign latch did not open in every phase 2")
     flips = transient.logic_word(time, [data["sign"]], vdd, held) != signs
-    held = np.where(flips, opens[index] - 0.1e-9, held)
-    settling = transient.settling_error(time, bus, np.array(instants), held, LSB)
+    final = transient.sample(time, bus, held) * np.where(flips, -1.0, 1.0)
+    settling = (transient.sample(time, bus, np.array(instants)) - final) / LSB
     print(f"bus_settling_lsb = {np.max(np.abs(settling)):.5f}")
     swaps = [index for index, cycle in enumerate(CHOP) if cycle in SWAPS or cycle in (8, 9)]
     print(f"bus_settling_swap_lsb = {np.max(np.abs(settling[swaps])):.5f}")
