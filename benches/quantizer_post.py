@@ -90,29 +90,23 @@ def driver_resistances(data, instant, state):
 
 
 def latch_timing(data, vdd):
-    """Sign latch opening after lat rises, and its closing ahead of the next clks edge, each cycle."""
+    """Sign latch opening after lat rises, and its closing ahead of the next clks edge, each cycle after reset."""
     time = data["time"]
     after = START + 2 * PERIOD
     opens = transient.crossings(time, data["enable"], vdd / 2)
     closes = transient.crossings(time, data["enable"], vdd / 2, rising=False)
     latches = transient.crossings(time, data["lat"], vdd / 2)
     clocks = transient.crossings(time, data["clks"], vdd / 2)
-    opens = opens[opens > after]
-    closes = closes[closes > opens[0]] if opens.size else closes[:0]
-    opens = opens[:closes.size + 1][opens[:closes.size + 1] < closes[-1]] if closes.size else opens[:0]
-    latches = latches[(latches > after) & (latches < time[-1] - PERIOD / 2)]
-    clocks = clocks[clocks > after]
-    if opens.size != closes.size or opens.size < len(CHOP) - 1 or np.any(closes < opens):
-        raise ValueError(f"{opens.size} openings and {closes.size} closings of the sign latch")
     delays, margins = [], []
-    for start, end in zip(opens, closes):
-        latch = latches[latches < start]
-        following = clocks[clocks > end]
-        if latch.size == 0 or following.size == 0:
+    for start in opens[opens > after]:
+        end, latch, clock = closes[closes > start], latches[latches < start], clocks[clocks > start]
+        if end.size == 0 or clock.size == 0:
             continue
+        if latch.size == 0 or latch[-1] < start - PERIOD / 2 or np.any(opens[opens > start] < end[0]):
+            raise ValueError(f"the sign latch opened at {start:g} s out of step with lat")
         delays.append(start - latch[-1])
-        margins.append(following[0] - end)
-    if len(margins) < len(CHOP) - 2:
+        margins.append(clock[0] - end[0])
+    if len(margins) < len(CHOP) - 1:
         raise ValueError(f"only {len(margins)} sign latch cycles lie between lat and clks edges")
     return np.array(delays), np.array(margins)
 

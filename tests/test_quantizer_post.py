@@ -81,3 +81,37 @@ def test_garbled_inputs_fail():
     data["chop"] = np.zeros_like(data["chop"])
     with pytest.raises(ValueError):
         post.pair_errors(data, VDD)
+
+
+def timing(close_after_clks=-0.3e-9):
+    """lat rises as phase 1 ends, the latch opens 1.2 ns later and closes close_after_clks from clks."""
+    time = np.arange(0, post.START + 13 * post.PERIOD, 0.01e-9)
+    phase = ((time - post.START) / post.PERIOD) % 1
+    clks_at = 0.02
+    close_at = clks_at + close_after_clks / post.PERIOD
+    opened = phase > 0.5 + 1.2e-9 / post.PERIOD
+    enable = opened | (phase < close_at) if close_at > 0 else opened & (phase < close_at + 1)
+    return {"time": time,
+            "lat": np.where((phase > 0.5) & (phase < 0.99), VDD, 0.0),
+            "clks": np.where((phase > clks_at) & (phase < 0.45), VDD, 0.0),
+            "enable": np.where(enable & (time > post.START), VDD, 0.0)}
+
+
+def test_latch_timing_reads_opening_and_margin():
+    delays, margins = post.latch_timing(timing(-0.3e-9), VDD)
+    assert np.allclose(delays, 1.2e-9, atol=0.02e-9)
+    assert np.allclose(margins, 0.3e-9, atol=0.02e-9)
+    delays, margins = post.latch_timing(timing(-0.6e-9), VDD)
+    assert np.allclose(margins, 0.6e-9, atol=0.02e-9)
+
+
+def test_latch_left_open_past_clks_reads_negative():
+    delays, margins = post.latch_timing(timing(0.3e-9), VDD)
+    assert np.allclose(margins, -0.3e-9, atol=0.02e-9)
+
+
+def test_latch_without_lat_fails():
+    data = timing()
+    data["lat"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        post.latch_timing(data, VDD)
