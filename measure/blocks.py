@@ -477,7 +477,7 @@ vin in 0 {VCM - 0.009375} ac -0.5
 vrp rp 0 {VCM + 0.009375}
 vrn rn 0 {VCM - 0.009375}
 vlat lat 0 0
-xcmp ip in rp rn lat q vbpre vdd 0 pop pon comparator
+xcmp ip in rp rn lat vdd q vbpre vdd 0 pop pon comparator
 cq q 0 5f
 
 .control
