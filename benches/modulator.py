@@ -74,8 +74,8 @@ Rinp vinp_src vinp 50
 Vinn vinn_src 0 pwl(0 0 100n {VCM - differential})
 Rinn vinn_src vinn 50
 
-xdsm vinp vinn clk rst vrefp vrefn vcm vcmi ibias clks {THERMOMETER} {SELECT} wlev wcar chop vdd 0 dsm
-xsel clks rst {THERMOMETER} {SELECT} wlev wcar {" ".join(CODE)} chop vdd 0 selector_cosim
+xdsm vinp vinn clk rst vrefp vrefn vcm vcmi ibias clks {THERMOMETER} {SELECT} wlev wcar chop_next vdd 0 dsm
+xsel clks rst {THERMOMETER} {SELECT} wlev wcar {" ".join(CODE)} chop chop_next vdd 0 selector_cosim
 
 .control
 save {" ".join(PROBES)}
@@ -95,8 +95,8 @@ def output_codes(data, vdd, cycles=CYCLES):
 def y_settling(data, vdd, cycles, bus="y"):
     """Settling error of y at each latch instant, in LSB, against its value late in phase 2.
 
-    The comparators' bus (cyp, cyn) is y with the chop sign, which holds from the start of phase 1 to
-    the next, so its error carries the same sign in both readings.
+    The comparators' bus (cyp, cyn) is y with the chop sign. The quantizer swaps it to the next
+    cycle's sign early in phase 2, so late in phase 2 the bus is turned back by that sign.
     """
     time = data["time"]
     latch = transient.crossings(time, data["v(xdsm.lat)"], vdd / 2)
@@ -108,7 +108,14 @@ def y_settling(data, vdd, cycles, bus="y"):
     # OTA2 holds y through phase 2, so its value just before the next phase 1 is the settled one
     held = phase1[following] - 0.5e-9
     differential = data[f"v(xdsm.{bus}p)"] - data[f"v(xdsm.{bus}n)"]
-    return transient.settling_error(time, differential, latch, held, LSB_Y)
+    if bus != "cy":
+        return transient.settling_error(time, differential, latch, held, LSB_Y)
+
+    # chop is the selector's register, which takes the next sign at clks
+    now = transient.logic_word(time, [data["v(chop)"]], vdd, latch)
+    after = transient.logic_word(time, [data["v(chop)"]], vdd, held + 1.5e-9)
+    final = transient.sample(time, differential, held) * np.where(now != after, -1.0, 1.0)
+    return (transient.sample(time, differential, latch) - final) / LSB_Y
 
 
 def main():

@@ -9,7 +9,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.blocks import FAILURE, PERIOD, VREFN, VREFP, WRAP_START  # noqa: E402
+from model.spice import FAILURE, PERIOD, VREFN, VREFP  # noqa: E402
+from model.wrap import WRAP_START  # noqa: E402
 
 PROBES = ["qdiff", "xdut.cwtp", "xdut.cwtn", "xdut.cwbp", "xdut.cwbn", "xdut.wq", "xdut.wqb", "xdut.wnx_d",
           "xdut.ph1dd", "ph1", "ph2e", "vrefp", "vrefn", "vcmi", "sump", "sumn"]

@@ -36,7 +36,10 @@ module dsm_model (
         .wlev(wlev),
         .wcar(wcar),
         .code(code),
-        .chop(chop)
+        .chop(chop),
+        /* verilator lint_off PINCONNECTEMPTY */
+        .chop_next()
+        /* verilator lint_on PINCONNECTEMPTY */
     );
 
     // capacitors in use

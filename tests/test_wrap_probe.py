@@ -7,7 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import wrap_probe  # noqa: E402
-from measure.blocks import PERIOD, VREFN, VREFP, WRAP_START  # noqa: E402
+from model.spice import PERIOD, VREFN, VREFP  # noqa: E402
+from model.wrap import WRAP_START  # noqa: E402
 
 EXTRACTED = """* extracted
 .subckt int1_sc cwtp cwtn sump sumn cwbp cwbn wq vrefp vdd

@@ -202,17 +202,33 @@ Two long-channel inverters before the new pair give 0.24 ns of break before make
 **Timestep too small on the supply ramp.** With end units 3.47 um long the modulator stopped with a singular matrix
 at an internal node of the rppd unit next to vrefn. 3.45 um runs. The cause was not found.
 
-**Taps not settled after a swap (open).** At a swap all sixteen preamp outputs flip and settle with a time constant
-of about 1.4 ns, and as they fall the input devices' gate charge is drawn from the taps. When phase 1 ends the taps
-are still 1.4 to 3.9 mV from their settled values over the corners (quantizer testbench), against 0.03 mV. A swap
-early in phase 2 instead, tried on a copy of the quantizer testbench at ss_cold with the selector's next sign, left
-0.13 mV. It stands in signoff/pending.
+**Taps not settled after a swap.** With the swap early in phase 1, all sixteen preamp outputs flipped and
+settled with a time constant of about 1.4 ns, and when phase 1 ended the taps were still 1.4 to 3.9 mV from their
+settled values over the corners (quantizer testbench), against 0.03 mV. The selector now gives the next sign a cycle
+ahead, and a sign latch in the quantizer passes it to the ladder and the y swap about 1.5 ns into phase 2, once every
+decision is held, which brought the worst tap to 0.14 mV at ss_cold. The error did not come from the input devices'
+gate-drain capacitance alone. A probe run at ss_cold showed the taps on the high half of the string pulled down by
+18 mV 3 ns after the swap, while the ladder's end moved by 0.3 mV, so the currents of many taps added up along the
+string, and the tail node of each pair that the swap moves up followed the preamp outputs' slow recovery.
+Cross-coupled dummy devices that cancel the gate-drain capacitance made it worse (0.23 mV), and so did cascodes with
+their gates on vdd (0.83 mV), which leave the pairs' drains too low at ss_cold and slow to recover. A longer
+equaliser pulse also made it worse (0.20 mV for 2.2 ns against 0.14 mV for 1.5 ns), because the outputs then start
+their recovery later. What fixed it was a faster preamp. Comparator loads of 20 kOhm instead of 40 kOhm halve the
+gain and the outputs' recovery time, and the worst tap fell to 0.012 mV at ss_cold, with the sign latch opening
+0.4 ns earlier and a 0.8 ns equaliser pulse (copies of the quantizer testbench's run folder at ss_cold; 27 kOhm gave
+0.094 mV).
 
 **Static threshold error at ss_cold (open).** Without mismatch, at OTA2's output common mode, the thresholds' static
 error after the absorbed gain is 0.05 mV rms at tt and 0.36 to 0.38 mV at ss_cold, over the 0.3 mV goal. The two
 input pairs of each preamp sit at common modes that differ by the threshold, so their transconductances differ, and
-the difference between OTA2's output common mode and the ladder's centre then survives the swap. It stands in
-signoff/pending.
+the difference between OTA2's output common mode and the ladder's centre then survives the swap. An operating point
+of the outermost comparator at ss_cold shows the cause: with its gates at 0.41 V the low pair's tail node sits at
+54 mV, its tail device is in triode and carries 15.3 uA against the other tail's 25.8 uA. No tail device holds its
+current at 54 mV: at that voltage even a deep weak-inversion tail from a local bias carried a third less than at
+0.3 V. Three preamps were tried on a DC sweep of the sixteen thresholds in both chop states, run by hand
+outside the benches at ss_cold (0.5406 V of common mode, no mismatch), where the preamp as built reads 0.360 mV. Tails of the same current and twice the length gave 0.343 mV. Input pairs of twice the width gave
+0.275 mV, at twice the input capacitance on the bus that OTA2 drives, and were not taken. Cascodes on the pairs with
+their gates on vdd gave 0.404 mV. It stands in signoff/pending.
 
 **Bus floating through reset.** The y swap first held both pairs open with the bus shorted for the whole reset, so
 that every boost capacitor is charged before its switch first closes. The floating bus lost its common mode under
