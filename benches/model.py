@@ -1,4 +1,3 @@
-import argparse
 import os
 import sys
 import tomllib
@@ -14,7 +13,8 @@ from model import run as model  # noqa: E402
 from model.capacitors import capacitors, summing_parasitic  # noqa: E402
 from model.parameters import parameters  # noqa: E402
 from model.spice import VREFN, VREFP, BlockError  # noqa: E402
-from model.thresholds import swap_and_step_errors, threshold_parameters  # noqa: E402
+from model.quantizer import absorbed_rms, swap_and_step_errors  # noqa: E402
+from model.thresholds import threshold_parameters  # noqa: E402
 from model.wrap import net_wrap_error  # noqa: E402
 
 ESTIMATES = ROOT / "model" / "estimates.toml"
@@ -37,8 +37,6 @@ ESTIMATED = ["cs2_f", "cf2_f", "cx_f", "cuf_f", "ota1_gain", "ota2_gain", "ota1_
              "noise_input_vrms", "noise_quantizer_vrms"]
 # measured once a corner and added to every sample's thresholds on their own cycles
 SWAP_STEP = ["threshold_swap_v", "threshold_step_v", "threshold_step_codes"]
-UNMEASURED = {"threshold_swap_v": [0.0] * 16, "threshold_step_v": [0.0] * 16, "threshold_step_codes": 1.0}
-UNMEASURED_NOTE = "swap-cycle and step-cycle thresholds: not measured, the model takes no change on those cycles"
 # not model parameters, but needed again by a sampled run
 SUPPORT = ["ota_in_cap_f", "ota2_out_cm_v"]
 ESTIMATE_NOTE = "noise: estimate from .noise, since the devices are silent in a transient"
@@ -49,23 +47,23 @@ def cpu_minutes():
     return (times.user + times.system + times.children_user + times.children_system) / 60
 
 
-def corner_estimates(corner, swap_step):
+def corner_estimates(corner):
     if not ESTIMATES.exists():
         raise SystemExit(f"{ESTIMATES} is missing, so a sampled run has no per-corner estimates")
     table = tomllib.loads(ESTIMATES.read_text())
     if corner not in table:
         raise SystemExit(f"{ESTIMATES} has no estimates for {corner}")
     entry = table[corner]
-    missing = [name for name in ESTIMATED + SUPPORT + (SWAP_STEP if swap_step else []) if name not in entry]
+    missing = [name for name in ESTIMATED + SUPPORT + SWAP_STEP if name not in entry]
     if missing:
         raise SystemExit(f"{ESTIMATES} lacks {', '.join(missing)} at {corner}")
     return entry
 
 
-def estimates_section(corner, params, support, swap_step):
+def estimates_section(corner, params, support):
     """The plain run's figures as a section of model/estimates.toml."""
     lines = [f"[{corner}]", f'source = "plain run of the model bench at {corner}"']
-    for name in ESTIMATED + SUPPORT + (SWAP_STEP if swap_step else []):
+    for name in ESTIMATED + SUPPORT + SWAP_STEP:
         value = params.get(name, support.get(name))
         if isinstance(value, list):
             lines.append(f"{name} = [{', '.join(repr(float(item)) for item in value)}]")
@@ -80,19 +78,11 @@ def tone(params_path, folder, cycles, amplitude, frequency, chop=True, seed=1):
     return spectrum.analyse(codes, fs=FS, tone_hz=frequency)
 
 
-def swap_and_step(header, netlist, folder, vdd, measured):
-    if not measured:
-        print(UNMEASURED_NOTE)
-        return dict(UNMEASURED)
-    return swap_and_step_errors(header, netlist, folder / "swap_step", vdd)
-
-
-def plain(folder, header, netlist, vdd, corner, measured):
+def plain(folder, header, netlist, vdd, corner):
     params, support, details = parameters(header, netlist, folder, vdd, corner, quantizer=False)
-    params.update(swap_and_step(header, netlist, folder, vdd, measured))
-    if not measured:
-        params["estimated"] = params["estimated"] + SWAP_STEP
-    (folder / "estimates.toml").write_text(estimates_section(corner, params, support, measured))
+    swap_step = swap_and_step_errors(header, netlist, folder / "swap_step", vdd)
+    params.update({name: swap_step[name] for name in SWAP_STEP})
+    (folder / "estimates.toml").write_text(estimates_section(corner, params, support))
     thresholds, found = threshold_parameters(header, netlist, folder, vdd, support["ota2_out_cm_v"])
     params.update(thresholds)
     params_path = folder / "model.params"
@@ -125,9 +115,9 @@ def plain(folder, header, netlist, vdd, corner, measured):
         print(f"{name} = {value:.4f}")
     print(f"threshold_static_rms_mv = {found['static_rms_v'] * 1e3:.4f}")
     print(f"threshold_offset_rms_mv = {np.sqrt(np.mean(np.square(found['offset_v']))) * 1e3:.4f}")
-    if measured:
-        print(f"threshold_swap_rms_mv = {np.sqrt(np.mean(np.square(params['threshold_swap_v']))) * 1e3:.4f}")
-        print(f"threshold_step_rms_mv = {np.sqrt(np.mean(np.square(params['threshold_step_v']))) * 1e3:.4f}")
+    print(f"threshold_swap_rms_mv = {absorbed_rms(params['threshold_swap_v']) * 1e3:.4f}")
+    print(f"threshold_step_rms_mv = {absorbed_rms(params['threshold_step_v']) * 1e3:.4f}")
+    print(f"threshold_step_codes = {params['threshold_step_codes']:g}")
     print(f"noise_input_uvrms = {params['noise_input_vrms'] * 1e6:.2f}")
     print(f"noise_quantizer_uvrms = {params['noise_quantizer_vrms'] * 1e6:.2f}")
     for part, value in noise["in_band_v2"].items():
@@ -152,8 +142,8 @@ def plain(folder, header, netlist, vdd, corner, measured):
     print(f"net_wrap_error_units = {net:.5f}")
 
 
-def sampled(folder, header, netlist, vdd, corner, seed, measured):
-    entry = corner_estimates(corner, measured)
+def sampled(folder, header, netlist, vdd, corner, seed):
+    entry = corner_estimates(corner)
     caps = capacitors(header, netlist, folder / "capacitors", vdd)
     thresholds, found = threshold_parameters(header, netlist, folder, vdd, entry["ota2_out_cm_v"])
     params = {name: entry[name] for name in ESTIMATED}
@@ -164,11 +154,7 @@ def sampled(folder, header, netlist, vdd, corner, seed, measured):
         "cp1_f": summing_parasitic(caps, entry["ota_in_cap_f"]),
         "estimated": ESTIMATED + SWAP_STEP,
     })
-    if measured:
-        params.update({name: entry[name] for name in SWAP_STEP})
-    else:
-        print(UNMEASURED_NOTE)
-        params.update(UNMEASURED)
+    params.update({name: entry[name] for name in SWAP_STEP})
     params.update(thresholds)
     params_path = folder / "model.params"
     model.write_params(params_path, params)
@@ -194,12 +180,6 @@ def sampled(folder, header, netlist, vdd, corner, seed, measured):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="model bench on block runs at the corner and sample")
-    parser.add_argument("--swap-step-unmeasured", action="store_true",
-                        help="take no threshold change on swap and step cycles, while the quantizer's clocked "
-                             "transient does not give it")
-    arguments = parser.parse_args()
-    measured = not arguments.swap_step_unmeasured
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -208,9 +188,9 @@ def main():
     seed = os.environ.get("SIGNOFF_SEED", "")
     try:
         if seed:
-            sampled(folder, header, netlist, vdd, corner, int(seed), measured)
+            sampled(folder, header, netlist, vdd, corner, int(seed))
         else:
-            plain(folder, header, netlist, vdd, corner, measured)
+            plain(folder, header, netlist, vdd, corner)
     except (BlockError, RuntimeError, ValueError, FileNotFoundError) as error:
         sys.exit(f"model bench failed: {error}")
     print(f"cpu_minutes = {cpu_minutes():.3f}")

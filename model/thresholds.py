@@ -253,12 +253,3 @@ def threshold_parameters(header, netlist, folder, vdd, common_mode):
         raise BlockError("thresholds: not sixteen thresholds")
     return {"threshold_static_v": [float(value) for value in found["static_v"]],
             "threshold_offset_v": [float(value) for value in found["offset_v"]]}, found
-
-
-def swap_and_step_errors(header, netlist, folder, vdd):
-    """Change of each threshold on a swap cycle and on a code step, in volts on y, with the step
-    that the change was read at.
-
-    Both come from the quantizer's clocked transient, once a corner, and are added to each
-    sample's static thresholds on those cycles only."""
-    raise NotImplementedError("the quantizer's clocked transient gives no swap-cycle or step-cycle thresholds yet")

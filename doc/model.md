@@ -171,12 +171,15 @@ the same corner (written by `model/estimates.py`, `make estimates`), and is list
 | `threshold_static_v`, `threshold_offset_v` | `threshold_swap_v`, `threshold_step_v`, `threshold_step_codes` |
 | | `wrap_error_up_units`, `wrap_error_down_units`, both noise estimates |
 
-The swap-cycle and step-cycle changes come from settling of the ladder, its drivers and the preamps,
-which mismatch hardly moves, and a clocked threshold search costs about 1 to 2.5 CPU-minutes, more than
-a whole sampled run. `model/thresholds.py` has their function, `swap_and_step_errors`, which raises
-until the quantizer's clocked transient gives them. Until then the bench runs with
-`--swap-step-unmeasured`, takes them as zero, lists them under `estimated` and prints that they were not
-measured.
+The swap-cycle and step-cycle changes come from settling of the ladder, its drivers, the sign latch and
+the preamps, which mismatch hardly moves, and a clocked threshold search costs about 1 to 2.5
+CPU-minutes, more than a whole sampled run. The plain run therefore runs the quantizer testbench's own
+deck (`benches/quantizer.sp`) on the sign-off netlist once a corner, and `model/quantizer.py` reads each
+threshold's pair difference when phase 1 ends against a settled cycle of the same sign and y. The swap
+change is the mean of the two swap directions, and the step change is read on a step of three codes.
+The model adds the swap change on every cycle whose sign differs from the previous decision's, and the
+step change scaled by the number of nominal thresholds that y crossed since the last decision, over
+three.
 
 ## Measurement
 
