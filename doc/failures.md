@@ -148,9 +148,9 @@ Metal4 below the plates, which leaves an excess of 0.36 fF on the positive side 
 the trimmed unit is 5.03 um long. The net wrap error is +0.0008, -0.0005, -0.0008 and +0.0014 unit at tt, ss_hot,
 ss_cold and ff_cold (plain model runs at 857aa2b). Where the negative group's remaining 1 fF over the positive one
 comes from was not found. The int1_sc configuration passes DRC, LVS and its row (0.022 to 0.030 unit) at 857aa2b.
-The wrap testbench at 857aa2b (`signoff sim signoff/dsm.toml wrap`) reads a worst charge of 0.082 and 0.122 unit,
-an OTA1 peak of 0.31 and 0.26 V, and x1's settling at 0.078 and 0.029 unit at ss_cold and ff_cold, so the stretch
-row on x1 now holds at ss_cold too.
+At tt, ss_hot, ss_cold and ff_cold the wrap testbench at 857aa2b (`signoff sim signoff/dsm.toml wrap`) reads a
+worst charge of 0.100, 0.083, 0.082 and 0.122 unit, an OTA1 peak of 0.25, 0.29, 0.31 and 0.26 V, and x1's settling
+at 0.024, 0.077, 0.078 and 0.029 unit, so the stretch row on x1 now holds at every corner.
 
 ## Second integrator
 
