@@ -12,10 +12,10 @@ HEADER = """# figures that a sampled run of the model bench takes from the plain
 
 
 def main():
+    run = subprocess.run(["signoff", "sim", "signoff/dsm.toml", "model", "--corner", ",".join(CORNERS), "--samples", "0",
+                          "-j", str(len(CORNERS))], cwd=ROOT, capture_output=True, text=True)
     sections = []
     for corner in CORNERS:
-        run = subprocess.run(["signoff", "sim", "signoff/dsm.toml", "model", "--corner", corner, "--samples", "0"],
-                             cwd=ROOT, capture_output=True, text=True)
         written = ROOT / "build" / "signoff" / "dsm.sim.model" / "spec" / "model" / corner / "estimates.toml"
         if run.returncode or not written.exists():
             sys.exit(f"plain model run at {corner} failed:\n{run.stdout}{run.stderr}")
