@@ -28,7 +28,8 @@ FIRST = START + (RESET_CYCLES + 1) * PERIOD
 SUPPLIES = ["vsup", "vrefp", "vrefn", "vcm", "vcmi"]
 PROBES = [*(f"v({bit})" for bit in CODE), "v(vdd)", "v(vrefp)", "v(vrefn)", "v(vcm)", "v(vcmi)",
           *(f"i({source})" for source in SUPPLIES), "v(xdsm.xint2.sump)", "v(xdsm.xint2.sumn)",
-          "v(xdsm.lat)", "v(xdsm.ph1)", "v(xdsm.yp)", "v(xdsm.yn)", "v(xdsm.cyp)", "v(xdsm.cyn)", "v(chop)"]
+          "v(xdsm.lat)", "v(xdsm.ph1)", "v(xdsm.yp)", "v(xdsm.yn)", "v(xdsm.cyp)", "v(xdsm.cyn)", "v(chop)",
+          "v(xdsm.xsign.enable)"]
 PROBES += [probe for probe in blocks.AGREEMENT_PROBES if probe not in PROBES]
 
 
@@ -94,7 +95,8 @@ def y_settling(data, vdd, cycles, bus="y"):
     """Settling error of y at each latch instant, in LSB, against its value late in phase 2.
 
     The comparators' bus (cyp, cyn) is y with the chop sign. The quantizer swaps it to the next
-    cycle's sign early in phase 2, so late in phase 2 the bus is turned back by that sign.
+    cycle's sign when its sign latch opens in phase 2, so in a cycle whose next sign differs the bus
+    is read just before that instead.
     """
     time = data["time"]
     latch = transient.crossings(time, data["v(xdsm.lat)"], vdd / 2)
@@ -106,14 +108,15 @@ def y_settling(data, vdd, cycles, bus="y"):
     # OTA2 holds y through phase 2, so its value just before the next phase 1 is the settled one
     held = phase1[following] - 0.5e-9
     differential = data[f"v(xdsm.{bus}p)"] - data[f"v(xdsm.{bus}n)"]
-    if bus != "cy":
-        return transient.settling_error(time, differential, latch, held, LSB_Y)
-
-    # chop is the selector's register, which takes the next sign at clks
-    now = transient.logic_word(time, [data["v(chop)"]], vdd, latch)
-    after = transient.logic_word(time, [data["v(chop)"]], vdd, held + 1.5e-9)
-    final = transient.sample(time, differential, held) * np.where(now != after, -1.0, 1.0)
-    return (transient.sample(time, differential, latch) - final) / LSB_Y
+    if bus == "cy":
+        opens = transient.crossings(time, data["v(xdsm.xsign.enable)"], vdd / 2)
+        index = np.searchsorted(opens, latch)
+        if index.max() >= opens.size or np.any(opens[index] > held):
+            raise ValueError("the sign latch did not open in every phase 2")
+        now = transient.logic_word(time, [data["v(chop)"]], vdd, latch)
+        after = transient.logic_word(time, [data["v(chop)"]], vdd, held + 1.5e-9)
+        held = np.where(now != after, opens[index] - 0.1e-9, held)
+    return transient.settling_error(time, differential, latch, held, LSB_Y)
 
 
 def main():

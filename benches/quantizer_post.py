@@ -149,12 +149,12 @@ def main():
     print(f"pair_swap_rms_mv = {1e3 * max(absorbed_rms(e) for e in found['swap'].values()):.5f}")
     print(f"pair_step_rms_mv = {1e3 * max(absorbed_rms(e) for e in found['step'].values()):.5f}")
 
-    # bus against its value late in phase 2, turned back where the sign latch has swapped it
+    # bus against the y that the deck drives, with the sign of the decision
+    # The bus is read against its sources rather than late in phase 2, which after a swap in phase 2
+    # still carries the swap's own tail, and just before the swap still carries the decisions' kickback.
     bus = data["cyp"] - data["cyn"]
-    held = np.array([START + (cycle + 1) * PERIOD - 0.5e-9 for cycle in CHOP])
-    flips = transient.logic_word(time, [data["sign"]], vdd, held) != signs
-    final = transient.sample(time, bus, held) * np.where(flips, -1.0, 1.0)
-    settling = (transient.sample(time, bus, np.array(instants)) - final) / LSB
+    driven = np.array([CODE[cycle] for cycle in CHOP]) * LSB * np.where(signs, -1.0, 1.0)
+    settling = (transient.sample(time, bus, np.array(instants)) - driven) / LSB
     print(f"bus_settling_lsb = {np.max(np.abs(settling)):.5f}")
     swaps = [index for index, cycle in enumerate(CHOP) if cycle in SWAPS or cycle in (8, 9)]
     print(f"bus_settling_swap_lsb = {np.max(np.abs(settling[swaps])):.5f}")

@@ -32,6 +32,7 @@ def run(lag=0.0, late=0.0):
         "time": time,
         "v(xdsm.lat)": np.where((phase > 0.5) & (phase < 0.98), VDD, 0.0),
         "v(xdsm.ph1)": np.where((phase > 0.02) & (phase < 0.48), VDD, 0.0),
+        "v(xdsm.xsign.enable)": np.where((phase > 0.56) & (phase < 0.96), VDD, 0.0),
         "v(chop)": VDD * np.array(SIGNS)[index] * (phase > 0.03) + VDD * np.array(SIGNS)[np.clip(index - 1, 0, 7)] * (phase <= 0.03),
         "v(xdsm.cyp)": 0.55 + bus / 2,
         "v(xdsm.cyn)": 0.55 - bus / 2,
@@ -52,18 +53,15 @@ def test_lag_at_the_latch_is_read_in_lsb():
     assert np.allclose(errors, -1.0, atol=1e-6)
 
 
-def test_bus_late_in_phase_2_is_turned_back_before_a_swap():
+def test_cycles_before_a_swap_are_read_before_it():
     errors = modulator.y_settling(run(late=0.3 * modulator.LSB_Y), VDD, CYCLES, "cy")
-    swaps = np.array([SIGNS[n + 1] != SIGNS[n + 2] for n in range(CYCLES)])
-    assert swaps.any() and not swaps.all()
-    assert np.allclose(errors[swaps], 0.3, atol=1e-6)
-    assert np.allclose(errors[~swaps], -0.3, atol=1e-6)
+    swaps = [SIGNS[n + 1] != SIGNS[n + 2] for n in range(CYCLES)]
+    assert np.allclose(errors[swaps], 0, atol=1e-9)
+    assert np.allclose(errors[~np.array(swaps)], -0.3, atol=1e-6)
 
 
-def test_sign_that_never_changes_leaves_swapped_cycles_wrong():
+def test_missing_sign_latch_fails():
     data = run()
-    data["v(chop)"] = np.zeros_like(data["time"])
-    errors = modulator.y_settling(data, VDD, CYCLES, "cy")
-    swaps = np.array([SIGNS[n + 1] != SIGNS[n + 2] for n in range(CYCLES)])
-    codes = np.array(CODES[1:CYCLES + 1])
-    assert np.allclose(np.abs(errors[swaps]), 2 * np.abs(codes[swaps]), atol=1e-6)
+    data["v(xdsm.xsign.enable)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        modulator.y_settling(data, VDD, CYCLES, "cy")
