@@ -186,6 +186,13 @@ gain and the outputs' recovery time, and the worst tap fell to 0.012 mV at ss_co
 0.4 ns earlier and a 0.8 ns equaliser pulse (copies of the quantizer testbench's run folder at ss_cold; 27 kOhm gave
 0.094 mV).
 
+**Bus settling read against a swapped bus.** With the swap in phase 2, the bus late in phase 2 already carries the
+next cycle's sign, so the quantizer testbench's bus figure first compared y with its own inverse. Turned back by the
+sign, the late value still carried the swap's own tail and read 0.135 LSB at ss_hot for a 6 LSB cycle whose bus
+was 0.007 LSB from its sources at the latch instant, and a read just before the swap carried the decisions'
+kickback (0.026 LSB at ff_cold for 2 LSB). The quantizer testbench now reads the bus against the y that it drives.
+The modulator testbench, which has no such reference, reads the bus before the swap in cycles whose sign changes.
+
 **Static threshold error at ss_cold (open).** Without mismatch, at OTA2's output common mode, the thresholds' static
 error after the absorbed gain is 0.05 mV rms at tt and 0.36 to 0.38 mV at ss_cold, over the 0.3 mV goal. The two
 input pairs of each preamp sit at common modes that differ by the threshold, so their transconductances differ, and
