@@ -196,3 +196,117 @@ as it stood.
        branches to the tail (1.6 mA), which shortens OTA1's time constant at ss_hot from 0.80 to 0.72 ns,
        since the integrators settle linearly there rather than slew. With T4's fix these end the limit cycle.
      - modulator testbench at every corner (code_sigma, y_settling_lsb, project goals)
+
+Review of the model and the chopped quantizer
+---------------------------------------------
+
+A clean-clone CI run of the landed design was read with the quantizer testbench's waveforms at tt and ss_cold,
+and the model was rerun on the parameter files of its own ss_cold samples with each error source removed in
+turn. The amended plan (the swap in phase 2, the net wrap error, the threshold common mode, the swap-cycle
+thresholds in the model and the dynamic range record) was then reviewed from the specification, the plan and
+the design alone, by reading and hand calculation. Each case below held for the design or the plan as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - With the swap early in phase 1, the ladder's pair differences at ss_cold were still 1.2 % (outer) to
+       2.1 % (inner) short of their settled values when phase 1 ended (3.55 mV worst), against 0.5 % for the
+       bus. Both chop directions shrink the thresholds, so after the XOR this is an odd error of 0.49 mV rms
+       on half of the cycles. Added to the model, the worst of ten ss_cold samples fell from 81.4 to 80.6 dBc.
+     - serious
+     - The selector registers the next sign (chop_next) beside chop, and a sign latch in the quantizer passes
+       it to the y swap and the ladder drivers about 1 to 1.8 ns into phase 2, once every decision is held.
+       An equaliser shorts each preamp's outputs while the swap runs, and preamp loads of 20 kOhm halve the
+       outputs' recovery time. The model adds each threshold's measured change on swap cycles.
+     - quantizer testbench at every corner (tap_settling_mv, pair_swap_rms_mv, project goals); model
+       testbench (threshold_swap_rms_mv in the plain run)
+   * - U2
+     - The 2.1 MHz spur is HD3 from two static errors, not an idle tone. On ss_cold sample 5 (81.4 dBc),
+       removing the carry cycles' charge error gave 86.3 dBc, reducing the static thresholds to their gain
+       85.8 dBc, and both 91.5 dBc.
+     - serious
+     - Both errors are removed at their cause (U3, U4), and the SFDR of each corner is stated with a
+       budget of its worst sample, rerun with each source removed (``make sfdr-budget``).
+     - model testbench (sfdr_dbc over ten samples at every corner); SFDR budget in the README
+   * - U3
+     - The wrap trim cancelled the wrong quantity. The carry cycles' error (-0.010 to -0.016 unit) acts like
+       a Cw that is too small, while the trimmed group was 0.05 to 0.09 % larger than the array, and only the
+       net error enters the residue -delta (1 - z^-1) a[n].
+     - serious
+     - The printed net wrap error adds the carry cycles' error as a Cw error to the ratio error, held by a
+       goal of 0.003 unit. Its three causes were found on the extraction and removed: a vcmi switch on the
+       wrap top plate three times wider, wrap driver PMOS devices twice as wide, wrap plates joined on
+       Metal4, and the trimmed unit redrawn to 5.03 um.
+     - model testbench (net_wrap_error_units, project goal at every corner); int1_sc configuration (DRC,
+       LVS, int1_charge_error); benches/wrap_probe.py for the parts of the carry error
+   * - U4
+     - The static threshold error missed its goal at ss_cold (0.27 to 0.69 mV) and ss_hot (0.18 to 0.48 mV),
+       from OTA2's output common mode against the ladder's centre through the preamp pairs' common-mode gain.
+     - serious
+     - Not fixed. The low pair's tail node of the outermost comparator sits at 54 mV at ss_cold, where no
+       tail device holds its current. Three preamps were tried (longer tails, wider pairs, cascoded pairs);
+       the only one within the goal doubles the bus load on OTA2 and was not taken.
+     - model testbench (threshold_static_rms_mv, project goal over ten samples at every corner, listed in
+       signoff/pending)
+   * - U5
+     - The stretch DR row read 72.9 dB at tt on 65,536-point records, where a 1,048,576-point sweep of the
+       same parameters read 70.4 dB. On the ss_cold parameters the in-band noise at -70 dBFS moved by 3.4 dB
+       between record lengths, alike at three tone frequencies.
+     - serious
+     - The cause is the loop's idle tones at low level, strongest near 2.1 MHz, which the thermal noise
+       estimate only partly breaks up, so one record's noise depends on its length and seed. DR is read as
+       full scale less the mean in-band noise of eight 2^20-point records at -70 dBFS with different noise
+       seeds.
+     - model testbench (dr_db); tests of the method with known noise and with an ideal loop
+   * - U6
+     - y on the comparator bus settled to 0.110 LSB rms at ss_hot against the goal of 0.1.
+     - minor
+     - The swap moved to phase 2 (U1). The modulator testbench reads the bus just before the swap in cycles
+       whose sign changes, because late in phase 2 the bus already carries the next sign.
+     - modulator testbench at every corner (y_settling_lsb, project goal)
+   * - U7
+     - The model's block runs (895 lines) sat in measure/ and imported model/, and two interactive ngspice
+       sessions repeated each other.
+     - minor
+     - The block runs are under model/, one file a block, and one session class in measure/ serves the
+       threshold run and the comparator testbench.
+     - tests of each file; the model testbench at every corner
+   * - V1
+     - Cw's random mismatch against the array is about 0.007 to 0.011 unit sigma, so the worst of 40 samples
+       draws about 0.02 unit, more than the +-0.003 unit target. On sample 5 with its thresholds reduced to
+       their gain, +-0.02 unit alone gave 86.0 to 86.6 dBc.
+     - serious
+     - Not built. A per-die trim of Cw needs steps of 0.08 fF, far below the kit's smallest cmim (about 2.1
+       fF), so it would take a minimum cmim on the wrap top plate driven between two taps of a small rppd
+       ladder, set by a foreground correlation of the codes with (1 - z^-1) a[n]. The SFDR budget of each
+       corner's worst sample shows whether it is needed.
+     - SFDR budget in the README (random part of the net wrap error removed); model testbench
+       (sample_net_wrap_error_units)
+   * - V2
+     - A swap 1.5 ns into phase 2 adds about 6 ns of settling, which on the taps' 1.8 ns tail still leaves
+       0.05 to 0.14 mV, and a code step in phase 1 kicks the taps by an estimated 0.04 mV.
+     - moderate
+     - The equaliser and the faster preamp of U1. Tap settling is 0.009 to 0.013 mV over the corners, and
+       the step cycle's change is measured and given to the model.
+     - quantizer testbench (tap_settling_mv, pair_step_rms_mv); model testbench (threshold_step_rms_mv)
+   * - V3
+     - A clocked threshold search in every sampled run would cost 0.8 to 2.5 CPU-minutes a sample against 0.7,
+       and put CI near 440 CPU-minutes.
+     - serious
+     - The swap-cycle and step-cycle changes are measured once a corner in the plain run and added to each
+       sample's static thresholds.
+     - model testbench CPU time in the README's CPU list
+   * - V4
+     - A delayed copy of phase 2 as the sign latch's enable would stay open into phase 1 after clks and pass
+       the next sign, inverting all sixteen decisions in every cycle whose sign changes.
+     - fatal if built so
+     - The latch's enable is gated by phase 2 itself, so it closes when phase 2 falls.
+     - quantizer testbench at every corner (sign_latch_margin_ns, the latch's closing ahead of clks;
+       sign_latch_after_lat_ns; code_errors)

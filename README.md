@@ -177,11 +177,19 @@ Errors of the ladder itself are reflected through the same resistors, change sig
 static, so the ladder units are 4 x 3.86 um (four times the first cut's area, 268 ohm each), and the ladder's
 centre is tied to vcm so that its common mode settles in 0.5 ns after a swap.
 
-The swap runs only when chop changes, early in phase 1. The old pair opens at once, the bus pair is shorted for
-0.2 to 0.7 ns so that the inverted bus charge is not dumped on OTA2, and the new pair closes about 1 ns after
-chop. The switches are bootstrapped NMOS devices of 150 ohm at tt and 230 ohm at ss_cold. In reset the pairs
-open and the bus is shorted in phase 2 only, which charges every boost capacitor before its switch first closes,
-while the straight pair holds the bus on OTA2 in phase 1.
+The selector registers the next sign, chop_next, beside chop on clks, and the sign latch (cells/signlatch.spice)
+passes it to the y swap and the ladder drivers once every comparator has decided and its set-reset latch holds the
+decision, 0.8 to 1.8 ns after lat over the corners. The latch is enabled by ph2 and a delayed copy of ph2, with ph2
+on the device next to its output, so it closes as phase 2 falls, 0.1 to 0.3 ns ahead of clks. The taps and the bus
+then have the rest of phase 2 and the whole of phase 1 to settle, and the XOR still undoes each decision with the
+sign it was made under. The swap runs only when the sign changes. The old pair opens at once, the bus pair is
+shorted for 0.2 to 0.7 ns so that the inverted bus charge is not dumped on OTA2, and the new pair closes about 1 ns
+after the sign. While the sign latch's output and a delayed copy of it differ, a PMOS switch in every comparator
+shorts the preamp's outputs (0.4 to 1.0 ns), so the preamps do not swing through the swap and their input pairs draw
+little gate charge from the taps. The preamp loads are 20 kOhm, which halves the outputs' recovery time against the
+first cut's 40 kOhm. The switches are bootstrapped NMOS devices of 150 ohm at tt and 230 ohm at ss_cold. In reset the
+pairs open and the bus is shorted in phase 2 only, which charges every boost capacitor before its switch first
+closes, while the straight pair holds the bus on OTA2 in phase 1.
 
 ## Real-number model
 
