@@ -325,6 +325,7 @@ The real-number model, and its longer records on the parameter files of the last
     make model
     make modes
     make sweep
+    make sfdr-budget
 
 The per-corner estimates that the model's sampled runs take from its plain runs (`model/estimates.toml`,
 written by `model/estimates.py`):
