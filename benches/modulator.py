@@ -131,7 +131,8 @@ def main():
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    stop = FIRST + cycles * PERIOD + 2e-9
+    # the last cycle's sign is read 1.5 ns into the next phase 1, which comes up to 1.7 ns late at the slow corners
+    stop = FIRST + cycles * PERIOD + 5e-9
     (folder / "modulator.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, stop,
                                               arguments.input))
 

@@ -233,7 +233,8 @@ of the outermost comparator at ss_cold shows the cause: with its gates at 0.41 V
 54 mV, its tail device is in triode and carries 15.3 uA against the other tail's 25.8 uA. No tail device holds its
 current at 54 mV: at that voltage even a deep weak-inversion tail from a local bias carried a third less than at
 0.3 V. Three preamps were tried on a DC sweep of the sixteen thresholds in both chop states, run by hand
-outside the benches at ss_cold (0.5406 V of common mode, no mismatch), where the preamp as built reads 0.360 mV. Tails of the same current and twice the length gave 0.343 mV. Input pairs of twice the width gave
+outside the benches at ss_cold (0.5406 V of common mode, no mismatch), where the preamp as built reads 0.360 mV.
+Tails of the same current and twice the length gave 0.343 mV. Input pairs of twice the width gave
 0.275 mV, at twice the input capacitance on the bus that OTA2 drives, and were not taken. Cascodes on the pairs with
 their gates on vdd gave 0.404 mV. It stands in signoff/pending.
 
