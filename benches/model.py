@@ -13,7 +13,7 @@ from model import run as model  # noqa: E402
 from model.capacitors import capacitors, summing_parasitic  # noqa: E402
 from model.parameters import parameters  # noqa: E402
 from model.spice import VREFN, VREFP, BlockError  # noqa: E402
-from model.quantizer import absorbed_rms, swap_and_step_errors  # noqa: E402
+from model.quantizer import SWAP_STEP, absorbed_rms, swap_and_step_errors  # noqa: E402
 from model.thresholds import threshold_parameters  # noqa: E402
 from model.wrap import net_wrap_error  # noqa: E402
 
@@ -35,8 +35,6 @@ ESTIMATED = ["cs2_f", "cf2_f", "cx_f", "cuf_f", "ota1_gain", "ota2_gain", "ota1_
              "ota2_in_v", "ota2_out_v", "ota1_gm_s", "ota1_islew_a", "ota1_cload_f", "ota2_gm_s", "ota2_islew_a",
              "ota2_cload_f", "settle1_s", "settle2_s", "wrap_error_up_units", "wrap_error_down_units",
              "noise_input_vrms", "noise_quantizer_vrms"]
-# measured once a corner and added to every sample's thresholds on their own cycles
-SWAP_STEP = ["threshold_swap_v", "threshold_step_v", "threshold_step_codes"]
 # not model parameters, but needed again by a sampled run
 SUPPORT = ["ota_in_cap_f", "ota2_out_cm_v"]
 ESTIMATE_NOTE = "noise: estimate from .noise, since the devices are silent in a transient"

@@ -5,6 +5,7 @@ import numpy as np
 
 from model import run as model
 from model.parameters import parameters
+from model.quantizer import SWAP_STEP
 from model.spice import UNITS, BlockError
 from model.wrap import carry_errors_from_run
 
@@ -19,7 +20,8 @@ def agreement(folder, header, netlist, vdd, corner, dc_fs, codes, data, start, e
 
     Runs the block runs at this corner, takes the carry errors from the run's own carry cycles
     (data must hold AGREEMENT_PROBES; start is the first instant to read them), and takes a
-    direction that the run never carried in from the corner's entry of model/estimates.toml.
+    direction that the run never carried in, and the quantizer's swap-cycle and step-cycle thresholds,
+    from the corner's entry of model/estimates.toml.
     """
     folder = Path(folder).resolve()
     codes = np.asarray(codes)
@@ -42,6 +44,11 @@ def agreement(folder, header, netlist, vdd, corner, dc_fs, codes, data, start, e
         return result
 
     params, support, details = parameters(header, netlist, folder, vdd, corner, wrap=carries)
+    missing = [name for name in SWAP_STEP if name not in entry]
+    if missing:
+        raise BlockError(f"{corner} has no estimate for {', '.join(missing)}")
+    params.update({name: entry[name] for name in SWAP_STEP})
+    params["estimated"] = params["estimated"] + SWAP_STEP
     params_path = folder / "agreement.params"
     model.write_params(params_path, params)
     model_codes = model.run(params_path, folder / "agreement", codes.size, dc_fs=dc_fs, dem="ns", chop=True,

@@ -25,6 +25,9 @@ CODE = {2: 2, 3: 2, 4: 2, 5: 2, 6: 2, 7: 2, 8: 6, 9: -6, 10: -6, 11: -3, 12: -3}
 SWAPS = {4: 6, 7: 3}
 STEPS = {11: 12}
 STEP_CODES = 3
+
+# what swap_and_step_errors gives the model
+SWAP_STEP = ["threshold_swap_v", "threshold_step_v", "threshold_step_codes"]
 SETTLED = {0: 3, 1: 6}
 
 
