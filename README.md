@@ -202,9 +202,12 @@ sample: the OTAs' gain, DC transfer, transconductance, slew current and load; .n
 switch, turned into one white noise a sample at the input and one at the quantizer (an estimate from .noise,
 because ngspice's devices are silent in transient); every capacitor of the extracted int1_sc by small-signal
 analysis; the sixteen thresholds in both chop states through the real ladder, its drivers and the y swap at
-OTA2's output common mode; and the carry cycles' own charge error from a short transient. A sampled run
-simulates only the capacitors and the thresholds, and takes the rest from `model/estimates.toml`, which
-`make estimates` writes from the plain runs of each corner.
+OTA2's output common mode; the change of each threshold in a cycle whose sign changed and in a cycle whose code
+stepped, from the quantizer testbench's own clocked deck; and the carry cycles' own charge error from a short
+transient. A sampled run simulates only the capacitors and the thresholds, and takes the rest from
+`model/estimates.toml`, which `make estimates` writes from the plain runs of each corner. The net wrap error is the
+carry cycles' error taken as an error of Cw, plus sixteen times Cw's ratio to the array less one, and a project goal
+holds it within 0.003 unit at every corner.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -221,7 +224,8 @@ worst spur at -6 dBFS lies near 2.1 MHz at every corner, where the ideal loop ha
 threshold error, which chopping leaves in place, misses its goal of 0.3 mV at ss_cold and ss_hot, and at ss_cold
 the worst sample's SFDR falls to 81.5 dBc, under the stretch row.
 
-DEM modes and chopping were compared on the ten mismatch samples of tt from the same run (`make modes`, which
+DEM modes and chopping were compared on the ten mismatch samples of tt from the CI run of e536890, on the design
+before the phase 2 swap and the redrawn wrap group, and not rerun since (`make modes`, which
 runs `model/modes.py` on their parameter files, 2^20 cycles, 699 kHz at -6 dBFS, one noise seed for all). Plain
 DWA here has no charge difference and no wrap capacitor, and fixed units take the first v + 8 units.
 
@@ -256,8 +260,41 @@ cycles, NS-DEM and chopping on):
 | -2 | 68.5 | 96.1 | 2139.3 |
 | -1 | 69.6 | 98.1 | 2029.3 |
 
-The 2^20-cycle sweep puts the dynamic range at 70.4 dB, 2.5 dB below the model testbench's 65,536-point sweep
-(72.9 dB at tt), which the stretch row reads. The cause of the difference has not been looked into.
+The dynamic range is full scale less the mean in-band noise of eight 2^20-point records at -70 dBFS with different
+noise seeds. A line fitted through SNDR at several levels on one record moved with the record's length (74.0, 70.7
+and 72.1 dB on 2^16, 2^18 and 2^20 points on the plain ss_cold parameters), because at low levels the loop falls
+into idle tones near 2.1 MHz that the thermal noise estimate only partly breaks up, and one record's noise then
+depends on its length and seed. With 10 mV of added noise at the quantizer, which breaks up the idle tones, every
+record read within 0.7 dB of the others. The mean of eight records reads within 0.34 dB over records of 2^16 to
+2^20 points and tones of 301, 699 and 1103 kHz at ss_cold, and within 0.22 dB at tt (doc/model.md, Measurement).
+The sweep above is of the CI run of e536890 too, and was not rerun on this design.
+
+### What sets SFDR
+
+At -6 dBFS and 699 kHz the worst spur of the worst samples is the third harmonic at 2096.9 kHz. `make sfdr-budget`
+(`model/sfdr_budget.py`) reruns each corner's worst sample on 2^20 cycles with one source of error removed at a
+time, by editing a copy of its parameter file. At ss_cold, on the ten sampled runs of `signoff sim signoff/dsm.toml
+model --corner ss_cold --samples 10` on 9dbd2e6 (the circuits and the model of this design), the worst sample is
+sample 10 at 85.1 dBc, with a net wrap error of +0.0152 unit, of which -0.0008 unit is systematic and +0.0160 unit
+comes from Cw's random mismatch against its array.
+
+| Source removed | SFDR (dBc) | Worst spur (kHz) | Harmonic |
+|---|---|---|---|
+| none | 85.1 | 2096.9 | HD3 |
+| net wrap error, systematic part | 83.7 | 2096.9 | HD3 |
+| net wrap error, random part | 91.9 | 2174.8 | none |
+| static thresholds beyond their gain | 82.6 | 2096.9 | HD3 |
+| swap-cycle and step-cycle thresholds | 85.6 | 2096.9 | HD3 |
+| comparator offsets | 89.7 | 2096.9 | HD3 |
+| unit mismatch | 88.9 | 2096.9 | HD3 |
+| noise | 89.4 | 2096.9 | HD3 |
+| net wrap error and static thresholds beyond their gain | 92.0 | 2149.0 | none |
+
+Cw's random mismatch sets this sample's spur: without it the spur leaves the harmonics. On this sample the static
+threshold error partly cancels the wrap residue, so removing it alone lowers SFDR. A change of 0.02 dB in the tone's
+level moves one sample's reading by up to 1.5 dB, so differences of a dB or two between rows are within the
+reading's scatter. The remedy for the random part is a per-die trim of Cw in fractional units, which is not built
+(signoff/pending).
 
 ## Layout
 
@@ -305,8 +342,10 @@ the drawing, and LVS catches it.
 The cells' own rows in the CI run of e536890, at tt / ss_hot / ss_cold / ff_cold: the OTA alone gains 64.5 /
 60.2 / 62.4 / 67.1 dB (at least 50), and int1_sc's worst cycle after the unit gain and the constant charge is
 0.023 / 0.021 / 0.021 / 0.026 unit (at most 0.05), with one unit's step at 1.015 / 1.014 / 1.014 / 1.017 kit
-units. One unit of each wrap group is drawn 5.00 um long instead of 5.11 um, which takes back the charge that
-the group's wiring adds (doc/failures.md).
+units. The wrap plates of each column are joined on Metal4 below the plates, and one unit of each wrap group is
+drawn 5.03 um long instead of 5.11 um, which takes back the rest of the coupling that the group's wiring adds to
+its top plates beyond the array's, net of the carry cycles' own charge (doc/failures.md, Layout of the first
+integrator).
 
 ## Use
 
