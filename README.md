@@ -271,30 +271,32 @@ The sweep above is of the CI run of e536890 too, and was not rerun on this desig
 
 ### What sets SFDR
 
-At -6 dBFS and 699 kHz the worst spur of the worst samples is the third harmonic at 2096.9 kHz. `make sfdr-budget`
-(`model/sfdr_budget.py`) reruns each corner's worst sample on 2^20 cycles with one source of error removed at a
-time, by editing a copy of its parameter file. At ss_cold, on the ten sampled runs of `signoff sim signoff/dsm.toml
-model --corner ss_cold --samples 10` on 9dbd2e6 (the circuits and the model of this design), the worst sample is
-sample 10 at 85.1 dBc, with a net wrap error of +0.0152 unit, of which -0.0008 unit is systematic and +0.0160 unit
-comes from Cw's random mismatch against its array.
+At -6 dBFS and 699 kHz the worst spur of the worst samples is mostly the third harmonic at 2096.9 kHz. `make
+sfdr-budget` (`model/sfdr_budget.py`) reruns each corner's worst sample on 2^20 cycles with one source of error
+removed at a time, by editing a copy of its parameter file. The table is of the parameter files of the clean-clone
+CI run of 61a8338, whose worst samples are sample 5 at tt (89.6 dBc, net wrap error -0.0073 unit, -0.0081 of it
+random), sample 10 at ss_hot (89.7 dBc, net wrap error +0.0155 unit, +0.0160 of it random), sample 10 at ss_cold
+(85.1 dBc, net wrap error +0.0152 unit, +0.0160 of it random), sample 7 at ff_cold (89.9 dBc, net wrap error
++0.0142 unit, +0.0128 of it random). Each cell gives the SFDR in dBc and the worst spur, HD3 or its frequency.
 
-| Source removed | SFDR (dBc) | Worst spur (kHz) | Harmonic |
-|---|---|---|---|
-| none | 85.1 | 2096.9 | HD3 |
-| net wrap error, systematic part | 83.7 | 2096.9 | HD3 |
-| net wrap error, random part | 91.9 | 2174.8 | none |
-| static thresholds beyond their gain | 82.6 | 2096.9 | HD3 |
-| swap-cycle and step-cycle thresholds | 85.6 | 2096.9 | HD3 |
-| comparator offsets | 89.7 | 2096.9 | HD3 |
-| unit mismatch | 88.9 | 2096.9 | HD3 |
-| noise | 89.4 | 2096.9 | HD3 |
-| net wrap error and static thresholds beyond their gain | 92.0 | 2149.0 | none |
+| Source removed | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| none | 89.6 (2131.5 kHz) | 89.7 (HD3) | 85.1 (HD3) | 89.9 (HD3) |
+| net wrap error, systematic part | 93.4 (2159.4 kHz) | 90.7 (HD3) | 83.7 (HD3) | 92.3 (2182.1 kHz) |
+| net wrap error, random part | 90.7 (2175.2 kHz) | 92.8 (2147.8 kHz) | 91.9 (2174.8 kHz) | 92.5 (2181.1 kHz) |
+| static thresholds beyond their gain | 93.4 (2183.7 kHz) | 93.0 (HD3) | 82.6 (HD3) | 93.8 (2151.2 kHz) |
+| swap-cycle and step-cycle thresholds | 92.7 (2164.7 kHz) | 92.3 (2123.3 kHz) | 85.6 (HD3) | 90.5 (HD3) |
+| comparator offsets | 92.8 (2122.6 kHz) | 87.7 (HD3) | 89.7 (HD3) | 89.8 (HD3) |
+| unit mismatch | 93.2 (2150.3 kHz) | 90.8 (HD3) | 88.9 (HD3) | 92.8 (HD3) |
+| noise | 92.0 (1979.2 kHz) | 91.9 (HD3) | 89.4 (HD3) | 87.1 (HD3) |
+| net wrap error and static thresholds beyond their gain | 92.4 (2197.2 kHz) | 92.5 (2127.4 kHz) | 92.0 (2149.0 kHz) | 91.7 (2160.5 kHz) |
 
-Cw's random mismatch sets this sample's spur: without it the spur leaves the harmonics. On this sample the static
-threshold error partly cancels the wrap residue, so removing it alone lowers SFDR. A change of 0.02 dB in the tone's
-level moves one sample's reading by up to 1.5 dB, so differences of a dB or two between rows are within the
-reading's scatter. The remedy for the random part is a per-die trim of Cw in fractional units, which is not built
-(signoff/pending).
+At ss_cold, the one corner under the 86 dBc stretch, Cw's random mismatch against its array sets the spur: without
+it the spur leaves the harmonics and the sample reads 91.9 dBc. On that sample the static threshold error partly
+cancels the wrap residue, so removing it alone lowers SFDR. At the other corners every worst sample holds 89.6 dBc
+or more, and no single source lifts it by more than about 4 dB. A change of 0.02 dB in the tone's level moves one
+sample's reading by up to 1.5 dB, so differences of a dB or two between rows are within the reading's scatter. The
+remedy for the random part is a per-die trim of Cw in fractional units, which is not built (signoff/pending).
 
 ## Layout
 
