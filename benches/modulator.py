@@ -27,6 +27,10 @@ SELECT = " ".join(f"sel{i}" for i in range(16))
 THERMOMETER = " ".join(f"t{i}" for i in range(16))
 CODE = [f"code{i}" for i in range(5)]
 FIRST = START + (RESET_CYCLES + 1) * PERIOD
+
+# At tt the +0.5 FS run stopped with a timestep too small 64 ns into the reset, and the same deck ran with a
+# 40 ps first step, so a run that stops so is repeated once with it
+FIRST_STEPS = ["50p", "40p"]
 SUPPLIES = ["vsup", "vrefp", "vrefn", "vcm", "vcmi"]
 PROBES = [*(f"v({bit})" for bit in CODE), "v(vdd)", "v(vrefp)", "v(vrefn)", "v(vcm)", "v(vcmi)",
           *(f"i({source})" for source in SUPPLIES), "v(xdsm.xint2.sump)", "v(xdsm.xint2.sumn)",
@@ -35,7 +39,7 @@ PROBES = [*(f"v({bit})" for bit in CODE), "v(vdd)", "v(vrefp)", "v(vrefn)", "v(v
 PROBES += [probe for probe in agreement.AGREEMENT_PROBES if probe not in PROBES]
 
 
-def deck(header, netlist, vdd, stop, input_fs):
+def deck(header, netlist, vdd, stop, input_fs, first_step=FIRST_STEPS[0]):
     levels = "\n".join((ROOT / name).read_text().replace("$ROOT", str(ROOT)) for name in LEVELS)
     differential = input_fs * FULL_SCALE / 2
     release = START + (RESET_CYCLES - 0.25) * PERIOD
@@ -80,7 +84,7 @@ xsel clks rst {THERMOMETER} {SELECT} wlev wcar {" ".join(CODE)} chop chop_next v
 
 .control
 save {" ".join(PROBES)}
-tran 50p {stop} 0 0.5n
+tran {first_step} {stop} 0 0.5n
 wrdata modulator.dat {" ".join(PROBES)}
 .endc
 .end
@@ -133,14 +137,19 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     # the last cycle's sign is read 1.5 ns into the next phase 1, which comes up to 1.7 ns late at the slow corners
     stop = FIRST + cycles * PERIOD + 5e-9
-    (folder / "modulator.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, stop,
-                                              arguments.input))
-
-    run = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(run.stdout + run.stderr)
+    for step in FIRST_STEPS:
+        (folder / "modulator.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd,
+                                                  stop, arguments.input, step))
+        (folder / "modulator.dat").unlink(missing_ok=True)
+        run = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True, text=True)
+        (folder / f"ngspice_{step}.log").write_text(run.stdout + run.stderr)
+        failed = run.returncode != 0 or "Error" in run.stdout or not (folder / "modulator.dat").exists()
+        if not failed or "Timestep too small" not in run.stdout + run.stderr:
+            break
+        print(f"timestep too small with a {step} first step, see {folder / f'ngspice_{step}.log'}")
     cpu = sum(os.times()[2:4])
-    if run.returncode != 0 or "Error" in run.stdout or not (folder / "modulator.dat").exists():
-        sys.exit(f"ngspice failed; see {folder / 'ngspice.log'}")
+    if failed:
+        sys.exit(f"ngspice failed; see {folder / f'ngspice_{step}.log'}")
 
     data = transient.read_wrdata(folder / "modulator.dat", PROBES)
     codes = output_codes(data, vdd, cycles)

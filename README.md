@@ -211,18 +211,20 @@ holds it within 0.003 unit at every corner.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Carry cycles' charge error, up and down, twin-cycle transient (units) | -0.010, +0.010 | -0.009, +0.010 | -0.012, +0.012 | -0.016, +0.016 |
-| Wrap group against the sixteen array units, small-signal | 1.0007 | 1.0005 | 1.0005 | 1.0009 |
+| Carry cycles' charge error, up and down, twin-cycle transient (units) | -0.0052, +0.0050 | -0.0045, +0.0044 | -0.0048, +0.0048 | -0.0068, +0.0070 |
+| Wrap group against the sixteen array units, small-signal | 1.00037 | 1.00025 | 1.00025 | 1.00052 |
+| Net wrap error (units) | +0.0008 | -0.0005 | -0.0008 | +0.0014 |
+| Thresholds' change on a swap cycle and on a 3-code step, after the absorbed gain, rms (uV) | 0.9, 2.0 | 0.1, 0.6 | 1.1, 1.4 | 1.1, 3.6 |
 | OTA1 settling time constant in phase 1 (ns) | 0.64 | 0.77 | 0.61 | 0.53 |
 | Noise a sample referred to the input (uV rms) | 323 | 340 | 274 | 296 |
-| CPU time of a plain run, and of a sampled run on average (CPU-minutes) | 1.52, 0.45 | 1.12, 0.45 | 1.38, 0.45 | 1.37, 0.45 |
+| CPU time of a plain run, and of a sampled run on average (CPU-minutes) | 4.57, 0.54 | 4.31, 0.54 | 4.65, 0.56 | 4.61, 0.49 |
 
-The figures come from the plain runs of the model testbench in the CI run of e536890, and the sampled runs' CPU
-time is the mean over all 40. The in-band noise estimate stays within the architecture's budget of 7.1e-9 V^2 at
-every corner but ss_hot, where it is 7.2e-9 V^2, and OTA1's share is above its 1.2e-9 V^2 at every corner. The
-worst spur at -6 dBFS lies near 2.1 MHz at every corner, where the ideal loop has its idle tones. The static
-threshold error, which chopping leaves in place, misses its goal of 0.3 mV at ss_cold and ss_hot, and at ss_cold
-the worst sample's SFDR falls to 81.5 dBc, under the stretch row.
+The figures come from the plain runs of the model testbench in the clean-clone CI run of 61a8338, and the sampled
+runs' CPU time is the mean over the ten samples of each corner. The in-band noise estimate stays within the
+architecture's budget of 7.1e-9 V^2 at every corner but ss_hot, where it is 7.2e-9 V^2, and OTA1's share is above
+its 1.2e-9 V^2 at every corner. The static threshold error, which chopping leaves in place, misses its goal of
+0.3 mV at ss_cold and ss_hot (signoff/pending). The swap-cycle and step-cycle changes of the thresholds are a few
+microvolts once the swap runs in phase 2, against 0.49 mV rms on swap cycles with the swap in phase 1.
 
 DEM modes and chopping were compared on the ten mismatch samples of tt from the CI run of e536890, on the design
 before the phase 2 swap and the redrawn wrap group, and not rerun since (`make modes`, which
