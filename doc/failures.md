@@ -344,3 +344,19 @@ widths, which leaves 299 transistors in each OTA. The PMOS current sources keep 
 carries about a quarter less current a micrometre in one 20 um finger than in two of 10 um, so against the bias
 cell's 10 um reference the tail lost a third of its current (OTA current 2.28 instead of 2.80 mA, gm 8.0 instead of
 10.2 mS at tt). KLU in place of SPARSE then brought the same run to 42.3 CPU-minutes.
+
+**Transistor runs half as slow again with the phase 2 swap.** In the clean-clone CI run of 61a8338 the -0.5 FS
+testbench took 18.6 to 19.6 CPU-minutes a corner against 11.4 to 12.2 in the run of e536890, and the 200-cycle
+runs had used 39 CPU-minutes each after 46 minutes of wall time. The circuit added a sign latch and
+sixteen equaliser switches, and the preamp loads are half as large. Which of these costs the time was not found.
+
+**Last cycle's next sign read after the run.** The modulator testbench reads the sign 1.5 ns into the phase 1 that
+follows each measured cycle, to see whether the bus swaps in that cycle's phase 2. The run stopped 2 ns after the
+last cycle, and at ss_hot that phase 1 starts about 1.7 ns late, so the read fell outside the run and a 60-cycle
+run at ss_hot failed after its simulation. The run now stops 5 ns after the last cycle.
+
+**Timestep too small in the reset at tt.** In the clean-clone CI run of 61a8338 the +0.5 FS run at tt stopped 64 ns
+into the reset with a timestep too small, with trapezoidal integration and a 50 ps first step. The -0.5 FS run at tt
+and every other corner ran. The same deck cut at 120 ns ran with a 40 ps first step, with gear integration, with a
+relative tolerance of 1e-3 and with a 0.2 ns maximum step. The first step moves nothing that the testbench reads,
+so a run that stops so is repeated once with a 40 ps first step. The cause in the circuit was not found.
