@@ -28,70 +28,73 @@ testbenches are in `benches/`, the sizing tables in `sizing/`, and the measureme
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-21, of commit
-e536890. That run ended SIGNOFF FAIL on the modulator's configuration for two items that were not then in
-`signoff/pending`: the settling error of y at ss_hot (0.110 LSB against the goal of 0.1, now a pending row), and
-one of the 120 comparator samples (ss_cold, sample 17), whose transient stopped with a timestep too small and gave
-no offset, so the comparator rows were not measured. The comparator testbench now puts 1 Tohm from every node
-to ground, with which all 17 samples of `signoff sim signoff/dsm.toml comparator --corner ss_cold --samples 17`
-ran, with the same offsets as before for the samples that ran both ways. Every other failing item stood in
-`signoff/pending`. The three planted faults of the modulator's configuration were caught: the OTA bias slip by
-ota1_gain (28.6 to 42.8 dB), the selector's carry sign by its testbench, and the 15-unit wrap capacitor by
-model_sndr (48.3 to 50.8 dB). The last
-column says which netlists a figure comes from. Extracted means the OTA and int1_sc as extracted from their
-layouts with capacitance only, and the rest of the circuit as schematics with junction areas and estimated wire
-loads. Model figures come from the real-number model with parameters from block runs on those netlists at the
-same corner and sample. Limits are the specification's; rows marked goal are the project's own, and each goal
-holds at every corner.
+61a8338. The run's modulator testbench at tt stopped with a timestep too small 64 ns into the reset, so its rows at
+tt (dsm_function_tt, dsm_function, power and model_agreement) have no figure and the modulator's configuration
+fails there. The testbench now repeats such a run once with a 40 ps first step (doc/failures.md, Simulation time),
+and a 12-cycle run at tt took that path and ran with its agreement model; a whole 200-cycle run at tt with it has
+not been made. The 200-cycle runs at ss_hot, ss_cold and ff_cold had not finished when this was written. The last
+column says which netlists a figure comes from. Extracted means the OTA and int1_sc as extracted from their layouts
+with capacitance only, and the rest of the circuit as schematics with junction areas and estimated wire loads.
+Model figures come from the real-number model with parameters from block runs on those netlists at the same corner
+and sample. Limits are the specification's; rows marked goal are the project's own, and each goal holds at every
+corner.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| Mean code error, 200 cycles at +0.5 FS, whole modulator (FS) | at most 0.02 | 0.0006 | 0.0025 | 0.0013 | 0.0006 | extracted |
-| Model against transistors, mean code of the same 200 cycles (FS) | at most 0.005 | 0.0019 | 0.0013 | 0.0000 | 0.0013 | model, extracted |
-| Mean code error, 40 cycles at -0.5 FS after reset (FS) | goal at most 0.02 | 0.0063 | 0.0000 | 0.0000 | 0.0063 | extracted |
-| Standard deviation of the 200 codes at +0.5 FS | goal at most 1.2 | 0.73 | 0.74 | 0.69 | 0.74 | extracted |
-| Settling error of y on the comparator bus at the latch instant, rms (LSB) | goal at most 0.1 | 0.065 | **0.110** | 0.063 | 0.083 | extracted |
-| Settling error of y on the comparator bus, worst (LSB) | | 0.102 | 0.216 | 0.139 | 0.124 | extracted |
-| Settling error of OTA2's output at the latch instant, rms (LSB) | | 0.042 | 0.077 | 0.052 | 0.044 | extracted |
-| Power, supply and references (mW) | at most 10 at tt | 8.49 | 6.94 | 6.68 | 10.31 | extracted |
-| Second summing node common mode at the end of the run (V) | goal 0.2 to 0.4 | 0.292 | 0.312 | 0.311 | 0.267 | extracted |
-| Model SNDR at -6 dBFS, 699 kHz, 2^20 cycles (dB) | at least 62 | 64.6 | 64.3 | 65.1 | 65.0 | model |
-| Model SFDR at -6 dBFS, worst of 10 mismatch samples (dBc) | at least 80 (stretch 86) | 87.6 | 86.8 | 81.5 | 89.2 | model |
-| Model SFDR, same samples with chopping off, worst (dBc) | | 63.9 | 63.8 | 64.3 | 63.8 | model |
-| Model dynamic range (dB) | stretch at least 70 | 72.9 | 72.2 | 74.0 | 73.7 | model |
-| Model STF at 0.1, 1.1 and 2.1 MHz (dB) | | -0.06, -0.06, -0.06 | -0.04, -0.04, -0.04 | -0.04, -0.04, -0.04 | -0.08, -0.08, -0.08 | model |
-| In-band noise estimate from .noise (V^2) | | 6.5e-9 | 7.2e-9 | 4.7e-9 | 5.5e-9 | extracted |
-| Static threshold error after the absorbed gain, rms over 10 samples (mV) | goal at most 0.3 | 0.11 to 0.21 | 0.18 to **0.48** | 0.27 to **0.69** | 0.09 to 0.18 | schematic |
-| Ladder taps after a swap, worst error when phase 1 ends (mV) | goal at most 0.03 | **1.92** | **3.13** | **3.82** | **1.43** | schematic |
-| Comparator bus after a swap, worst error when phase 1 ends (LSB) | goal at most 0.1 | 0.023 | 0.063 | 0.088 | 0.021 | schematic |
+| Mean code error, 200 cycles at +0.5 FS, whole modulator (FS) | at most 0.02 |  |  |  |  | extracted |
+| Model against transistors, mean code of the same 200 cycles (FS) | at most 0.005 |  |  |  |  | model, extracted |
+| Mean code error, 40 cycles at -0.5 FS after reset (FS) | goal at most 0.02 | 0.0031 | 0.0000 | 0.0031 | 0.0094 | extracted |
+| Standard deviation of the 200 codes at +0.5 FS | goal at most 1.2 |  |  |  |  | extracted |
+| Settling error of y on the comparator bus at the latch instant, rms (LSB) | goal at most 0.1 |  |  |  |  | extracted |
+| Settling error of y on the comparator bus, worst (LSB) |  |  |  |  |  | extracted |
+| Settling error of OTA2's output at the latch instant, rms (LSB) |  |  |  |  |  | extracted |
+| Power, supply and references (mW) | at most 10 at tt |  |  |  |  | extracted |
+| Second summing node common mode at the end of the run (V) | goal 0.2 to 0.4 |  |  |  |  | extracted |
+| Model SNDR at -6 dBFS, 699 kHz, 2^20 cycles (dB) | at least 62 | 64.5 | 64.3 | 65.1 | 64.9 | model |
+| Model SFDR at -6 dBFS, worst of 10 mismatch samples (dBc) | at least 80 (stretch 86) | 89.6 | 89.7 | **85.1** | 89.9 | model |
+| Model SFDR, same samples with chopping off, worst (dBc) |  | 67.7 | 67.2 | 67.8 | 67.4 | model |
+| Model dynamic range, mean noise of eight 2^20-point records at -70 dBFS (dB) | stretch at least 70 | 70.9 | 71.0 | 71.6 | 71.0 | model |
+| Model STF at 0.1, 1.1 and 2.1 MHz (dB) |  | -0.06, -0.06, -0.06 | -0.04, -0.04, -0.04 | -0.04, -0.04, -0.04 | -0.08, -0.08, -0.08 | model |
+| Net wrap error, carry cycles and Cw against the array (units) | goal within +-0.003 | +0.0008 | -0.0004 | -0.0008 | +0.0014 | model, extracted |
+| Net wrap error over the 10 samples (units) |  | -0.0100 to +0.0168 | -0.0113 to +0.0155 | -0.0116 to +0.0152 | -0.0095 to +0.0173 | model, extracted |
+| In-band noise estimate from .noise (V^2) |  | 6.5e-09 | 7.2e-09 | 4.7e-09 | 5.5e-09 | extracted |
+| Static threshold error after the absorbed gain, rms over 10 samples (mV) | goal at most 0.3 | 0.08 to 0.22 | 0.13 to **0.47** | 0.28 to **0.65** | 0.06 to 0.20 | schematic |
+| Thresholds on a swap cycle, and on a 3-code step, after the absorbed gain, rms (uV) |  | 0.9, 2.0 | 0.1, 0.6 | 1.1, 1.4 | 1.1, 3.6 | schematic |
+| Ladder taps after a swap, worst error when phase 1 ends (mV) | goal at most 0.03 | 0.0088 | 0.0126 | 0.0118 | 0.0102 | schematic |
+| Comparator bus after a swap, worst error when phase 1 ends (LSB) | goal at most 0.1 | 0.008 | 0.008 | 0.006 | 0.011 | schematic |
+| Sign latch closing ahead of clks (ns) |  | 0.17 | 0.27 | 0.28 | 0.11 | schematic |
+| Sign latch opening after lat (ns) |  | 1.14 | 1.75 | 1.57 | 0.76 | schematic |
+| Equaliser pulse, shortest (ns) |  | 0.66 | 0.98 | 0.76 | 0.44 | schematic |
 | Ladder end drivers, sum and difference (ohm) | goal at most 400 and 60 | 48.4, 8.8 | 70.9, 2.3 | 70.9, 0.5 | 34.9, 7.5 | schematic |
-| Bus short at a swap (ns) | | 0.34 | 0.50 | 0.41 | 0.23 | schematic |
 | OTA open-loop gain, CMFB closed (dB) | at least 50 | 64.3 | 59.9 | 62.1 | 66.9 | extracted |
 | OTA1 phase margin, loop gain with the integrator's network (deg) | at least 60 | 80.1 | 79.7 | 81.2 | 80.6 | extracted |
 | OTA1 CM loop phase margin (deg) | at least 45 | 62.0 | 58.6 | 50.9 | 66.6 | extracted |
 | OTA2 phase margin (deg) | at least 60 | 75.0 | 73.9 | 76.8 | 75.8 | extracted |
 | OTA2 CM loop phase margin (deg) | at least 45 | 73.6 | 72.5 | 66.5 | 77.7 | extracted |
-| OTA output common mode (V) | | 0.554 | 0.537 | 0.540 | 0.572 | extracted |
-| OTA transconductance (mS) | | 10.2 | 8.7 | 10.7 | 12.3 | extracted |
-| Wrap sequence, worst charge per cycle (units) | goal at most 0.25 | 0.105 | 0.106 | 0.097 | 0.130 | extracted |
-| Wrap sequence, OTA1 peak output in phase 1 (V) | goal at most 0.46 | 0.26 | 0.31 | 0.32 | 0.25 | extracted |
-| Wrap sequence, x1 at the end of phase 1 against its held value (units) | stretch, at most 0.1 | 0.025 | 0.100 | **0.103** | 0.033 | extracted |
-| Comparator offset sigma, centre taps, 30 samples (mV) | at most 8 | 3.19 | 3.04 | 2.84 (29) | 3.36 | schematic |
-| Comparator offset sigma, outermost taps, 30 samples (mV) | project row, at most 8 | 3.63 | 3.73 | 3.45 (29) | 3.52 | schematic |
-| Comparator decision after lat, 1 mV overdrive (ns) | goal at most 1.0 | 0.32 | 0.57 | 0.69 | 0.20 | schematic |
+| OTA output common mode (V) |  | 0.554 | 0.537 | 0.540 | 0.572 | extracted |
+| OTA transconductance (mS) |  | 10.2 | 8.7 | 10.7 | 12.3 | extracted |
+| Wrap sequence, worst charge per cycle (units) | goal at most 0.25 | 0.100 | 0.083 | 0.082 | 0.122 | extracted |
+| Wrap sequence, OTA1 peak output in phase 1 (V) | goal at most 0.46 | 0.25 | 0.29 | 0.31 | 0.26 | extracted |
+| Wrap sequence, x1 at the end of phase 1 against its held value (units) | stretch, at most 0.1 | 0.024 | 0.076 | 0.078 | 0.029 | extracted |
+| Comparator offset sigma, centre taps, 30 samples (mV) | at most 8 | 4.47 | 4.27 | 3.19 | 4.42 | schematic |
+| Comparator offset sigma, outermost taps, 30 samples (mV) | project row, at most 8 | 4.20 | 4.54 | 3.52 | 3.72 | schematic |
+| Comparator decision after lat, 1 mV overdrive (ns) | goal at most 1.0 | 0.34 | 0.58 | 0.72 | 0.22 | schematic |
 | Ladder, worst threshold error in either chop state (mV) | goal at most 1.0 | 0.025 | 0.469 | 0.511 | 0.310 | schematic |
 | Clock non-overlap (ns) | goal at least 0.15 | 0.28 | 0.44 | 0.45 | 0.18 | schematic |
 | ph1d after ph1 (ns) | goal at least 0.5 | 0.77 | 1.17 | 0.96 | 0.52 | schematic |
-| Selector bench, failed checks in 5,198 cycles | 0 | 0 | | | | RTL |
-| Selector outputs unknown after reset in Icarus | 0 | 0 | | | | RTL |
+| Selector bench, failed checks in 5,311 cycles | 0 | 0 |  |  |  | RTL |
+| Selector outputs unknown after reset in Icarus | 0 | 0 |  |  |  | RTL |
 
-Bold figures are missed, and each stands in `signoff/pending` (x1's settling is a stretch row and gates nothing).
-The int1_sc and ota configurations' own rows (int1_sc alone and OTA alone) are given under Layout. At ss_cold
-the comparator rows hold 29 samples, because sample 17's transient stopped. The phase margin is read on the loop
-gain beta times A, with the integrator's feedback network and load in place, at its unity crossing (beta is 0.14
-for OTA1 and 0.44 for OTA2). The settling error of y is the difference between the comparator bus when the
-comparators latch and its value late in phase 2, in the quantizer's 37.5 mV LSB; before the chopped quantizer it
-was read on OTA2's output, where the last run gave 0.037 / 0.050 / 0.028 / 0.065 LSB (CI run of 84cd784). The
-power at ff_cold passes 10 mW; the specification states power at the typical corner alone.
+Bold figures are missed, and each stands in `signoff/pending` (the SFDR stretch row gates nothing). The int1_sc and
+ota configurations' own rows are given under Layout. The phase margin is read on the loop gain beta times A, with
+the integrator's feedback network and load in place, at its unity crossing (beta is 0.14 for OTA1 and 0.44 for
+OTA2). The settling error of y is the difference between the comparator bus when the comparators latch and its
+value late in phase 2, in the quantizer's 37.5 mV LSB. In a cycle whose next sign differs, the bus is read just
+before the sign latch opens instead, because after it the bus carries the next sign. The quantizer testbench reads
+the bus against the y that it drives. The comparators' offset sigma rose from about 3.2 to 4.5 mV at tt with the
+20 kOhm preamp loads, whose lower gain refers more of the latch's offset to the input. It is chopped, and stays
+within the limit of 8 mV. The power at ff_cold passes 10 mW; the specification states power at the typical corner
+alone.
 
 ### Extraction against schematic
 
@@ -399,31 +402,27 @@ last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failin
 
 ## CPU list
 
-Measured in the CI run of e536890 above, on 8 cores. The figures of the modulator testbenches and of the model's
-plain runs are the CPU time that they report; the others are the wall time of each single-threaded run. For
-about its last ten minutes the run shared the machine with four short single-threaded runs (two comparator
-runs of 17 samples and the model's mode comparison and level sweep), which slowed the modulator runs' ends and
-the faults a little.
+Measured in the clean-clone CI run of 61a8338 above, on 8 cores. The figures of the modulator testbenches and of
+the model's runs are the CPU time that they report; the others are the wall time of each single-threaded run, read
+from its run folder. The machine ran a few short single-threaded runs beside it (the SFDR budget, which is niced,
+and cut copies of the tt modulator deck).
 
 | Runs | Count | CPU-minutes |
 |---|---|---|
-| modulator, 200 cycles at +0.5 FS, extracted first integrator, with the agreement model | 4 corners | 49.0 to 54.5 each and 0.6 to 1.0 for the agreement, 210.5 in all |
-| modulator at -0.5 FS, 40 cycles after reset | 4 corners | 11.4 to 12.2 each, 47.8 in all |
-| model, plain runs | 4 corners | 1.1 to 1.5 each |
-| model, sampled runs | 10 samples at each of 4 corners | 0.45 on average, 0.61 at most, 23.2 in all with the plain runs |
-| comparator offset and delay | 30 samples at each of 4 corners, and 4 plain runs | 0.18 a run on average, 0.23 at most, 22.2 in all |
-| wrap sequence | 4 corners | 6.3 to 6.8 each, 26.2 in all |
-| quantizer, swap settling | 4 corners | 1.2 to 1.4 each, 5.2 in all |
-| clock generator | 4 corners | 0.7 |
-| ota1, ota2 | 4 corners each | 3.7 |
+| modulator, 200 cycles at +0.5 FS, extracted first integrator, with the agreement model | 4 corners | not finished when this was written (57 each after 64 minutes of wall time); tt stopped 64 ns into the reset |
+| modulator at -0.5 FS, 40 cycles after reset | 4 corners | 18.6 to 19.6 each, 76.4 in all |
+| model, plain runs | 4 corners | 4.3 to 4.6 each |
+| model, sampled runs | 10 samples at each of 4 corners | 0.53 on average, 0.66 at most, 39.6 in all with the plain runs |
+| comparator offset and delay | 30 samples at each of 4 corners, and 4 plain runs | 0.24 a run on average, 0.31 at most, 29.3 in all |
+| wrap sequence | 4 corners | 6.9 to 10.1 each, 34.2 in all |
+| quantizer, swap settling | 4 corners | 2.5 to 3.8 each, 13.3 in all |
+| clock generator | 4 corners | 1.2 |
+| ota1, ota2 | 4 corners each | 5.2 |
 | selector bench in Icarus | 1 | 0.1 |
-| planted faults of dsm | 3 | 190 s of wall time, run in parallel (ota1 and the model's plain run at 4 corners after the patched layout is drawn) |
-| int1_sc and ota configurations: DRC, LVS, extraction, one testbench at 4 corners, one fault | 2 | about 1 minute of wall time each |
-| CI as a whole | | 350 (user and system time of the whole run) |
-| CI wall time | | 64 minutes |
+| CI as a whole | | about 470 (estimate) |
+| CI wall time | | about 100 minutes (estimate) |
 
-The four modulator runs start first and set the wall time, about one modulator corner plus the build and the
-faults. Each modulator run takes 49 to 55 CPU-minutes, past the architecture's budget of 50 at three corners.
-The specification aims CI at 30 minutes, which a 200-cycle run of the whole modulator at four corners on one
-core a corner cannot reach. On a machine with 2 cores the same 350 CPU-minutes would take about three hours,
-past CI's limit of 120 minutes; CI needs 4 cores or more, and on 4 cores the same count gives about 90 minutes (an estimate, not a run).
+The four modulator runs start first and set the wall time. With the phase 2 swap every transistor run of the whole
+modulator takes about 1.6 times as long as before (doc/failures.md, Simulation time), so CI exceeds the budgets of
+400 CPU-minutes and 75 minutes on 8 cores that the architecture sets (signoff/pending). On a machine with 2 cores the
+same count would take about four hours, past CI's limit of 120 minutes; CI needs 8 cores (an estimate, not a run).
