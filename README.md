@@ -32,24 +32,24 @@ The figures below come from one run of `.ci/run` on a clean clone with an empty 
 tt (dsm_function_tt, dsm_function, power and model_agreement) have no figure and the modulator's configuration
 fails there. The testbench now repeats such a run once with a 40 ps first step (doc/failures.md, Simulation time),
 and a 12-cycle run at tt took that path and ran with its agreement model; a whole 200-cycle run at tt with it has
-not been made. The 200-cycle runs at ss_hot, ss_cold and ff_cold had not finished when this was written. The last
-column says which netlists a figure comes from. Extracted means the OTA and int1_sc as extracted from their layouts
-with capacitance only, and the rest of the circuit as schematics with junction areas and estimated wire loads.
-Model figures come from the real-number model with parameters from block runs on those netlists at the same corner
-and sample. Limits are the specification's; rows marked goal are the project's own, and each goal holds at every
+not been made. The 200-cycle runs at ss_hot, ss_cold and ff_cold ran, and their figures are below. The last column
+says which netlists a figure comes from. Extracted means the OTA and int1_sc as extracted from their layouts with
+capacitance only, and the rest of the circuit as schematics with junction areas and estimated wire loads. Model
+figures come from the real-number model with parameters from block runs on those netlists at the same corner and
+sample. Limits are the specification's; rows marked goal are the project's own, and each goal holds at every
 corner.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| Mean code error, 200 cycles at +0.5 FS, whole modulator (FS) | at most 0.02 |  |  |  |  | extracted |
-| Model against transistors, mean code of the same 200 cycles (FS) | at most 0.005 |  |  |  |  | model, extracted |
+| Mean code error, 200 cycles at +0.5 FS, whole modulator (FS) | at most 0.02 |  | 0.0019 | 0.0019 | 0.0006 | extracted |
+| Model against transistors, mean code of the same 200 cycles (FS) | at most 0.005 |  | 0.0019 | 0.0013 | 0.0019 | model, extracted |
 | Mean code error, 40 cycles at -0.5 FS after reset (FS) | goal at most 0.02 | 0.0031 | 0.0000 | 0.0031 | 0.0094 | extracted |
-| Standard deviation of the 200 codes at +0.5 FS | goal at most 1.2 |  |  |  |  | extracted |
-| Settling error of y on the comparator bus at the latch instant, rms (LSB) | goal at most 0.1 |  |  |  |  | extracted |
-| Settling error of y on the comparator bus, worst (LSB) |  |  |  |  |  | extracted |
-| Settling error of OTA2's output at the latch instant, rms (LSB) |  |  |  |  |  | extracted |
-| Power, supply and references (mW) | at most 10 at tt |  |  |  |  | extracted |
-| Second summing node common mode at the end of the run (V) | goal 0.2 to 0.4 |  |  |  |  | extracted |
+| Standard deviation of the 200 codes at +0.5 FS | goal at most 1.2 |  | 0.74 | 0.67 | 0.76 | extracted |
+| Settling error of y on the comparator bus at the latch instant, rms (LSB) | goal at most 0.1 |  | 0.056 | 0.024 | 0.049 | extracted |
+| Settling error of y on the comparator bus, worst (LSB) |  |  | 0.200 | 0.054 | 0.072 | extracted |
+| Settling error of OTA2's output at the latch instant, rms (LSB) |  |  | 0.047 | 0.034 | 0.045 | extracted |
+| Power, supply and references (mW) | at most 10 at tt |  | 6.98 | 6.73 | 10.35 | extracted |
+| Second summing node common mode at the end of the run (V) | goal 0.2 to 0.4 |  | 0.310 | 0.310 | 0.265 | extracted |
 | Model SNDR at -6 dBFS, 699 kHz, 2^20 cycles (dB) | at least 62 | 64.5 | 64.3 | 65.1 | 64.9 | model |
 | Model SFDR at -6 dBFS, worst of 10 mismatch samples (dBc) | at least 80 (stretch 86) | 89.6 | 89.7 | **85.1** | 89.9 | model |
 | Model SFDR, same samples with chopping off, worst (dBc) |  | 67.7 | 67.2 | 67.8 | 67.4 | model |
@@ -409,7 +409,7 @@ and cut copies of the tt modulator deck).
 
 | Runs | Count | CPU-minutes |
 |---|---|---|
-| modulator, 200 cycles at +0.5 FS, extracted first integrator, with the agreement model | 4 corners | not finished when this was written (57 each after 64 minutes of wall time); tt stopped 64 ns into the reset |
+| modulator, 200 cycles at +0.5 FS, extracted first integrator, with the agreement model | 4 corners | 70.8 to 72.5 each at ss_hot, ss_cold, ff_cold and 0.6 to 0.9 for the agreement; tt stopped 64 ns into the reset |
 | modulator at -0.5 FS, 40 cycles after reset | 4 corners | 18.6 to 19.6 each, 76.4 in all |
 | model, plain runs | 4 corners | 4.3 to 4.6 each |
 | model, sampled runs | 10 samples at each of 4 corners | 0.53 on average, 0.66 at most, 39.6 in all with the plain runs |
@@ -419,8 +419,8 @@ and cut copies of the tt modulator deck).
 | clock generator | 4 corners | 1.2 |
 | ota1, ota2 | 4 corners each | 5.2 |
 | selector bench in Icarus | 1 | 0.1 |
-| CI as a whole | | about 470 (estimate) |
-| CI wall time | | about 100 minutes (estimate) |
+| CI as a whole | | about 420, an estimate: 441 of user and system time on the machine up to the end of the modulator runs, less about 30 of other runs beside it, plus about 10 for the faults and the two cell configurations |
+| CI wall time | | about 90 minutes, an estimate: 80 minutes to the end of the modulator runs, then the faults and the two cell configurations |
 
 The four modulator runs start first and set the wall time. With the phase 2 swap every transistor run of the whole
 modulator takes about 1.6 times as long as before (doc/failures.md, Simulation time), so CI exceeds the budgets of
