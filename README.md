@@ -423,6 +423,6 @@ and cut copies of the tt modulator deck).
 | CI wall time | | about 90 minutes, an estimate: 80 minutes to the end of the modulator runs, then the faults and the two cell configurations |
 
 The four modulator runs start first and set the wall time. With the phase 2 swap every transistor run of the whole
-modulator takes about 1.6 times as long as before (doc/failures.md, Simulation time), so CI exceeds the budgets of
+modulator takes 1.3 to 1.6 times as long as before (doc/failures.md, Simulation time), so CI exceeds the budgets of
 400 CPU-minutes and 75 minutes on 8 cores that the architecture sets (signoff/pending). On a machine with 2 cores the
 same count would take about four hours, past CI's limit of 120 minutes; CI needs 8 cores (an estimate, not a run).

@@ -347,7 +347,7 @@ cell's 10 um reference the tail lost a third of its current (OTA current 2.28 in
 
 **Transistor runs half as slow again with the phase 2 swap.** In the clean-clone CI run of 61a8338 the -0.5 FS
 testbench took 18.6 to 19.6 CPU-minutes a corner against 11.4 to 12.2 in the run of e536890, and the 200-cycle
-runs had used 39 CPU-minutes each after 46 minutes of wall time. The circuit added a sign latch and
+runs took 70.8 to 72.5 CPU-minutes at ss_hot, ss_cold and ff_cold against 49.0 to 54.5. The circuit added a sign latch and
 sixteen equaliser switches, and the preamp loads are half as large. Which of these costs the time was not found.
 
 **Last cycle's next sign read after the run.** The modulator testbench reads the sign 1.5 ns into the phase 1 that
