@@ -179,7 +179,8 @@ def main():
         before = sum(os.times()[:4])
         try:
             found = agreement.agreement(folder / "agreement", os.environ["SIGNOFF_HEADER"],
-                                        os.environ["SIGNOFF_NETLIST"], vdd, os.environ["SIGNOFF_CORNER"], arguments.input, codes - 8, data, FIRST)
+                                        os.environ["SIGNOFF_NETLIST"], vdd, os.environ["SIGNOFF_CORNER"],
+                                        arguments.input, codes - 8, data, FIRST)
         except (BlockError, RuntimeError, ValueError, FileNotFoundError) as error:
             sys.exit(f"agreement model failed: {error}")
         print(f"model_mean_code = {found['mean_code']:.4f}")
