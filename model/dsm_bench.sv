@@ -3,6 +3,8 @@ module dsm_bench;
 
     localparam real FS_HZ = 70.4e6;
     localparam int RESET_CYCLES = 2;
+    localparam int TRIM_LOW = -16;
+    localparam int TRIM_HIGH = 15;
 
     logic        clks = 1'b0;
     logic        rst = 1'b1;
@@ -13,9 +15,11 @@ module dsm_bench;
     int          dem;
     logic        chopping, ideal, noisy;
     longint      seed;
+    int          trim;
     logic [15:0] t;
     logic [4:0]  code;
     logic        chop;
+    int          carry;
     real         y_latched;
 
     dsm_model model (
@@ -30,15 +34,17 @@ module dsm_bench;
         .ideal(ideal),
         .noisy(noisy),
         .seed(seed),
+        .trim(trim),
         .t(t),
         .code(code),
         .chop(chop),
+        .carry(carry),
         .y_latched(y_latched)
     );
 
-    string params_path, codes_path, trace_path, dem_name;
+    string params_path, codes_path, trace_path, carries_path, dem_name;
     real   amplitude, frequency, level;
-    int    cycles, codes_file, trace_file;
+    int    cycles, codes_file, trace_file, carries_file;
 
     // input in volts, n counts clock periods from the end of reset
     function automatic real stimulus(real n);
@@ -85,6 +91,10 @@ module dsm_bench;
         noisy = switch_value("noise", 1) != 0;
         if (!$value$plusargs("seed=%d", seed))
             seed = 1;
+        if (!$value$plusargs("trim=%d", trim))
+            trim = 0;
+        if (trim < TRIM_LOW || trim > TRIM_HIGH)
+            $fatal(1, "+trim must lie between %0d and %0d, not %0d", TRIM_LOW, TRIM_HIGH, trim);
 
         load(params_path);
         codes_file = $fopen(codes_path, "w");
@@ -95,6 +105,12 @@ module dsm_bench;
             trace_file = $fopen(trace_path, "w");
             if (trace_file == 0)
                 $fatal(1, "cannot write %s", trace_path);
+        end
+        carries_file = 0;
+        if ($value$plusargs("carries=%s", carries_path)) begin
+            carries_file = $fopen(carries_path, "w");
+            if (carries_file == 0)
+                $fatal(1, "cannot write %s", carries_path);
         end
 
         // one clock period: end of phase 2, clks at the start of phase 1, end of phase 1
@@ -114,6 +130,8 @@ module dsm_bench;
                 if (trace_file != 0)
                     $fwrite(trace_file, "%0d %0d %0d %.17g %.17g %.17g\n", int'(code) - 8, count_before - 8,
                             int'(chop_before), y_before / (vref_v / 2.0), u_before / vref_v, ua_before / vref_v);
+                if (carries_file != 0)
+                    $fwrite(carries_file, "%0d\n", carry);
             end
             count_before = $countones(t ^ {16{chop}});
             chop_before = chop;
@@ -124,6 +142,8 @@ module dsm_bench;
         $fclose(codes_file);
         if (trace_file != 0)
             $fclose(trace_file);
+        if (carries_file != 0)
+            $fclose(carries_file);
         $finish;
     end
 

@@ -10,9 +10,11 @@ module dsm_model (
     input  logic        ideal,
     input  logic        noisy,
     input  longint      seed,
+    input  int          trim,
     output logic [15:0] t,
     output logic [4:0]  code,
     output logic        chop,
+    output int          carry,
     output real         y_latched
 );
     import model_params::*;
@@ -253,11 +255,16 @@ module dsm_model (
 
             // wrap capacitor leaves its waiting level on a carry only
             wrap_charge = 0.0;
+            carry = 0;
             if (!switched_array) begin
                 wrap_charge = cw * ((wcar ? -w_wait : w_wait) - w_wait);
                 if (wcar && !ideal)
                     wrap_charge += (w_wait < 0.0 ? wrap_error_up_units : wrap_error_down_units)
                                  * 2.0 * cu_mean * vref_v;
+                if (wcar) begin
+                    carry = w_wait < 0.0 ? 1 : -1;
+                    wrap_charge += trim * trim_step_units * cu_mean * 2.0 * carry * vref_v;
+                end
             end
 
             // first integrator
@@ -277,8 +284,10 @@ module dsm_model (
             y_end = settled(y_start, y_target, tau2, slew2, settle2_s);
             e2_end = (charge2 - cx * x1_end - cuf * u_latched + cf2 * y_end) / c_node2;
             stored2 = charge2 - cs2 * e2_end;
-        end else
+        end else begin
             y_end = 0.0;
+            carry = 0;
+        end
 
         // quantizer: with chopping, each comparator's own offset changes sign with its input
         y_quantizer = y_end + (noisy && !ideal && !rst ? noise_quantizer_vrms * gaussian() : 0.0);

@@ -6,8 +6,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 HEADER = """# figures that a sampled run of the model bench takes from the plain run of its corner; each
-# section is the estimates.toml that `signoff sim signoff/dsm.toml model --corner CORNER --samples 0`
-# writes in its run folder, copied here unchanged by model/estimates.py
+# corner's section is the estimates.toml that `signoff sim signoff/dsm.toml model --corner CORNER
+# --samples 0` writes in its run folder, copied here unchanged by model/estimates.py, and the design
+# section is written by model/estimates.py itself
+"""
+
+# A corner section that holds its own trim_step_units overrides this one.
+DESIGN = """[design]
+source = "design step of the Cw trim per code, not a measured figure"
+trim_step_units = 0.002
 """
 
 
@@ -20,7 +27,7 @@ def main():
         if run.returncode or not written.exists():
             sys.exit(f"plain model run at {corner} failed:\n{run.stdout}{run.stderr}")
         sections.append(written.read_text())
-    (ROOT / "model" / "estimates.toml").write_text(HEADER + "\n" + "\n".join(sections))
+    (ROOT / "model" / "estimates.toml").write_text(HEADER + "\n" + DESIGN + "\n" + "\n".join(sections))
 
 
 if __name__ == "__main__":

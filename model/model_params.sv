@@ -19,6 +19,7 @@ package model_params;
     real   threshold_swap_v[UNITS], threshold_step_v[UNITS];
     real   threshold_step_codes;
     real   wrap_error_up_units, wrap_error_down_units;
+    real   trim_step_units;
     real   noise_input_vrms, noise_quantizer_vrms;
     string estimated[$];
 
@@ -34,7 +35,7 @@ package model_params;
             "ota2_gm_s", "ota2_islew_a", "ota2_cload_f",
             "settle1_s", "settle2_s", "threshold_static_v", "threshold_offset_v",
             "threshold_swap_v", "threshold_step_v", "threshold_step_codes",
-            "wrap_error_up_units", "wrap_error_down_units",
+            "wrap_error_up_units", "wrap_error_down_units", "trim_step_units",
             "noise_input_vrms", "noise_quantizer_vrms", "estimated": return 1'b1;
             default: return 1'b0;
         endcase
@@ -236,6 +237,7 @@ package model_params;
         // carry cycles and noise
         wrap_error_up_units = scalar("wrap_error_up_units");
         wrap_error_down_units = scalar("wrap_error_down_units");
+        trim_step_units = positive("trim_step_units");
         noise_input_vrms = not_negative("noise_input_vrms");
         noise_quantizer_vrms = not_negative("noise_quantizer_vrms");
 

@@ -9,6 +9,10 @@ BINARY = ROOT / "build" / "model" / "dsm_model"
 FS_HZ = 70.4e6
 UNITS = 16
 
+# five-bit signed code of the Cw trim
+TRIM_LOW = -16
+TRIM_HIGH = 15
+
 # name: number of values (None for a list of any length, 0 for text)
 NAMES = {
     "corner": 0,
@@ -43,6 +47,7 @@ NAMES = {
     "threshold_step_codes": 1,
     "wrap_error_up_units": 1,
     "wrap_error_down_units": 1,
+    "trim_step_units": 1,
     "noise_input_vrms": 1,
     "noise_quantizer_vrms": 1,
     "estimated": 0,
@@ -80,6 +85,8 @@ def _check(params):
             raise ValueError(f"estimated names the unknown parameter {name!r}")
     if params["threshold_step_codes"] <= 0:
         raise ValueError("threshold_step_codes must be positive")
+    if params["trim_step_units"] <= 0:
+        raise ValueError("trim_step_units must be positive")
 
 
 def write_params(path, params):
@@ -125,11 +132,12 @@ def read_params(path):
 
 
 def run(params_path, folder, cycles, amplitude_fs=None, frequency_hz=None, dc_fs=None, dem="ns",
-        chop=True, ideal=False, noise=True, seed=1, trace=False):
+        chop=True, ideal=False, noise=True, seed=1, trace=False, trim=0, carries=False):
     """Output codes v (-8..+8) of the model, one a clock period, with the record's first code at
     the first decision after reset. With trace, returns the trace columns instead (code, code
     from the comparators' ones count, chop, quantizer input and input at the latch and at Cs's
-    sampling instant, all in full scale)."""
+    sampling instant, all in full scale). With carries, returns the codes and the selector's carry
+    of each code's cycle (+1 up, -1 down, 0 none). trim is the Cw trim code, TRIM_LOW to TRIM_HIGH."""
     if not BINARY.exists():
         raise FileNotFoundError(f"{BINARY} is missing, run make model")
     if dem not in ("ns", "dwa", "off"):
@@ -140,6 +148,10 @@ def run(params_path, folder, cycles, amplitude_fs=None, frequency_hz=None, dc_fs
         raise ValueError("a sine needs both its amplitude and its frequency")
     if frequency_hz is not None and not 0 < frequency_hz < FS_HZ / 2:
         raise ValueError("the sine must lie between DC and fs/2")
+    if trace and carries:
+        raise ValueError("a run returns either its trace or its carries")
+    if int(trim) != trim or not TRIM_LOW <= trim <= TRIM_HIGH:
+        raise ValueError(f"the trim code must be a whole number from {TRIM_LOW} to {TRIM_HIGH}, not {trim!r}")
     params_path = Path(params_path)
     if not params_path.is_file():
         raise FileNotFoundError(f"parameter file {params_path} is missing")
@@ -147,7 +159,8 @@ def run(params_path, folder, cycles, amplitude_fs=None, frequency_hz=None, dc_fs
     folder.mkdir(parents=True, exist_ok=True)
     codes_path = folder / "codes.txt"
     trace_path = folder / "trace.txt"
-    for path in (codes_path, trace_path):
+    carries_path = folder / "carries.txt"
+    for path in (codes_path, trace_path, carries_path):
         path.unlink(missing_ok=True)
 
     arguments = [
@@ -164,14 +177,19 @@ def run(params_path, folder, cycles, amplitude_fs=None, frequency_hz=None, dc_fs
         f"+ideal={int(bool(ideal))}",
         f"+noise={int(bool(noise))}",
         f"+seed={int(seed)}",
+        f"+trim={int(trim)}",
     ]
     if trace:
         arguments.append(f"+trace={trace_path}")
+    if carries:
+        arguments.append(f"+carries={carries_path}")
     result = subprocess.run(arguments, capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"model failed ({result.returncode}): {(result.stdout + result.stderr).strip()}")
 
     codes = read_codes(codes_path, int(cycles))
+    if carries:
+        return codes, read_carries(carries_path, int(cycles))
     if not trace:
         return codes
     table = np.loadtxt(trace_path, ndmin=2)
@@ -191,3 +209,16 @@ def read_codes(path, cycles=None):
     if np.abs(codes).max() > 8:
         raise ValueError(f"{path} holds a code outside -8..+8")
     return codes
+
+
+def read_carries(path, cycles=None):
+    words = Path(path).read_text().split()
+    try:
+        carries = np.array([int(word) for word in words])
+    except ValueError:
+        raise ValueError(f"{path} holds a value that is not a carry") from None
+    if carries.size == 0 or cycles is not None and carries.size != cycles:
+        raise ValueError(f"{path} holds {carries.size} carries, not {cycles}")
+    if not np.isin(carries, (-1, 0, 1)).all():
+        raise ValueError(f"{path} holds a carry other than -1, 0 or +1")
+    return carries
