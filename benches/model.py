@@ -15,6 +15,7 @@ from model.parameters import parameters  # noqa: E402
 from model.spice import VREFN, VREFP, BlockError  # noqa: E402
 from model.quantizer import SWAP_STEP, absorbed_rms, swap_and_step_errors  # noqa: E402
 from model.thresholds import threshold_parameters  # noqa: E402
+from model.trim import design_step, foreground  # noqa: E402
 from model.wrap import net_wrap_error  # noqa: E402
 
 ESTIMATES = ROOT / "model" / "estimates.toml"
@@ -38,6 +39,8 @@ ESTIMATED = ["cs2_f", "cf2_f", "cx_f", "cuf_f", "ota1_gain", "ota2_gain", "ota1_
 # not model parameters, but needed again by a sampled run
 SUPPORT = ["ota_in_cap_f", "ota2_out_cm_v"]
 ESTIMATE_NOTE = "noise: estimate from .noise, since the devices are silent in a transient"
+TRIM_NOTE = ("trim: code chosen by the start-up measurement on the model's codes and carries; trim_step_units "
+             "is the design step, not a measured figure")
 
 
 def cpu_minutes():
@@ -70,10 +73,18 @@ def estimates_section(corner, params, support):
     return "\n".join(lines) + "\n"
 
 
-def tone(params_path, folder, cycles, amplitude, frequency, chop=True, seed=1):
+def tone(params_path, folder, cycles, amplitude, frequency, trim, chop=True, seed=1):
     codes = model.run(params_path, folder, cycles, amplitude_fs=amplitude, frequency_hz=frequency, dem="ns",
-                      chop=chop, seed=seed)
+                      chop=chop, seed=seed, trim=trim)
     return spectrum.analyse(codes, fs=FS, tone_hz=frequency)
+
+
+def print_trim(found, net, step, prefix=""):
+    print(f"trim_code = {found['code']}")
+    print(f"trim_zero_code = {found['zero_code']:.2f}")
+    print(f"trim_found_step_units = {found['step_units']:.5f}")
+    print(f"trim_found_error_units = {found['untrimmed_units']:.5f}")
+    print(f"{prefix}net_wrap_error_trimmed_units = {net + found['code'] * step:.5f}")
 
 
 def plain(folder, header, netlist, vdd, corner):
@@ -85,22 +96,25 @@ def plain(folder, header, netlist, vdd, corner):
     params.update(thresholds)
     params_path = folder / "model.params"
     model.write_params(params_path, params)
+    trimmed = foreground(params_path, folder / "trim")
+    code = trimmed["code"]
 
     frequency = spectrum.coherent_frequency(TONE_HZ, RECORD, FS)
-    main = tone(params_path, folder / "tone", RECORD, AMPLITUDE_FS, frequency)
+    main = tone(params_path, folder / "tone", RECORD, AMPLITUDE_FS, frequency, code)
 
-    low = [tone(params_path, folder / f"low_{seed}", RECORD, 10 ** (DR_LEVEL_DBFS / 20), frequency, seed=seed)
+    low = [tone(params_path, folder / f"low_{seed}", RECORD, 10 ** (DR_LEVEL_DBFS / 20), frequency, code, seed=seed)
            for seed in DR_SEEDS]
     low_noise = [found["noise_dbfs"] for found in low]
     stf = {}
     for name, target in STF_HZ.items():
         frequency_stf = spectrum.coherent_frequency(target, SHORT_RECORD, FS)
-        found_stf = tone(params_path, folder / name, SHORT_RECORD, AMPLITUDE_FS, frequency_stf)
+        found_stf = tone(params_path, folder / name, SHORT_RECORD, AMPLITUDE_FS, frequency_stf, code)
         stf[name] = found_stf["signal_dbfs"] - 20 * np.log10(AMPLITUDE_FS)
 
     noise = details["noise"]
     print("figures from the real-number model, parameters from block runs at this corner")
     print(ESTIMATE_NOTE)
+    print(TRIM_NOTE)
     print(f"sndr_db = {main['sndr_db']:.3f}")
     print(f"sfdr_dbc = {main['sfdr_dbc']:.3f}")
     print(f"signal_dbfs = {main['signal_dbfs']:.3f}")
@@ -138,6 +152,7 @@ def plain(folder, header, netlist, vdd, corner):
     print(f"cs_over_array = {params['cs_f'] / units.sum():.5f}")
     net = net_wrap_error(params["wrap_error_up_units"], params["wrap_error_down_units"], params["cw_f"] / units.sum())
     print(f"net_wrap_error_units = {net:.5f}")
+    print_trim(trimmed, net, params["trim_step_units"])
 
 
 def sampled(folder, header, netlist, vdd, corner, seed):
@@ -150,21 +165,25 @@ def sampled(folder, header, netlist, vdd, corner, seed):
         "vref_v": VREFP - VREFN,
         "cs_f": caps["cs_f"], "cf1_f": caps["cf1_f"], "cw_f": caps["cw_f"], "cu_f": caps["cu_f"],
         "cp1_f": summing_parasitic(caps, entry["ota_in_cap_f"]),
-        "estimated": ESTIMATED + SWAP_STEP,
+        "trim_step_units": design_step(corner),
+        "estimated": ESTIMATED + SWAP_STEP + ["trim_step_units"],
     })
     params.update({name: entry[name] for name in SWAP_STEP})
     params.update(thresholds)
     params_path = folder / "model.params"
     model.write_params(params_path, params)
+    trimmed = foreground(params_path, folder / "trim", seed=seed)
+    code = trimmed["code"]
 
     frequency = spectrum.coherent_frequency(TONE_HZ, RECORD, FS)
-    chopped = tone(params_path, folder / "chop", RECORD, AMPLITUDE_FS, frequency, seed=seed)
-    plain_sign = tone(params_path, folder / "nochop", RECORD, AMPLITUDE_FS, frequency, chop=False, seed=seed)
+    chopped = tone(params_path, folder / "chop", RECORD, AMPLITUDE_FS, frequency, code, seed=seed)
+    plain_sign = tone(params_path, folder / "nochop", RECORD, AMPLITUDE_FS, frequency, code, chop=False, seed=seed)
 
     units = np.asarray(caps["cu_f"])
     print(f"figures from the real-number model, sample {seed}: capacitors and thresholds simulated, the rest from "
           f"{ESTIMATES.relative_to(ROOT)}")
     print(ESTIMATE_NOTE)
+    print(TRIM_NOTE)
     print(f"sfdr_dbc = {chopped['sfdr_dbc']:.3f}")
     print(f"sfdr_nochop_dbc = {plain_sign['sfdr_dbc']:.3f}")
     print(f"sample_sndr_db = {chopped['sndr_db']:.3f}")
@@ -175,6 +194,7 @@ def sampled(folder, header, netlist, vdd, corner, seed):
     print(f"cw_over_array = {caps['cw_f'] / units.sum():.5f}")
     net = net_wrap_error(entry["wrap_error_up_units"], entry["wrap_error_down_units"], caps["cw_f"] / units.sum())
     print(f"sample_net_wrap_error_units = {net:.5f}")
+    print_trim(trimmed, net, params["trim_step_units"], prefix="sample_")
 
 
 def main():

@@ -6,6 +6,7 @@ from model.noise import noise
 from model.phases import phases
 from model.spice import VREFN, VREFP
 from model.thresholds import threshold_parameters
+from model.trim import design_step
 from model.wrap import wrap_error
 
 
@@ -14,7 +15,8 @@ def parameters(header, netlist, folder, vdd, corner, wrap=None, quantizer=True):
 
     wrap, when given, is a function of the capacitors and OTA1's input capacitance that returns
     the carry errors in place of the carry transient. Without quantizer the thresholds are left
-    out, for threshold_parameters to add.
+    out, for threshold_parameters to add. The trim's step per code is taken from
+    model/estimates.toml, since no block run measures it yet.
     """
     folder = Path(folder)
     caps = capacitors(header, netlist, folder / "capacitors", vdd)
@@ -36,7 +38,8 @@ def parameters(header, netlist, folder, vdd, corner, wrap=None, quantizer=True):
         "wrap_error_up_units": wrap["wrap_error_up_units"], "wrap_error_down_units": wrap["wrap_error_down_units"],
         "noise_input_vrms": found_noise["noise_input_vrms"],
         "noise_quantizer_vrms": found_noise["noise_quantizer_vrms"],
-        "estimated": list(wrap.get("estimated", [])),
+        "trim_step_units": design_step(corner),
+        "estimated": list(wrap.get("estimated", [])) + ["trim_step_units"],
     }
     for stage in (1, 2):
         for name in ("gain", "in_v", "out_v", "gm_s", "islew_a", "cload_f"):
