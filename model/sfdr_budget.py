@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import spectrum  # noqa: E402
 from model import run as model  # noqa: E402
+from model.trim import foreground  # noqa: E402
 from model.wrap import net_wrap_error  # noqa: E402
 
 RECORD = 1 << 20
@@ -17,6 +18,7 @@ TONE_HZ = 699e3
 # -6 dBFS as the model bench runs it
 AMPLITUDE_FS = 0.5
 UNITS = 16
+LEFT_AFTER_TRIM = "net wrap error left after the trim"
 
 
 def cw_ratio(params):
@@ -64,9 +66,17 @@ def without_mismatch(params):
     return {"cu_f": [float(np.mean(params["cu_f"]))] * UNITS}
 
 
-def removals(params, plain):
-    """(source, parameter changes, noise on) for each source removed in turn, after the sample as it is."""
-    return [
+def without_trim_residual(params, code):
+    """Carry errors whose net wrap error the trim code cancels exactly."""
+    common = (params["wrap_error_up_units"] + params["wrap_error_down_units"]) / 2
+    half = -code * params["trim_step_units"] - UNITS * (cw_ratio(params) - 1)
+    return {"wrap_error_up_units": common + half, "wrap_error_down_units": common - half}
+
+
+def removals(params, plain, code=None):
+    """(source, parameter changes, noise on) for each source removed in turn, after the sample as it is.
+    With the sample's trim code, the last row removes what that code leaves of the net wrap error."""
+    rows = [
         ("none", {}, True),
         ("net wrap error, systematic", without_systematic_wrap(params, plain), True),
         ("net wrap error, random", without_random_wrap(params, plain), True),
@@ -79,6 +89,9 @@ def removals(params, plain):
          {**without_systematic_wrap(params, plain), **without_random_wrap(params, plain),
           **without_static_beyond_gain(params)}, True),
     ]
+    if code is not None:
+        rows.append((LEFT_AFTER_TRIM, without_trim_residual(params, code), True))
+    return rows
 
 
 def harmonic(spur_hz, tone_hz, points, fs=model.FS_HZ):
@@ -89,12 +102,16 @@ def harmonic(spur_hz, tone_hz, points, fs=model.FS_HZ):
     return "no"
 
 
-def sfdr(path, folder, seed, noise=True, points=RECORD):
+def sfdr(path, folder, seed, noise=True, points=RECORD, code=None):
+    """SFDR of the die trimmed at start-up as the model bench does it, or at the given code."""
+    if code is None:
+        code = foreground(path, Path(folder) / "trim", seed=seed, noise=noise)["code"]
     frequency = spectrum.coherent_frequency(TONE_HZ, points, model.FS_HZ)
     codes = model.run(path, folder, points, amplitude_fs=AMPLITUDE_FS, frequency_hz=frequency, seed=seed,
-                      noise=noise)
+                      noise=noise, trim=code)
     found = spectrum.analyse(codes, tone_hz=frequency)
     found["harmonic"] = harmonic(found["spur_hz"], frequency, points)
+    found["code"] = code
     return found
 
 
@@ -132,18 +149,21 @@ def budget(corner, entry, folder, points=RECORD):
         result = sfdr(path, folder / "samples" / path.parent.name, seed_of(path), points=points)
         found.append({"path": path, "params": params, **result})
     chosen = worst(found)
-    params, seed = chosen["params"], seed_of(chosen["path"])
+    params, seed, code = chosen["params"], seed_of(chosen["path"]), chosen["code"]
     net = net_wrap_error(params["wrap_error_up_units"], params["wrap_error_down_units"], cw_ratio(params))
     systematic = net_wrap_error(params["wrap_error_up_units"], params["wrap_error_down_units"], cw_ratio(plain))
 
     lines = [f"{corner}: worst of {len(found)} samples is {chosen['path']} (seed {seed}), {chosen['sfdr_dbc']:.1f} dBc",
              f"net wrap error {net:+.4f} units, of which {systematic:+.4f} systematic and {net - systematic:+.4f} random",
-             "", "| Source removed | SFDR (dBc) | Worst spur (kHz) | Harmonic |", "|---|---|---|---|"]
-    for index, (source, changes, noise) in enumerate(removals(params, plain)):
+             f"trim code {code:+d} leaves {net + code * params['trim_step_units']:+.4f} units",
+             "", "| Source removed | SFDR (dBc) | Worst spur (kHz) | Harmonic | Trim code |", "|---|---|---|---|---|"]
+    for index, (source, changes, noise) in enumerate(removals(params, plain, code)):
         path = folder / f"removed_{index}.params"
         model.write_params(path, {**params, **changes})
-        result = sfdr(path, folder / f"removed_{index}", seed, noise=noise, points=points)
-        lines.append(f"| {source} | {result['sfdr_dbc']:.1f} | {result['spur_hz'] / 1e3:.1f} | {result['harmonic']} |")
+        kept = code if source == LEFT_AFTER_TRIM else None
+        result = sfdr(path, folder / f"removed_{index}", seed, noise=noise, points=points, code=kept)
+        lines.append(f"| {source} | {result['sfdr_dbc']:.1f} | {result['spur_hz'] / 1e3:.1f} | {result['harmonic']} "
+                     f"| {result['code']:+d} |")
     return "\n".join(lines)
 
 

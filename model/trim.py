@@ -106,7 +106,7 @@ def zero_code(estimates, low=model.TRIM_LOW, high=model.TRIM_HIGH):
             "untrimmed_units": error_a - step * code_a}
 
 
-def foreground(params_path, folder, seed=1, record=RECORD):
+def foreground(params_path, folder, seed=1, record=RECORD, noise=True):
     """The start-up measurement of the wrap error, and the trim code that it chooses.
 
     The die runs at each probe code on TEST_DC_FS for record cycles, and each record of codes and
@@ -117,6 +117,6 @@ def foreground(params_path, folder, seed=1, record=RECORD):
     estimates = {}
     for code in PROBE_CODES:
         codes, carries = model.run(params_path, folder / f"probe_{code:+d}", record, dc_fs=TEST_DC_FS, seed=seed,
-                                   trim=code, carries=True)
+                                   noise=noise, trim=code, carries=True)
         estimates[code] = wrap_error_estimate(codes, carries)
     return {**zero_code(estimates), "probes": estimates}
