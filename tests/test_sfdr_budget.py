@@ -95,3 +95,14 @@ def test_both_wrap_parts_removed_leave_no_net_error(pair):
     both = {**sample, **rows["net wrap error and static thresholds beyond their gain"]}
     assert net(both) == pytest.approx(0.0, abs=1e-12)
     assert rows["none"] == {}
+
+
+@pytest.mark.parametrize("code", [5, -3])
+def test_trim_residual_row_leaves_no_net_error_at_the_code(pair, code):
+    plain, sample = pair
+    rows = {source: changes for source, changes, _ in sfdr_budget.removals(sample, plain, code)}
+    left = {**sample, **rows[sfdr_budget.LEFT_AFTER_TRIM]}
+    assert net(left) + code * sample["trim_step_units"] == pytest.approx(0.0, abs=1e-12)
+    assert net(left) == pytest.approx(-code * 0.002)
+    assert left["wrap_error_up_units"] + left["wrap_error_down_units"] == pytest.approx(0.001)
+    assert sfdr_budget.LEFT_AFTER_TRIM not in {source for source, _, _ in sfdr_budget.removals(sample, plain)}
