@@ -15,7 +15,7 @@ from model.parameters import parameters  # noqa: E402
 from model.spice import VREFN, VREFP, BlockError  # noqa: E402
 from model.quantizer import SWAP_STEP, absorbed_rms, swap_and_step_errors  # noqa: E402
 from model.thresholds import threshold_parameters  # noqa: E402
-from model.trim import design_step, foreground  # noqa: E402
+from model.trim import foreground, trim_step  # noqa: E402
 from model.wrap import net_wrap_error  # noqa: E402
 
 ESTIMATES = ROOT / "model" / "estimates.toml"
@@ -39,8 +39,8 @@ ESTIMATED = ["cs2_f", "cf2_f", "cx_f", "cuf_f", "ota1_gain", "ota2_gain", "ota1_
 # not model parameters, but needed again by a sampled run
 SUPPORT = ["ota_in_cap_f", "ota2_out_cm_v"]
 ESTIMATE_NOTE = "noise: estimate from .noise, since the devices are silent in a transient"
-TRIM_NOTE = ("trim: code chosen by the start-up measurement on the model's codes and carries; trim_step_units "
-             "is the design step, not a measured figure")
+TRIM_NOTE = "trim: code chosen by the start-up measurement on the model's codes and carries"
+DESIGN_STEP_NOTE = "trim_step_units: the design step, not a measured figure"
 
 
 def cpu_minutes():
@@ -79,12 +79,15 @@ def tone(params_path, folder, cycles, amplitude, frequency, trim, chop=True, see
     return spectrum.analyse(codes, fs=FS, tone_hz=frequency)
 
 
-def print_trim(found, net, step, prefix=""):
+def print_trim(found, net, params, prefix=""):
+    print(TRIM_NOTE)
+    if not trim_step(params["corner"])[1]:
+        print(DESIGN_STEP_NOTE)
     print(f"trim_code = {found['code']}")
     print(f"trim_zero_code = {found['zero_code']:.2f}")
     print(f"trim_found_step_units = {found['step_units']:.5f}")
     print(f"trim_found_error_units = {found['untrimmed_units']:.5f}")
-    print(f"{prefix}net_wrap_error_trimmed_units = {net + found['code'] * step:.5f}")
+    print(f"{prefix}net_wrap_error_trimmed_units = {net + found['code'] * params['trim_step_units']:.5f}")
 
 
 def plain(folder, header, netlist, vdd, corner):
@@ -114,7 +117,6 @@ def plain(folder, header, netlist, vdd, corner):
     noise = details["noise"]
     print("figures from the real-number model, parameters from block runs at this corner")
     print(ESTIMATE_NOTE)
-    print(TRIM_NOTE)
     print(f"sndr_db = {main['sndr_db']:.3f}")
     print(f"sfdr_dbc = {main['sfdr_dbc']:.3f}")
     print(f"signal_dbfs = {main['signal_dbfs']:.3f}")
@@ -152,7 +154,7 @@ def plain(folder, header, netlist, vdd, corner):
     print(f"cs_over_array = {params['cs_f'] / units.sum():.5f}")
     net = net_wrap_error(params["wrap_error_up_units"], params["wrap_error_down_units"], params["cw_f"] / units.sum())
     print(f"net_wrap_error_units = {net:.5f}")
-    print_trim(trimmed, net, params["trim_step_units"])
+    print_trim(trimmed, net, params)
 
 
 def sampled(folder, header, netlist, vdd, corner, seed):
@@ -165,7 +167,7 @@ def sampled(folder, header, netlist, vdd, corner, seed):
         "vref_v": VREFP - VREFN,
         "cs_f": caps["cs_f"], "cf1_f": caps["cf1_f"], "cw_f": caps["cw_f"], "cu_f": caps["cu_f"],
         "cp1_f": summing_parasitic(caps, entry["ota_in_cap_f"]),
-        "trim_step_units": design_step(corner),
+        "trim_step_units": trim_step(corner)[0],
         "estimated": ESTIMATED + SWAP_STEP + ["trim_step_units"],
     })
     params.update({name: entry[name] for name in SWAP_STEP})
@@ -183,7 +185,6 @@ def sampled(folder, header, netlist, vdd, corner, seed):
     print(f"figures from the real-number model, sample {seed}: capacitors and thresholds simulated, the rest from "
           f"{ESTIMATES.relative_to(ROOT)}")
     print(ESTIMATE_NOTE)
-    print(TRIM_NOTE)
     print(f"sfdr_dbc = {chopped['sfdr_dbc']:.3f}")
     print(f"sfdr_nochop_dbc = {plain_sign['sfdr_dbc']:.3f}")
     print(f"sample_sndr_db = {chopped['sndr_db']:.3f}")
@@ -194,7 +195,7 @@ def sampled(folder, header, netlist, vdd, corner, seed):
     print(f"cw_over_array = {caps['cw_f'] / units.sum():.5f}")
     net = net_wrap_error(entry["wrap_error_up_units"], entry["wrap_error_down_units"], caps["cw_f"] / units.sum())
     print(f"sample_net_wrap_error_units = {net:.5f}")
-    print_trim(trimmed, net, params["trim_step_units"], prefix="sample_")
+    print_trim(trimmed, net, params, prefix="sample_")
 
 
 def main():

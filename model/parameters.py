@@ -6,7 +6,7 @@ from model.noise import noise
 from model.phases import phases
 from model.spice import VREFN, VREFP
 from model.thresholds import threshold_parameters
-from model.trim import design_step
+from model.trim import trim_step
 from model.wrap import wrap_error
 
 
@@ -38,7 +38,7 @@ def parameters(header, netlist, folder, vdd, corner, wrap=None, quantizer=True):
         "wrap_error_up_units": wrap["wrap_error_up_units"], "wrap_error_down_units": wrap["wrap_error_down_units"],
         "noise_input_vrms": found_noise["noise_input_vrms"],
         "noise_quantizer_vrms": found_noise["noise_quantizer_vrms"],
-        "trim_step_units": design_step(corner),
+        "trim_step_units": trim_step(corner)[0],
         "estimated": list(wrap.get("estimated", [])) + ["trim_step_units"],
     }
     for stage in (1, 2):

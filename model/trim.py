@@ -23,17 +23,18 @@ DC_BINS = 4
 SMOOTHING_HZ = 70e3
 
 
-def design_step(corner, table=None):
-    """trim_step_units for a corner: its plain run's figure once measured, otherwise the design step."""
+def trim_step(corner, table=None):
+    """trim_step_units for a corner, and whether it is measured: the corner's own figure once its
+    plain run measures it, otherwise the design step."""
     if table is None:
         if not ESTIMATES.exists():
             raise FileNotFoundError(f"{ESTIMATES} is missing")
         table = tomllib.loads(ESTIMATES.read_text())
     if "trim_step_units" in table.get(corner, {}):
-        return float(table[corner]["trim_step_units"])
+        return float(table[corner]["trim_step_units"]), True
     if "trim_step_units" not in table.get("design", {}):
         raise ValueError(f"no trim_step_units for {corner} and no design step")
-    return float(table["design"]["trim_step_units"])
+    return float(table["design"]["trim_step_units"]), False
 
 
 def _record(codes, carries):

@@ -191,8 +191,8 @@ def test_missing_parameter_file_fails(tmp_path):
 
 def test_step_from_the_estimates():
     table = {"design": {"trim_step_units": 0.002}, "tt": {"trim_step_units": 0.0021}, "ss_cold": {}}
-    assert trim.design_step("tt", table) == 0.0021
-    assert trim.design_step("ss_cold", table) == 0.002
+    assert trim.trim_step("tt", table) == (0.0021, True)
+    assert trim.trim_step("ss_cold", table) == (0.002, False)
     with pytest.raises(ValueError):
-        trim.design_step("ss_cold", {"ss_cold": {}})
-    assert trim.design_step("ss_cold") > 0
+        trim.trim_step("ss_cold", {"ss_cold": {}})
+    assert trim.trim_step("ss_cold")[0] > 0

@@ -302,6 +302,14 @@ exclusion read white input noise of known power within 0.1 dB on every length. W
 which breaks up the idle tones, every record read within 0.7 dB of the others. The bench now takes the mean noise
 power of eight 2^20-point records at −70 dBFS with different noise seeds (Real-number model, Measurement).
 
+**Wrap error estimate too wide without weights.** The start-up measurement first fitted the output's in-band
+spectrum on the filtered carries with every bin alike. On the nominal test case with corner-like noise (eight
+seeds, planted errors of ±0.015 unit, 2^18 cycles) it read the error within 0.0028 unit at a DC input of
+0.02 FS and 0.0033 unit at 0.06 FS, more than a step of the trim, because the loop's shaped noise rises
+steeply across the band while the carries' in-band content lies near the sawtooth. Each bin is now weighted by
+the smoothed spectrum of what the unweighted fit leaves, which brought the worst error to 0.0011 unit at
+0.02 FS and 0.0009 unit at 0.03 FS, and the test input is 0.03 FS.
+
 ## Simulation time
 
 **Modulator testbench four times its CPU budget.** With gear integration at a relative tolerance of 1e-3 and every

@@ -17,6 +17,7 @@ the model bench fills from block simulations at the same corner and mismatch sam
 | `model/dsm_bench.sv` | testbench: plusargs, input, clock, output codes |
 | `model/run.py` | `write_params`, `read_params`, `run` |
 | `model/modes.py` | DEM modes and chopping on the same parameter files |
+| `model/trim.py` | `foreground`: the start-up measurement that sets the Cw trim |
 | `measure/spectrum.py` | `coherent_frequency`, `analyse`, `dynamic_range`, `noise_dynamic_range` |
 
 The block runs that fill the parameter file are under `model/` too, one file for each kind of block.
@@ -67,6 +68,8 @@ the carry cycle's own error, `wrap_error_up_units` on a carry up and `wrap_error
 down, in units of 2 mean(Cu) vref. A positive error is extra feedback charge in the direction of a
 positive code, and it lowers the mean code by the error times the carry rate. It is counted against the
 charge of `cw_f` itself, so a Cw that differs from 16 units belongs in `cw_f` and not in the error.
+Q_wrap also holds the Cw trim: a code k from −16 to +15 adds k `trim_step_units` mean(Cu) to Cw on
+every carry, in every mode that uses the wrap, ideal included.
 
 At the end of phase 1 Cs and Cw leave the node with the charge of the unsettled e1. The rest stays on
 Cf1, the array and Cp1, and OTA1 settles fully in phase 2, which gives the x1[n] that Cs2 samples and
@@ -158,6 +161,7 @@ model bench (`benches/model.py`) fills the file from the block runs in `model/`.
 | `threshold_swap_v` | 16 threshold changes on a swap cycle | `swap_and_step_errors` |
 | `threshold_step_v`, `threshold_step_codes` | 16 threshold changes on a code step, and that step in codes | `swap_and_step_errors` |
 | `wrap_error_up_units`, `wrap_error_down_units` | carry cycle's charge less Cw's own, in units | `wrap_error` |
+| `trim_step_units` | change of the net wrap error for one step of the trim code, in units | design step in `model/estimates.toml` |
 | `noise_input_vrms`, `noise_quantizer_vrms` | noise a sample, estimates | `noise` (.noise) |
 | `estimated` | names of fixed estimates | bench |
 
@@ -170,6 +174,7 @@ the same corner (written by `model/estimates.py`, `make estimates`), and is list
 | `cs_f`, `cf1_f`, `cw_f`, `cu_f`, `cp1_f` (with the plain run's OTA input capacitance) | second integrator's capacitors, both OTAs, settling windows |
 | `threshold_static_v`, `threshold_offset_v` | `threshold_swap_v`, `threshold_step_v`, `threshold_step_codes` |
 | | `wrap_error_up_units`, `wrap_error_down_units`, both noise estimates |
+| trim code, from the start-up measurement on the sample | `trim_step_units` (the design step) |
 
 The swap-cycle and step-cycle changes come from settling of the ladder, its drivers, the sign latch and
 the preamps, which mismatch hardly moves, and a clocked threshold search costs about 1 to 2.5
@@ -251,6 +256,7 @@ four 2^18-point records. `model/sweep.py` prints both readings.
 | `ideal` | on, off | ideal ratios from the mean unit (Cs = Cw = 16 Cu, Cf1 = 8 Cu, Cs2 = Cf2/4, Cx = Cuf = Cf2/2), infinite gain, full settling, no offsets, wrap error or noise |
 | `noise` | on, off | both noise sources |
 | `seed` | integer | noise sequence |
+| `trim` | −16 to +15 | Cw trim code |
 
 `dwa` and `off` have no charge difference and no wrap. Their array's top plates are switched like
 Cs's, so the array delivers ΣCu_i b_i each cycle and Cw stays off the node. The noise estimate is kept
@@ -307,6 +313,46 @@ More input noise decorrelates the residue. With 337 µV a sample the ±0.045 uni
 and 64.1 dB SNDR. The specification's SFDR row therefore depends on both the sign of the measured carry errors and
 the noise estimate, and both must come from the same corner and sample.
 
+## Cw trim
+
+Cw's random mismatch against the array moves the net wrap error by about 0.007 to 0.011 unit σ from
+sample to sample, and only a per-die trim removes it. The trim code k changes the net error by
+k `trim_step_units`, so a die runs with the error net + k · step. `trim_step_units` is the design step of
+0.002 unit, held in the `design` section of `model/estimates.toml` and listed under `estimated`, until
+the plain runs measure the circuit's own step, which then goes in each corner's section and takes its
+place.
+
+The code is set at start-up by `model/trim.foreground`, which sees only what a die gives the modem's
+DSP, its output codes and the selector's carries (+1 up, −1 down, 0 none, `+carries=FILE` of the
+model's testbench). The die runs at codes −8 and +8 with a DC input of 0.03 FS for 2^19 cycles each.
+At that input the accumulator's sawtooth lies near 1.06 MHz, in band. A net error δ adds δ c[n] units of
+feedback charge, which the loop passes to the output as −δ (2 z⁻¹ − z⁻²) c[n], so δ is the in-band
+least-squares fit of the output's spectrum on that of the filtered carries. The codes' first 4,096
+cycles are dropped, both records are windowed as in Measurement, the DC lobe is left out, and the bins
+are weighted by the smoothed spectrum (70 kHz) of what an unweighted first fit leaves. The line through
+the two estimates gives the step per code and its zero, and the code is the whole number nearest that
+zero, held within −16 to +15. A record whose carries do not keep the accumulator within its 16 levels,
+or that holds fewer than 1,000 carries, fails.
+
+| Measured in every run, plain or sampled | Fixed for every run |
+|---|---|
+| the two probe records, the estimate at each probe code, the line's step and zero, the chosen code | `trim_step_units` (per corner), the test input, the probe codes, the record length |
+
+The probes use the run's own noise seed, 1 in the plain run and the sample number in a sampled run. While
+the measurement was designed, it was run on the nominal test case with 300 µV of input noise and 500 µV at
+the quantizer, eight planted net errors from −0.023 to +0.025 unit and noise seeds 1 to 8 (runs not kept).
+The zero lay within 0.65 code of −δ / step every time, and the error at code 0 within 0.0009 unit of the
+planted one. The estimate also holds whatever else follows the sawtooth, such as the pattern of the
+units' own mismatch, so on a corner's samples the chosen code can lie a code away from the one nearest
+to the parameters' net error.
+
+The bench runs the measurement before its tone records, which all run at the chosen code, and prints
+`trim_code`, the zero (`trim_zero_code`), the line's step and error at code 0 (`trim_found_step_units`,
+`trim_found_error_units`), and the net wrap error left at the chosen code from the parameters,
+`net_wrap_error_trimmed_units` in the plain run and `sample_net_wrap_error_trimmed_units` in a sampled
+run. The left-over error is for the report only, since a die cannot read it. `net_wrap_error_units`
+stays the untrimmed systematic figure that its goal holds.
+
 ## SFDR budget
 
 `make sfdr-budget` (kept out of CI) runs `python3 model/sfdr_budget.py` on the parameter files of a
@@ -316,7 +362,33 @@ on edited copies of its parameter file. The systematic part of the net wrap erro
 errors with the ratio of Cw to the array from the plain run, and the random part is the sample's own ratio
 less the plain run's. Removing one part sets the carry errors or Cw so that only the other part is left.
 Static thresholds are reduced to their best-fit gain, the unit capacitors to their mean, and the noise is
-switched off.
+switched off. Every sample, and every row's edited die, is trimmed by the start-up measurement before its
+tone record, as the bench does it, with the noise of that row. The last row instead keeps the worst
+sample's own code and sets the carry errors so that this code cancels the net wrap error exactly, which
+shows what the trim's step and the measurement's error leave.
+
+On the ss_cold parameter files of `signoff sim signoff/dsm.toml model --corner ss_cold --samples 10` at
+a9c0df1, the first run with the trim (plain run and ten samples, the design step of 0.002 unit), the
+script at 91670da gave the table below. The worst sample is sample 3 at 87.8 dBc. Its net wrap error is
+−0.0031 unit, −0.0008 unit systematic and −0.0024 unit random, and its code of +2 leaves +0.0009 unit.
+
+| Source removed | SFDR (dBc) | Worst spur (kHz) | Harmonic | Trim code |
+|---|---|---|---|---|
+| none | 87.8 | 2096.9 | HD3 | +2 |
+| net wrap error, systematic | 87.9 | 2096.9 | HD3 | +1 |
+| net wrap error, random | 89.6 | 2199.3 | no | +1 |
+| static thresholds beyond their gain | 92.7 | 2107.8 | no | +2 |
+| swap-cycle and step-cycle thresholds | 91.0 | 2096.9 | HD3 | +2 |
+| comparator offsets | 91.8 | 2096.9 | HD3 | +2 |
+| unit mismatch | 89.9 | 2096.9 | HD3 | +2 |
+| noise | 91.2 | 2096.9 | HD3 | +2 |
+| net wrap error and static thresholds beyond their gain | 93.2 | 1997.4 | no | +0 |
+| net wrap error left after the trim | 88.2 | 2096.9 | HD3 | +2 |
+
+With the trim the static threshold error sets the spur of the worst sample (0.32 mV rms after the absorbed
+gain). Removing the 0.0009 unit that the trim leaves moves that sample by 0.4 dB, within a reading's scatter.
+
+An earlier run, on the design before the trim:
 
 On the ss_cold parameter files of `signoff sim signoff/dsm.toml model --corner ss_cold --samples 10` at
 2a359a0 (plain run and ten samples, swap-cycle and step-cycle thresholds not measured), the worst sample
