@@ -346,6 +346,24 @@ planted one. The estimate also holds whatever else follows the sawtooth, such as
 units' own mismatch, so on a corner's samples the chosen code can lie a code away from the one nearest
 to the parameters' net error.
 
+`signoff sim signoff/dsm.toml model --corner ss_cold --samples 10` at a9c0df1 and again at dfa2da3
+(the same figures both times) gave the table below. The worst sample reads 87.8 dBc, against 85.1 dBc
+for sample 10 untrimmed in the clean-clone CI run of 61a8338, and the plain run read 91.8 dBc with
+code 0.
+
+| Sample | Net wrap error (units) | Zero of the line | Code | Left after the trim (units) | SFDR (dBc) | Worst spur (kHz) |
+|---|---|---|---|---|---|---|
+| 1 | −0.0000 | +0.16 | 0 | −0.0000 | 91.7 | 2115.6 |
+| 2 | +0.0077 | −3.61 | −4 | −0.0004 | 93.0 | 2053.8 |
+| 3 | −0.0031 | +1.66 | +2 | +0.0009 | 87.8 | 2096.9 |
+| 4 | −0.0019 | +0.83 | +1 | +0.0001 | 89.9 | 2096.9 |
+| 5 | −0.0089 | +4.63 | +5 | +0.0011 | 91.7 | 2096.9 |
+| 6 | −0.0031 | +1.46 | +1 | −0.0011 | 91.1 | 2096.9 |
+| 7 | +0.0121 | −5.87 | −6 | +0.0001 | 89.1 | 2096.9 |
+| 8 | −0.0116 | +5.74 | +6 | +0.0004 | 91.8 | 2179.9 |
+| 9 | +0.0001 | +0.08 | 0 | +0.0001 | 93.0 | 2153.6 |
+| 10 | +0.0152 | −7.50 | −7 | +0.0012 | 93.7 | 2170.5 |
+
 The bench runs the measurement before its tone records, which all run at the chosen code, and prints
 `trim_code`, the zero (`trim_zero_code`), the line's step and error at code 0 (`trim_found_step_units`,
 `trim_found_error_units`), and the net wrap error left at the chosen code from the parameters,
@@ -420,7 +438,9 @@ scatter.
 The model has no clock jitter, no charge from the chopper's bus switches, no ladder settling beyond the
 swap-cycle and step-cycle threshold changes (zero until measured), no comparator hysteresis or metastability and no parasitic on OTA2's summing node. Its noise is white, an
 estimate from .noise, and has no flicker corner. Before the first period the summing nodes are at vcmi,
-the outputs at vcm, the feed-forward capacitors hold zero input and the selector is reset.
+the outputs at vcm, the feed-forward capacitors hold zero input and the selector is reset. The Cw trim is
+exactly linear in its code, with the design step until the circuit's step is measured, and
+`model/modes.py` and `model/sweep.py` run their files at code 0, untrimmed.
 
 ## CPU time
 
@@ -434,5 +454,8 @@ Measured on this machine while other work shared its 8 cores. Every run is singl
 | `model/modes.py` on one parameter file (six runs) | 15.9 s |
 | `tests/test_model.py` and `tests/test_spectrum.py` | about 7 s |
 | plain run of the model bench, `signoff sim signoff/dsm.toml model --corner C --samples 0` | 2.39 (ss_cold), 3.01 (tt) CPU-minutes |
-| sampled run of the model bench | 0.74 to 0.82 CPU-minutes (ss_cold, ten samples) |
-| `model/sfdr_budget.py` on one corner's plain run and ten samples | about 1.6 CPU-minutes |
+| sampled run of the model bench | 0.74 to 0.82 CPU-minutes (ss_cold, ten samples), before the trim |
+| sampled run of the model bench with the trim | 0.61 to 0.76 CPU-minutes, mean 0.67 (ss_cold, ten samples, a9c0df1), and 0.69 to 0.86 on a busier machine (dfa2da3) |
+| plain run of the model bench with the trim | 5.00 CPU-minutes (ss_cold, a9c0df1), 5.85 (dfa2da3) |
+| start-up measurement of the trim, two 2^19-cycle runs and their fits | 5.6 to 7.0 CPU-seconds (ss_cold plain run, samples 3 and 10) |
+| `model/sfdr_budget.py` on one corner's plain run and ten samples | about 1.6 CPU-minutes before the trim, 3.3 with it (ss_cold, 91670da) |
