@@ -54,6 +54,9 @@ def test_nominal_file_reads_back(tmp_path, nominal):
     (lambda text: text.replace("vref_v = 0.6", "vref_v = -0.6"), "must be positive"),
     (lambda text: text.replace("ota1_in_v = -0.001, -0.00095", "ota1_in_v = -0.001, -0.00105"), "does not rise"),
     (lambda text: text.replace("estimated = vref_v", "estimated = vref"), "unknown parameter"),
+    (lambda text: text.replace("trim_step_units = 0.002\n", ""), "no value for trim_step_units"),
+    (lambda text: text.replace("trim_step_units = 0.002", "trim_step_units = -0.002"), "must be positive"),
+    (lambda text: text.replace("trim_step_units = 0.002", "trim_step_units = 2 mu"), "unreadable"),
 ])
 def test_garbled_parameter_file_fails(tmp_path, edit, message):
     text = NOMINAL.read_text()
