@@ -353,10 +353,18 @@ carries about a quarter less current a micrometre in one 20 um finger than in tw
 cell's 10 um reference the tail lost a third of its current (OTA current 2.28 instead of 2.80 mA, gm 8.0 instead of
 10.2 mS at tt). KLU in place of SPARSE then brought the same run to 42.3 CPU-minutes.
 
-**Transistor runs half as slow again with the phase 2 swap.** In the clean-clone CI run of 61a8338 the -0.5 FS
-testbench took 18.6 to 19.6 CPU-minutes a corner against 11.4 to 12.2 in the run of e536890, and the 200-cycle
-runs took 70.8 to 72.5 CPU-minutes at ss_hot, ss_cold and ff_cold against 49.0 to 54.5. The circuit added a sign latch and
-sixteen equaliser switches, and the preamp loads are half as large. Which of these costs the time was not found.
+**Transistor runs half as slow again with the phase 2 swap, which was the machine.** In the clean-clone CI run of
+61a8338 the -0.5 FS testbench took 18.6 to 19.6 CPU-minutes a corner against 11.4 to 12.2 in the run of e536890,
+and the 200-cycle runs took 70.8 to 72.5 CPU-minutes at ss_hot, ss_cold and ff_cold against 49.0 to 54.5. The
+circuit had added a sign latch and sixteen equaliser switches, and the preamp loads were halved. Run side by side
+at tt with ngspice on their own decks, the -0.5 FS testbenches of 201b4ac (before the swap) and 61a8338 took 1,249
+and 1,221 CPU-seconds, with 13,283 and 13,930 time points. Cut at 500 ns, the deck of 61a8338 ran within 6 % of
+itself with the equalisers taken out, with 40 kohm loads, with the sign latch replaced by a controlled source, and
+with all three, and the deck of 201b4ac took 504 CPU-seconds with its own extracted int1_sc and with that of
+61a8338. The slower CI run came from the machine, whose speed for the same deck moved by a quarter between runs on
+the same day (the deck of 201b4ac took 16.6 and 20.8 CPU-minutes in two runs). Of the settings, a relative
+tolerance of 3e-3 cut 12 % of the time points and a 1 ns maximum step 4 %, and trtol 10 none; none of them was
+taken, since each would need the whole 200-cycle runs at every corner against the present figures.
 
 **Last cycle's next sign read after the run.** The modulator testbench reads the sign 1.5 ns into the phase 1 that
 follows each measured cycle, to see whether the bus swaps in that cycle's phase 2. The run stopped 2 ns after the
