@@ -76,9 +76,10 @@ vsel15 sel15 0 pwl(0n 0 63.16n 0 63.24n {vdd} 77.36n {vdd} 77.44n 0)
 vwlev wlev 0 pwl(0n 0 48.96n 0 49.04n {vdd} 77.36n {vdd} 77.44n 0 105.76n 0 105.84n {vdd} 134.16n {vdd} 134.24n 0)
 vwcar wcar 0 pwl(0n 0 77.36n 0 77.44n {vdd} 91.56n {vdd} 91.64n 0 105.76n 0 105.84n {vdd} 119.96n {vdd} 120.04n 0)
 
+* wrap trim at its zero code
 xdut vinp vinn sump sumn outp outn vrefp vrefn vcm vcmi ph1 ph1d ph2 ph2e rst
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ wlev wcar vdd 0 int1_sc
++ wlev wcar 0 0 0 0 0 vdd 0 int1_sc
 
 * reference unit on a slow ramp
 * The charge scale is this kit unit at the corner, so the cap corner (+-10 % of area) cancels

@@ -138,6 +138,8 @@ def plain(folder, header, netlist, vdd, corner):
     print(f"cs_over_array = {params['cs_f'] / units.sum():.5f}")
     net = net_wrap_error(params["wrap_error_up_units"], params["wrap_error_down_units"], params["cw_f"] / units.sum())
     print(f"net_wrap_error_units = {net:.5f}")
+    for name in ("trim_step_units", "trim_range_units", "trim_high_units", "trim_low_units"):
+        print(f"{name} = {details['wrap'][name]:.5f}")
 
 
 def sampled(folder, header, netlist, vdd, corner, seed):

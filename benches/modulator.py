@@ -79,7 +79,8 @@ Rinp vinp_src vinp 50
 Vinn vinn_src 0 pwl(0 0 100n {VCM - differential})
 Rinn vinn_src vinn 50
 
-xdsm vinp vinn clk rst vrefp vrefn vcm vcmi ibias clks {THERMOMETER} {SELECT} wlev wcar chop_next vdd 0 dsm
+* wrap trim at its zero code
+xdsm vinp vinn clk rst vrefp vrefn vcm vcmi ibias clks {THERMOMETER} {SELECT} wlev wcar chop_next 0 0 0 0 0 vdd 0 dsm
 xsel clks rst {THERMOMETER} {SELECT} wlev wcar {" ".join(CODE)} chop chop_next vdd 0 selector_cosim
 
 .control

@@ -33,7 +33,8 @@ Vrst rst_src 0 pwl(0 0 10n {vdd} {tstart+9.75*tclk} {vdd} {tstart+9.75*tclk+50p}
 Rrst rst_src rst 50
 xclk clk ph1 ph1d ph2 ph2e lat clks vdd 0 clkgen
 
-xint1 vinp vinn x1p x1n vrefp vrefn vcm vcmi ph1 ph1d ph2 ph2e rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 wlev wcar vbn vbp vbcn vbcp vdd 0 int1
+* wrap trim at its zero code
+xint1 vinp vinn x1p x1n vrefp vrefn vcm vcmi ph1 ph1d ph2 ph2e rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 wlev wcar 0 0 0 0 0 vbn vbp vbcn vbcp vdd 0 int1
 xsel clks rst t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 wlev wcar code0 code1 code2 code3 code4 chop chop_next vdd 0 selector_cosim
 
 * second integrator's sampling and feed-forward capacitors

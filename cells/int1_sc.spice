@@ -1,4 +1,4 @@
-.subckt int1_sc vinp vinn sump sumn outp outn vrefp vrefn vcm vcmi ph1 ph1d ph2 ph2e rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 wlev wcar vdd vss
+.subckt int1_sc vinp vinn sump sumn outp outn vrefp vrefn vcm vcmi ph1 ph1d ph2 ph2e rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 wlev wcar trim0 trim1 trim2 trim3 trim4 vdd vss
 
 * local phase inverses
 XMi2n ph2b ph2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -170,6 +170,120 @@ XMwk1n wqb wq vss vss sg13_lv_nmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd
 XMwk1p wqb wq vdd vdd sg13_lv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMwk2n wq wqb vss vss sg13_lv_nmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMwk2p wq wqb vdd vdd sg13_lv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* wrap trim
+* A 1.35 um cmim on each wrap top plate follows its wrap group between the ladder's middle and a
+* tap, so every carry brings a signed fraction of a unit more. trim4 is the sign and trim3 to trim0
+* the magnitude in binary: 00000 (and 10000) is zero, where the tap is the middle itself and the
+* plates do not move, and each step adds about 0.002 unit to Cw while trim4 is low and takes it
+* away while trim4 is high. The code is static, from a register outside the cell.
+XCtp cwtp ctbp cap_cmim w=1.35u l=1.35u                                                               $ 2.9 fF, 0.002 unit on an 18 mV step
+XCtn cwtn ctbn cap_cmim w=1.35u l=1.35u
+* trim plates at the middle while their wrap plates are at vrefn, at the tap while at vrefp
+XMtpmn ctbp wq tmid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 0.7 ns into 3 fF at the middle of the rail at ss_cold, 8 fF more gate on wq
+XMtpmp ctbp wqb tmid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtptn ctbp wqb ttap vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtptp ctbp wq ttap vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtnmn ctbn wqb tmid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtnmp ctbn wq tmid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtntn ctbn wq ttap vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtntp ctbn wqb ttap vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* code inverses
+XMti0n tb0 trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ static, so the smallest
+XMti0p tb0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMti1n tb1 trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMti1p tb1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMti2n tb2 trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMti2p tb2 trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMti3n tb3 trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMti3p tb3 trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMti4n tb4 trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMti4p tb4 trim4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ladder ends from the references, swapped by the sign: end a at vrefp while trim4 is low
+XMtan tra trim4 vrefn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ about 1 kohm against the 37 kohm ladder
+XMtap tra trim4 vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtbn trb tb4 vrefn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtbp trb tb4 vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* ladder: two long units from end b to the middle, sixteen short ones from the middle to end a
+XRtb0 trb tbm vss rppd w=0.5u l=18u b=0                                                               $ the two as long as the sixteen short units with their heads
+XRtb1 tbm tmid vss rppd w=0.5u l=18u b=0
+XRt0 tmid tr1 vss rppd w=0.5u l=2u b=0                                                                  $ 1.17 kohm, 18 mV a step
+XRt1 tr1 tr2 vss rppd w=0.5u l=2u b=0
+XRt2 tr2 tr3 vss rppd w=0.5u l=2u b=0
+XRt3 tr3 tr4 vss rppd w=0.5u l=2u b=0
+XRt4 tr4 tr5 vss rppd w=0.5u l=2u b=0
+XRt5 tr5 tr6 vss rppd w=0.5u l=2u b=0
+XRt6 tr6 tr7 vss rppd w=0.5u l=2u b=0
+XRt7 tr7 tr8 vss rppd w=0.5u l=2u b=0
+XRt8 tr8 tr9 vss rppd w=0.5u l=2u b=0
+XRt9 tr9 tr10 vss rppd w=0.5u l=2u b=0
+XRt10 tr10 tr11 vss rppd w=0.5u l=2u b=0
+XRt11 tr11 tr12 vss rppd w=0.5u l=2u b=0
+XRt12 tr12 tr13 vss rppd w=0.5u l=2u b=0
+XRt13 tr13 tr14 vss rppd w=0.5u l=2u b=0
+XRt14 tr14 tr15 vss rppd w=0.5u l=2u b=0
+XRt15 tr15 tra vss rppd w=0.5u l=2u b=0
+* tap mux, a tree of transmission gates; long channels, since the taps sit near the middle of the rail
+XMtm00an tm0_0 tb0 tmid vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 15 kohm at the middle of the rail at ss_cold
+XMtm00ap tm0_0 trim0 tmid vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm00bn tm0_0 trim0 tr1 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm00bp tm0_0 tb0 tr1 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm01an tm0_1 tb0 tr2 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm01ap tm0_1 trim0 tr2 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm01bn tm0_1 trim0 tr3 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm01bp tm0_1 tb0 tr3 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm02an tm0_2 tb0 tr4 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm02ap tm0_2 trim0 tr4 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm02bn tm0_2 trim0 tr5 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm02bp tm0_2 tb0 tr5 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm03an tm0_3 tb0 tr6 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm03ap tm0_3 trim0 tr6 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm03bn tm0_3 trim0 tr7 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm03bp tm0_3 tb0 tr7 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm04an tm0_4 tb0 tr8 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm04ap tm0_4 trim0 tr8 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm04bn tm0_4 trim0 tr9 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm04bp tm0_4 tb0 tr9 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm05an tm0_5 tb0 tr10 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm05ap tm0_5 trim0 tr10 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm05bn tm0_5 trim0 tr11 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm05bp tm0_5 tb0 tr11 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm06an tm0_6 tb0 tr12 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm06ap tm0_6 trim0 tr12 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm06bn tm0_6 trim0 tr13 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm06bp tm0_6 tb0 tr13 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm07an tm0_7 tb0 tr14 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm07ap tm0_7 trim0 tr14 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm07bn tm0_7 trim0 tr15 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm07bp tm0_7 tb0 tr15 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm10an tm1_0 tb1 tm0_0 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm10ap tm1_0 trim1 tm0_0 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm10bn tm1_0 trim1 tm0_1 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm10bp tm1_0 tb1 tm0_1 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm11an tm1_1 tb1 tm0_2 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm11ap tm1_1 trim1 tm0_2 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm11bn tm1_1 trim1 tm0_3 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm11bp tm1_1 tb1 tm0_3 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm12an tm1_2 tb1 tm0_4 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm12ap tm1_2 trim1 tm0_4 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm12bn tm1_2 trim1 tm0_5 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm12bp tm1_2 tb1 tm0_5 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm13an tm1_3 tb1 tm0_6 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm13ap tm1_3 trim1 tm0_6 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm13bn tm1_3 trim1 tm0_7 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm13bp tm1_3 tb1 tm0_7 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm20an tm2_0 tb2 tm1_0 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm20ap tm2_0 trim2 tm1_0 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm20bn tm2_0 trim2 tm1_1 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm20bp tm2_0 tb2 tm1_1 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm21an tm2_1 tb2 tm1_2 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm21ap tm2_1 trim2 tm1_2 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm21bn tm2_1 trim2 tm1_3 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm21bp tm2_1 tb2 tm1_3 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm30an ttap tb3 tm2_0 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm30ap ttap trim3 tm2_0 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm30bn ttap trim3 tm2_1 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtm30bp ttap tb3 tm2_1 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends int1_sc
 

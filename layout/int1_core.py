@@ -13,11 +13,11 @@ PIN_PITCH = 2 * SLOT
 SHARED = ["vdd", "ph1dd", "ph1db", "vrefp", "vrefn"]
 # pin order from the vss pin outward: the wrap top plate beside vss and the summing node, never
 # beside a plate that moves
-SIDE = ["cwtp", "sump", "cstp", "outp", "csbp", "cwbp"]
+SIDE = ["cwtp", "sump", "cstp", "outp", "csbp", "cwbp", "ctbp"]
 QUIET = {"vss", "vdd", "vcm", "vcmi"}
 SENSITIVE = {"sump", "sumn", "cstp", "cstn", "cwtp", "cwtn", "csm"}
 BOTTOM = ["vinp", "vinn", "vrefp", "vrefn", "vcm", "vcmi", "ph1", "ph1d", "ph2", "ph2e", "rst",
-          "wlev", "wcar", "vdd", "vss"]
+          "wlev", "wcar", "vdd", "vss", "tmid", "ttap"]
 
 
 def netlist(path, subckt):
@@ -88,7 +88,7 @@ def arrange(kit, row, left, middle, right, keep, end, wells=None):
     while centred > row.x and reach(kit, row.kind, middle, keep, centred, wells) > x:
         centred = max(row.x, snap(centred - SLOT))
     if reach(kit, row.kind, middle, keep, centred, wells) > x:
-        raise RuntimeError(f"the middle of the {row.kind} row does not fit between {row.x:.2f} and {x:.2f}")
+        raise RuntimeError(f"the middle of the {row.kind} row does not fit between {row.x:.2f} and {x:.2f}, width {width:.2f}")
     row.x = centred
     fill(row, middle, keep, wells)
     row.x = x
@@ -262,7 +262,7 @@ def core(kit):
     # columns
     lanes_left = [round((36 + k) * SLOT, 3) for k in range(6)]
     start = lanes_left[-1] + 2 * SLOT
-    x0 = start + 20 * SLOT
+    x0 = start + 30 * SLOT
     x1 = round(x0 + UNITS * PITCH, 3)
     shared_left = {net: round(x0 - SLOT * (k + 1), 3) for k, net in enumerate(SHARED)}
     side_left = {net: round(x0 - SLOT * (len(SHARED) + 1) - PIN_PITCH * (len(SIDE) - 1 - k), 3) for k, net in enumerate(SIDE)}
@@ -271,7 +271,7 @@ def core(kit):
     mirror = {net: net[:-1] + "n" for net in SIDE}
     side_right = {mirror[net]: round(x1 + SLOT * (len(SHARED) + 1) + PIN_PITCH * (len(SIDE) - 1 - k), 3) for k, net in enumerate(SIDE)}
     side_right["vss"] = round(max(side_right.values()) + PIN_PITCH, 3)
-    end = max(side_right.values()) + 2 * SLOT
+    end = max(max(side_right.values()) + 2 * SLOT, round(x0 + x1 - start, 3))
     lanes_right = [round(end + SLOT * (k + 2), 3) for k in range(6)]
     sels = [round(x0 + k * PITCH + info["sel"], 3) for k in range(UNITS)]
     columns = list(shared_left.values()) + list(side_left.values()) + list(shared_right.values()) + list(side_right.values())
@@ -283,7 +283,7 @@ def core(kit):
     # the wrap drivers sit beside the latch: wq and wqb first ran 60 fF of wiring out to them,
     # which held the wrap plates 0.3 ns behind the array at ss_cold
     arrange(kit, nrow, parts["bootp"][0] + parts["shortp"][0] + get("stip stsp rsp wtip wtsp ropn"),
-            get("i2n i1dn i1fn irn wcn wvn wtn wq2n wqcn wqhn wqan wqbn wq1n wdpn wk1n wk2n wdnn wqb2n wqbcn wqbhn wqban wqbbn wqb1n"),
+            get("i2n i1dn i1fn irn wcn wvn wtn wq2n wqcn wqhn wqan wqbn wq1n tpmn tptn wdpn wk1n wk2n wdnn tnmn tntn wqb2n wqbcn wqbhn wqban wqbbn wqb1n"),
             get("ronn wtsn wtin rsn stsn stin") + parts["shortn"][0] + parts["bootn"][0], keep, x0 + x1 - start)
     nend = nrow.x
     prow = Row(kit, "p", 0, gap=0)
@@ -291,7 +291,7 @@ def core(kit):
     wells = []
     arrange(kit, prow, ["bootp.top"] + parts["bootp"][1] + ["shortp.top"] + parts["shortp"][1]
             + ["vdd"] + parts["bootp"][2] + parts["shortp"][2] + get("ropp"),
-            get("i2p i1dp i1fp irp wcp wvp wtp wq2p wqcp wqhp wqap wqbp wq1p wdpp wk1p wk2p wdnp wqb2p wqbcp wqbhp wqbap wqbbp wqb1p"),
+            get("i2p i1dp i1fp irp wcp wvp wtp wq2p wqcp wqhp wqap wqbp wq1p tpmp tptp wdpp wk1p wk2p wdnp tnmp tntp wqb2p wqbcp wqbhp wqbap wqbbp wqb1p"),
             get("ronp") + parts["shortn"][2] + parts["bootn"][2]
             + ["shortn.top"] + parts["shortn"][1] + ["bootn.top"] + parts["bootn"][1], keep, x1 + 2 * SLOT - 0.3, wells)
     span = max(nend, wells[-1][2] + 0.3)

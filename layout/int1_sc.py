@@ -2,8 +2,11 @@
 
 import gdstk
 
-from devices import METAL, VIA, rect, cut, stack, snap, label
+import math
+
+from devices import METAL, SLOT, VIA, rect, cut, stack, snap, label
 from int1_core import core
+from int1_trim import RES_PITCH, trim
 
 TM1, TM2 = METAL[6], METAL[7]
 TV1, TV2 = VIA[5], VIA[6]
@@ -137,6 +140,9 @@ def array(kit):
 
 
 CS = 20.6              # cs 640 fF
+TRIM_CAP = 1.35        # wrap trim, 2.9 fF
+TRIM_EXITS = ["vdd", "vss", "vrefp", "vrefn", "tmid", "ttap"]
+INNER = {"tmid", "ttap"}
 CF = 14.55             # cf1 320 fF
 JOG = 0.5              # Metal4 pitch of the channel between the core and the array
 FAN = 1.5              # fan-out runs of the side wires, wide apart because they run side by side
@@ -185,7 +191,7 @@ def draw(kit):
     jog0 = cy1 + 1.3
     jog_y = {net: snap(jog0 + JOG * k) for k, net in enumerate(jogged)}
     fan0 = snap(jog0 + JOG * len(jogged) + 0.5)
-    oy = snap(fan0 + FAN * 6 - apins["low"])
+    oy = snap(fan0 + FAN * 7 - apins["low"])
     (ax0, _), (ax1, _) = arr.bounding_box()
     ox = snap((min(units) + max(units)) / 2 - (ax0 + ax1) / 2)
     cell.add(gdstk.Reference(arr, (ox, oy)))
@@ -203,7 +209,8 @@ def draw(kit):
 
     # side wires: each pin rises to a fan-out run above the channel and moves to a lane 3 um from
     # its neighbours, because side wires 1.1 um apart coupled 5 fF from csbp into cwtp
-    order = {"p": ["cwtp", "csbp", "cstp", "outp", "sump", "vss"], "n": ["cwtn", "csbn", "cstn", "outn", "sumn"]}
+    order = {"p": ["cwtp", "csbp", "cstp", "outp", "sump", "vss", "ctbp"],
+             "n": ["cwtn", "csbn", "cstn", "outn", "sumn", "ctbn"]}
     lane, start = {}, {}
     for side, nets in order.items():
         for k, net in enumerate(nets):
@@ -272,15 +279,35 @@ def draw(kit):
         m5_line(cell, px, start[cwt_net], wy)
         tm1_landing(cell, px, wy)
 
+        # trim capacitor under the run, carried on out over its own lane's Metal5; TopMetal1 is
+        # at least 1.64 um wide, more than the capacitor, so the run covers it
+        ctb_net = "ctb" + side
+        tx = lane[ctb_net]
+        cell.add(gdstk.Reference(kit.pcell("cmim", w=TRIM_CAP, l=TRIM_CAP), (tx - TRIM_CAP / 2, wy - TRIM_CAP / 2)))
+        rect(cell, TM1, min(tx, px) - 1.0, wy - 1.0, max(tx, px) + 1.0, wy + 1.0)
+        m5_line(cell, tx, start[ctb_net], wy)
+
     # dummy ring to the left vss pin
     tx, ty = ox + apins["dummy"][0], oy + apins["dummy"][1]
     px = lane["vss"]
     m5_line(cell, px, start["vss"], ty)
     m4_jog(cell, px, tx, ty, [px, tx])
 
+    # wrap trim below the core, each shared net straight up into the core's own pin
+    exits = {net: bottom[net][0] for net in TRIM_EXITS}
+    bx = round(SLOT * math.floor((min(exits.values()) - 19 * RES_PITCH) / SLOT), 3)
+    trim_cell, up, inputs = trim(kit, {net: round(x - bx, 3) for net, x in exits.items()})
+    by = snap(cy0 - 2.0 - max(y for _, y in up.values()))
+    cell.add(gdstk.Reference(trim_cell, (bx, by)))
+    for net, (x, y) in up.items():
+        rect(cell, METAL[3], bx + x - 0.1, by + y - 0.2, bx + x + 0.1, cy0 + 0.2)
+
     # ports
     for net, (x, metal) in bottom.items():
-        label(cell, metal, net, x, cy0 + 0.15)
+        if net not in INNER:
+            label(cell, metal, net, x, cy0 + 0.15)
+    for net, (x, y) in inputs.items():
+        label(cell, 4, net, bx + x, by + y)
     for net in ("sump", "sumn", "outp", "outn"):
         label(cell, 5, net, lane[net], start[net] + 1.0)
     return cell

@@ -1,7 +1,7 @@
-.subckt dsm vinp vinn clk rst vrefp vrefn vcm vcmi ibias clks t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 wlev wcar chop_next vdd vss
+.subckt dsm vinp vinn clk rst vrefp vrefn vcm vcmi ibias clks t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 wlev wcar chop_next trim0 trim1 trim2 trim3 trim4 vdd vss
 xbias ibias vbn vbp vbcn vbcp vbpre vdd vss bias
 xclk clk ph1 ph1d ph2 ph2e lat clks vdd vss clkgen
-xint1 vinp vinn x1p x1n vrefp vrefn vcm vcmi ph1 ph1d ph2 ph2e rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 wlev wcar vbn vbp vbcn vbcp vdd vss int1
+xint1 vinp vinn x1p x1n vrefp vrefn vcm vcmi ph1 ph1d ph2 ph2e rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 wlev wcar trim0 trim1 trim2 trim3 trim4 vbn vbp vbcn vbcp vdd vss int1
 xint2 x1p x1n vinp vinn yp yn vcm vcmi ph1 ph2 ph2e rst vbn vbp vbcn vbcp vdd vss int2
 xsign chop_next ph2 sign equaliseb vdd vss signlatch
 xladder vrefp vrefn vcm sign tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 vdd vss ladder

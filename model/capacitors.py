@@ -71,7 +71,7 @@ def capacitors(header, netlist, folder, vdd):
     holds.update({f"abn{unit}": VREFP for unit in range(UNITS)})
     holds.update({"cwbp": VREFP, "cwbn": VREFN, "csbp": VCM, "csbn": VCM})
     instance = ("xdut vin vin sump sumn outp outn vrefp vrefn vcm vcmi ph1 ph1d ph2 ph2e rst "
-                + " ".join("sel" for _ in range(UNITS)) + " wlev wcar vdd 0 " + " ".join(plates) + " int1_sc")
+                + " ".join("sel" for _ in range(UNITS)) + " wlev wcar 0 0 0 0 0 vdd 0 " + " ".join(plates) + " int1_sc")
     (positive, negative), cpu = transcapacitances(folder, "int1_capacitors", header, text, instance, supplies,
                                                   holds, ["sump", "sumn"])
     units = np.array([[positive[f"abp{unit}"], negative[f"abn{unit}"]] for unit in range(UNITS)])

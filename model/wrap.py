@@ -10,24 +10,39 @@ WRAP_START = 6e-9
 # twin that makes the same array step without a carry, so the pair's difference is the wrap's
 # own charge: fifteen, none, fifteen, carry up to none, carry down to fifteen.
 WRAP_SEQUENCE = [(0, 0, 0), (0, 0, 0), (1, 0, 0), (15, 1, 0), (0, 0, 0), (15, 1, 0), (0, 0, 1), (15, 1, 1)]
+# The same carry cycles and twins again at each end code of the trim, after a cycle that holds
+# fifteen units while the new code settles.
+TRIM_CYCLES = [(15, 1, 0), (0, 0, 0), (15, 1, 0), (0, 0, 1), (15, 1, 1)]
+TRIM_END = 15
+TRIM_CODES = (TRIM_END, -TRIM_END)
+TRIM_BITS = 5
 
 
 def wrap_error(header, netlist, folder, vdd, caps):
-    """Charge error of the two carry cycles against the measured Cw, in mean units.
+    """Charge error of the two carry cycles against the measured Cw, in mean units, and the trim.
 
     The summing nodes are held at vcmi and the charge into them is integrated on 1 pF, as in
     benches/int1_cell.sp, over a cut sequence of eight cycles with the phases of that testbench.
     A carry cycle less its twin without a carry is the wrap's own charge, so the array's own
-    step error stays out of the error that the model adds on each carry.
+    step error stays out of the error that the model adds on each carry. The carry cycles then
+    run again at the trim's two end codes, which give its step and range.
     """
     folder = Path(folder).resolve()
-    cycles = len(WRAP_SEQUENCE)
+    sequence = list(WRAP_SEQUENCE)
+    codes = [0] * len(WRAP_SEQUENCE)
+    for code in TRIM_CODES:
+        sequence += TRIM_CYCLES
+        codes += [code] * len(TRIM_CYCLES)
+    cycles = len(sequence)
     selects = []
     for unit in range(UNITS):
-        levels = [vdd * int(count > unit) for count, _, _ in WRAP_SEQUENCE]
+        levels = [vdd * int(count > unit) for count, _, _ in sequence]
         selects.append(f"vsel{unit} sel{unit} 0 {selector_steps(levels)}")
-    wlev = selector_steps([vdd * level for _, level, _ in WRAP_SEQUENCE])
-    wcar = selector_steps([vdd * carry for _, _, carry in WRAP_SEQUENCE])
+    wlev = selector_steps([vdd * level for _, level, _ in sequence])
+    wcar = selector_steps([vdd * carry for _, _, carry in sequence])
+    bits = [trim_bits(code) for code in codes]
+    for bit in range(TRIM_BITS):
+        selects.append(f"vtrim{bit} trim{bit} 0 {selector_steps([vdd * word[bit] for word in bits])}")
     stop = WRAP_START + cycles * PERIOD - 3.4e-9
     reads = []
     for cycle in range(1, cycles):
@@ -93,7 +108,7 @@ vwlev wlev 0 {wlev}
 vwcar wcar 0 {wcar}
 
 xdut vinp vinn sump sumn outp outn vrefp vrefn vcm vcmi ph1 ph1d ph2 ph2e rst
-+ {" ".join(f"sel{unit}" for unit in range(UNITS))} wlev wcar vdd 0 int1_sc
++ {" ".join(f"sel{unit}" for unit in range(UNITS))} wlev wcar trim0 trim1 trim2 trim3 trim4 vdd 0 int1_sc
 
 .control
 set num_threads=1
@@ -108,8 +123,45 @@ meas tran vref_at_cell find vref_cell at={stop - 0.1e-9:.5e}
 """
     expected = ["vref_at_cell"] + [f"charge{cycle}" for cycle in range(1, cycles)]
     values = simulate(folder, "wrap_error", deck, expected)
-    return carry_errors([values[f"charge{cycle}"] for cycle in range(1, cycles)], values["vref_at_cell"], caps) | {
-        "cpu_s": values["cpu_s"]}
+    charges = [values[f"charge{cycle}"] for cycle in range(1, cycles)]
+    zero = carry_errors(charges[:len(WRAP_SEQUENCE) - 1], values["vref_at_cell"], caps)
+    moved = {}
+    for group, code in enumerate(TRIM_CODES):
+        first = len(WRAP_SEQUENCE) - 1 + group * len(TRIM_CYCLES)
+        _, fifteen_to_none, none_to_fifteen, up, down = charges[first:first + len(TRIM_CYCLES)]
+        twins = charges[:3] + [fifteen_to_none, none_to_fifteen, up, down]
+        found = carry_errors(twins, values["vref_at_cell"], caps)
+        moved[code] = net_wrap_error(found["wrap_error_up_units"], found["wrap_error_down_units"], 1.0)
+    trim = trim_figures(net_wrap_error(zero["wrap_error_up_units"], zero["wrap_error_down_units"], 1.0),
+                        moved[TRIM_END], moved[-TRIM_END], TRIM_END)
+    return zero | trim | {"cpu_s": values["cpu_s"]}
+
+
+def trim_bits(code):
+    """Levels of trim0 to trim4 for a signed code: the magnitude in binary and the sign on trim4."""
+    if not isinstance(code, int) or abs(code) > 2 ** (TRIM_BITS - 1) - 1:
+        raise ValueError(f"no trim code {code!r}")
+    magnitude = abs(code)
+    return [(magnitude >> bit) & 1 for bit in range(TRIM_BITS - 1)] + [int(code < 0)]
+
+
+def trim_figures(zero, high, low, end):
+    """Step and range of the trim from the net wrap error at the zero code and the two end codes.
+
+    The step is the mean over the whole span. The range is the smaller of the two moves from
+    zero, so a trim that moves one way only, or the wrong way, reads zero or negative.
+    """
+    values = (zero, high, low)
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in values):
+        raise ValueError("the trim figures need three finite net wrap errors")
+    if end <= 0:
+        raise ValueError("the end code must be positive")
+    return {
+        "trim_step_units": (high - low) / (2 * end),
+        "trim_range_units": min(high - zero, zero - low),
+        "trim_high_units": high - zero,
+        "trim_low_units": low - zero,
+    }
 
 
 def selector_steps(levels):

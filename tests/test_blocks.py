@@ -69,6 +69,41 @@ def test_carry_errors_against_the_capacitors():
     assert found["idle_units"] == pytest.approx(0.01)
 
 
+def test_trim_bits_are_sign_and_magnitude():
+    assert wrap.trim_bits(0) == [0, 0, 0, 0, 0]
+    assert wrap.trim_bits(5) == [1, 0, 1, 0, 0]
+    assert wrap.trim_bits(-5) == [1, 0, 1, 0, 1]
+    assert wrap.trim_bits(-15) == [1, 1, 1, 1, 1]
+    for code in (16, -16, 2.0):
+        with pytest.raises(ValueError):
+            wrap.trim_bits(code)
+
+
+def test_trim_figures_step_and_the_smaller_move():
+    found = wrap.trim_figures(0.001, 0.031, -0.033, 15)
+    assert found["trim_step_units"] == pytest.approx(0.064 / 30)
+    assert found["trim_range_units"] == pytest.approx(0.030)
+    assert found["trim_high_units"] == pytest.approx(0.030)
+    assert found["trim_low_units"] == pytest.approx(-0.034)
+    other = wrap.trim_figures(-0.001, 0.033, -0.031, 15)
+    assert other["trim_range_units"] == pytest.approx(0.030)
+
+
+def test_trim_figures_show_a_trim_of_the_wrong_sign():
+    found = wrap.trim_figures(0.0, -0.03, 0.03, 15)
+    assert found["trim_step_units"] == pytest.approx(-0.002)
+    assert found["trim_range_units"] == pytest.approx(-0.03)
+
+
+def test_trim_figures_refuse_a_missing_value():
+    with pytest.raises(ValueError):
+        wrap.trim_figures(0.0, float("nan"), -0.03, 15)
+    with pytest.raises(ValueError):
+        wrap.trim_figures(0.0, None, -0.03, 15)
+    with pytest.raises(ValueError):
+        wrap.trim_figures(0.0, 0.03, -0.03, 0)
+
+
 def test_simulate_reads_figures_and_refuses_missing_ones(tmp_path):
     deck = """divider
 v1 a 0 1
