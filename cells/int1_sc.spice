@@ -104,7 +104,7 @@ XCwp11 cwtp cwbp cap_cmim w=5.11u l=5.11u
 XCwp12 cwtp cwbp cap_cmim w=5.11u l=5.11u
 XCwp13 cwtp cwbp cap_cmim w=5.11u l=5.11u
 XCwp14 cwtp cwbp cap_cmim w=5.11u l=5.11u
-XCwp15 cwtp cwbp cap_cmim w=5.11u l=5.03u                                                             $ short, for the group's wiring and the carry cycles' own charge
+XCwp15 cwtp cwbp cap_cmim w=5.11u l=5.025u                                                             $ short, for the group's wiring and the carry cycles' own charge
 XCwn0 cwtn cwbn cap_cmim w=5.11u l=5.11u
 XCwn1 cwtn cwbn cap_cmim w=5.11u l=5.11u
 XCwn2 cwtn cwbn cap_cmim w=5.11u l=5.11u
@@ -120,7 +120,7 @@ XCwn11 cwtn cwbn cap_cmim w=5.11u l=5.11u
 XCwn12 cwtn cwbn cap_cmim w=5.11u l=5.11u
 XCwn13 cwtn cwbn cap_cmim w=5.11u l=5.11u
 XCwn14 cwtn cwbn cap_cmim w=5.11u l=5.11u
-XCwn15 cwtn cwbn cap_cmim w=5.11u l=5.03u
+XCwn15 cwtn cwbn cap_cmim w=5.11u l=5.025u
 XMwtip cwtp ph2e vcmi vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u     $ 4 um left a phase 2 wrap move 60 mV short 3.5 ns in, at ss_cold
 XMwtin cwtn ph2e vcmi vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMwtsp cwtp ph1 sump vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -177,17 +177,17 @@ XMwk2p wq wqb vdd vdd sg13_lv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd
 * the magnitude in binary: 00000 (and 10000) is zero, where the tap is the middle itself and the
 * plates do not move, and each step adds about 0.002 unit to Cw while trim4 is low and takes it
 * away while trim4 is high. The code is static, from a register outside the cell.
-XCtp cwtp ctbp cap_cmim w=1.35u l=1.35u                                                               $ 2.9 fF, 0.002 unit on an 18 mV step
+XCtp cwtp ctbp cap_cmim w=1.35u l=1.35u                                                               $ 3.3 fF with its wiring, 0.0024 unit on an 18 mV step
 XCtn cwtn ctbn cap_cmim w=1.35u l=1.35u
 * trim plates at the middle while their wrap plates are at vrefn, at the tap while at vrefp
-XMtpmn ctbp wq tmid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 0.7 ns into 3 fF at the middle of the rail at ss_cold, 8 fF more gate on wq
-XMtpmp ctbp wqb tmid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtptn ctbp wqb ttap vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtptp ctbp wq ttap vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtnmn ctbn wqb tmid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtnmp ctbn wq tmid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtntn ctbn wq ttap vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtntp ctbn wqb ttap vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtpmn ctbp wq tmid vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 15 kohm at the middle of the rail at ss_cold against 60 fF of plate and wiring; at 0.13 um the plate settled too late
+XMtpmp ctbp wqb tmid vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtptn ctbp wqb ttap vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtptp ctbp wq ttap vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtnmn ctbn wqb tmid vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtnmp ctbn wq tmid vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtntn ctbn wq ttap vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtntp ctbn wqb ttap vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * code inverses
 XMti0n tb0 trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ static, so the smallest
 XMti0p tb0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -200,14 +200,14 @@ XMti3p tb3 trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 XMti4n tb4 trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMti4p tb4 trim4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ladder ends from the references, swapped by the sign: end a at vrefp while trim4 is low
-XMtan tra trim4 vrefn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ about 1 kohm against the 37 kohm ladder
+XMtan tra trim4 vrefn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 0.6 to 1.3 kohm against the 33 to 40 kohm ladder over the corners
 XMtap tra trim4 vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMtbn trb tb4 vrefn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMtbp trb tb4 vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * ladder: two long units from end b to the middle, sixteen short ones from the middle to end a
 XRtb0 trb tbm vss rppd w=0.5u l=18u b=0                                                               $ the two as long as the sixteen short units with their heads
 XRtb1 tbm tmid vss rppd w=0.5u l=18u b=0
-XRt0 tmid tr1 vss rppd w=0.5u l=2u b=0                                                                  $ 1.17 kohm, 18 mV a step
+XRt0 tmid tr1 vss rppd w=0.5u l=2u b=0                                                                  $ 1.17 kohm, 17.7 to 18.2 mV a step over the corners
 XRt1 tr1 tr2 vss rppd w=0.5u l=2u b=0
 XRt2 tr2 tr3 vss rppd w=0.5u l=2u b=0
 XRt3 tr3 tr4 vss rppd w=0.5u l=2u b=0
@@ -224,66 +224,66 @@ XRt13 tr13 tr14 vss rppd w=0.5u l=2u b=0
 XRt14 tr14 tr15 vss rppd w=0.5u l=2u b=0
 XRt15 tr15 tra vss rppd w=0.5u l=2u b=0
 * tap mux, a tree of transmission gates; long channels, since the taps sit near the middle of the rail
-XMtm00an tm0_0 tb0 tmid vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 15 kohm at the middle of the rail at ss_cold
-XMtm00ap tm0_0 trim0 tmid vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm00bn tm0_0 trim0 tr1 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm00bp tm0_0 tb0 tr1 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm01an tm0_1 tb0 tr2 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm01ap tm0_1 trim0 tr2 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm01bn tm0_1 trim0 tr3 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm01bp tm0_1 tb0 tr3 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm02an tm0_2 tb0 tr4 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm02ap tm0_2 trim0 tr4 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm02bn tm0_2 trim0 tr5 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm02bp tm0_2 tb0 tr5 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm03an tm0_3 tb0 tr6 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm03ap tm0_3 trim0 tr6 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm03bn tm0_3 trim0 tr7 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm03bp tm0_3 tb0 tr7 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm04an tm0_4 tb0 tr8 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm04ap tm0_4 trim0 tr8 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm04bn tm0_4 trim0 tr9 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm04bp tm0_4 tb0 tr9 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm05an tm0_5 tb0 tr10 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm05ap tm0_5 trim0 tr10 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm05bn tm0_5 trim0 tr11 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm05bp tm0_5 tb0 tr11 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm06an tm0_6 tb0 tr12 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm06ap tm0_6 trim0 tr12 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm06bn tm0_6 trim0 tr13 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm06bp tm0_6 tb0 tr13 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm07an tm0_7 tb0 tr14 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm07ap tm0_7 trim0 tr14 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm07bn tm0_7 trim0 tr15 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm07bp tm0_7 tb0 tr15 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm10an tm1_0 tb1 tm0_0 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm10ap tm1_0 trim1 tm0_0 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm10bn tm1_0 trim1 tm0_1 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm10bp tm1_0 tb1 tm0_1 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm11an tm1_1 tb1 tm0_2 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm11ap tm1_1 trim1 tm0_2 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm11bn tm1_1 trim1 tm0_3 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm11bp tm1_1 tb1 tm0_3 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm12an tm1_2 tb1 tm0_4 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm12ap tm1_2 trim1 tm0_4 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm12bn tm1_2 trim1 tm0_5 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm12bp tm1_2 tb1 tm0_5 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm13an tm1_3 tb1 tm0_6 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm13ap tm1_3 trim1 tm0_6 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm13bn tm1_3 trim1 tm0_7 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm13bp tm1_3 tb1 tm0_7 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm20an tm2_0 tb2 tm1_0 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm20ap tm2_0 trim2 tm1_0 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm20bn tm2_0 trim2 tm1_1 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm20bp tm2_0 tb2 tm1_1 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm21an tm2_1 tb2 tm1_2 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm21ap tm2_1 trim2 tm1_2 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm21bn tm2_1 trim2 tm1_3 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm21bp tm2_1 tb2 tm1_3 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm30an ttap tb3 tm2_0 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm30ap ttap trim3 tm2_0 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtm30bn ttap trim3 tm2_1 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtm30bp ttap tb3 tm2_1 vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm00an tm0_0 tb0 tmid vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 7 kohm at the middle of the rail at ss_cold; at half the width the switches' kick on the tap lasted into the next carry
+XMtm00ap tm0_0 trim0 tmid vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm00bn tm0_0 trim0 tr1 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm00bp tm0_0 tb0 tr1 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm01an tm0_1 tb0 tr2 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm01ap tm0_1 trim0 tr2 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm01bn tm0_1 trim0 tr3 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm01bp tm0_1 tb0 tr3 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm02an tm0_2 tb0 tr4 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm02ap tm0_2 trim0 tr4 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm02bn tm0_2 trim0 tr5 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm02bp tm0_2 tb0 tr5 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm03an tm0_3 tb0 tr6 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm03ap tm0_3 trim0 tr6 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm03bn tm0_3 trim0 tr7 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm03bp tm0_3 tb0 tr7 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm04an tm0_4 tb0 tr8 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm04ap tm0_4 trim0 tr8 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm04bn tm0_4 trim0 tr9 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm04bp tm0_4 tb0 tr9 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm05an tm0_5 tb0 tr10 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm05ap tm0_5 trim0 tr10 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm05bn tm0_5 trim0 tr11 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm05bp tm0_5 tb0 tr11 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm06an tm0_6 tb0 tr12 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm06ap tm0_6 trim0 tr12 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm06bn tm0_6 trim0 tr13 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm06bp tm0_6 tb0 tr13 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm07an tm0_7 tb0 tr14 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm07ap tm0_7 trim0 tr14 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm07bn tm0_7 trim0 tr15 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm07bp tm0_7 tb0 tr15 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm10an tm1_0 tb1 tm0_0 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm10ap tm1_0 trim1 tm0_0 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm10bn tm1_0 trim1 tm0_1 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm10bp tm1_0 tb1 tm0_1 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm11an tm1_1 tb1 tm0_2 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm11ap tm1_1 trim1 tm0_2 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm11bn tm1_1 trim1 tm0_3 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm11bp tm1_1 tb1 tm0_3 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm12an tm1_2 tb1 tm0_4 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm12ap tm1_2 trim1 tm0_4 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm12bn tm1_2 trim1 tm0_5 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm12bp tm1_2 tb1 tm0_5 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm13an tm1_3 tb1 tm0_6 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm13ap tm1_3 trim1 tm0_6 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm13bn tm1_3 trim1 tm0_7 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm13bp tm1_3 tb1 tm0_7 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm20an tm2_0 tb2 tm1_0 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm20ap tm2_0 trim2 tm1_0 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm20bn tm2_0 trim2 tm1_1 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm20bp tm2_0 tb2 tm1_1 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm21an tm2_1 tb2 tm1_2 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm21ap tm2_1 trim2 tm1_2 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm21bn tm2_1 trim2 tm1_3 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm21bp tm2_1 tb2 tm1_3 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm30an ttap tb3 tm2_0 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm30ap ttap trim3 tm2_0 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtm30bn ttap trim3 tm2_1 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtm30bp ttap tb3 tm2_1 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .ends int1_sc
 

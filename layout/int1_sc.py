@@ -23,7 +23,7 @@ COLUMNS = ["ap", "an", "wp", "wn", "wn", "wp", "an", "ap"]
 # A wrap group's wiring couples its bottom plates to its top plates about 0.9 fF more than
 # sixteen array units, and the carry cycles bring about 0.005 unit less than the group. One unit
 # of each group is drawn short to take back the difference.
-TRIM_L = 5.03
+TRIM_L = 5.025
 TRIMMED = ((6, 8), (5, 8))
 TOP_NET = {"ap": "sump", "an": "sumn", "wp": "cwtp", "wn": "cwtn"}
 

@@ -28,7 +28,7 @@ They use the measurement primitives of `measure/`, which imports nothing from `m
 | `model/capacitors.py` | `capacitors` (int1_sc), `int2_capacitors`, `summing_parasitic` |
 | `model/amplifiers.py` | `ota`: gain, DC transfer, transconductance, slew current and load |
 | `model/noise.py` | `noise`: the two noise estimates from .noise |
-| `model/wrap.py` | `wrap_error` (carry transient), `carry_errors_from_run` (modulator run) |
+| `model/wrap.py` | `wrap_error` (carry transient and the wrap trim's step), `carry_errors_from_run` (modulator run) |
 | `model/thresholds.py` | `measure`: static thresholds and chopped offsets, in an ngspice session |
 | `model/phases.py` | `phases`: settling windows from the clock generator |
 | `model/parameters.py` | `parameters`: every block run of a plain run |
@@ -302,6 +302,14 @@ towards zero by the net error times the input over 16, and a test holds that shi
 from `cw_f` or from the two carry errors. The plain run prints `net_wrap_error_units` from its own carry
 transient and capacitors. A sampled run prints `sample_net_wrap_error_units` from the corner's carry errors
 in `model/estimates.toml` and its own Cw over array, which holds Cw's random mismatch against the units.
+
+The wrap trim in int1_sc (trim0 to trim4, sign and magnitude) adds a signed fraction of a unit to every carry, and
+every bench ties it to its zero code. The plain run measures it in the same twin-cycle transient. After the eight
+cycles at the zero code the carry cycles and their twins run again at the codes +15 and −15, each after a cycle
+that holds fifteen units while the new code settles. The change of the net wrap error from the zero code to each
+end code is printed as `trim_high_units` and `trim_low_units`, the mean step over the thirty codes between them as
+`trim_step_units`, and the smaller of the two moves as `trim_range_units`, which reads zero or negative for a trim
+that moves one way only or the wrong way. A sampled run does not repeat it, since mismatch hardly moves the step.
 
 More input noise decorrelates the residue. With 337 µV a sample the ±0.045 unit case reads 81.2 dBc
 and 64.1 dB SNDR. The specification's SFDR row therefore depends on both the sign of the measured carry errors and
