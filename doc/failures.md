@@ -360,3 +360,54 @@ into the reset with a timestep too small, with trapezoidal integration and a 50 
 and every other corner ran. The same deck cut at 120 ns ran with a 40 ps first step, with gear integration, with a
 relative tolerance of 1e-3 and with a 0.2 ns maximum step. The first step moves nothing that the testbench reads,
 so a run that stops so is repeated once with a 40 ps first step. The cause in the circuit was not found.
+
+## Wrap trim
+
+**Plate switches did not fit the core's lower rows.** The four trim plate switches of each row stand beside the wrap
+drivers, so that wq and wqb gain no long wire. With the side pins one pin wider, the middle of the NMOS row needed
+71 um where 70 were left. The lower rows now run 5.6 um further out on each side of the slices, and the right-hand
+lanes follow the end of the rows rather than the side pins, which before the trim were the same place.
+
+**TopMetal1 of the trim capacitor under its minimum width.** The kit's cmim of 1.35 um draws its TopMetal1 1.31 um
+wide, and a 0.9 um finger from it to the wrap bus's run failed TM1.a (1.64 um) and TM1.b in the kit's deck. The
+capacitor now sits under the run itself, whose 2 um of TopMetal1 covers it.
+
+**Ladder's far end drawn on the wrong head.** The first drawing tied end a of the ladder to the top head of its last
+unit, which the link to its neighbour already used, so LVS found end a open and the ladder's two ends on one net. The
+script now takes the end from whichever head the last link left free.
+
+**Zero code moved the wrap error at ss_cold.** With the plate switches at 1/2 um and 0.13 um and the tree's gates at
+1/2 um and 0.5 um, the net wrap error at the zero code rose from -0.0008 to +0.0058 unit at ss_cold and from +0.0008
+to +0.0023 at tt (plain model runs at 2759972), and the carry errors at ss_cold came out +0.0023 up and +0.0017 down
+against -0.0048 and +0.0048 before. The extraction gives the plate nodes about 60 fF of wiring and the tap and the
+middle 50 and 75 fF, mostly the long lanes and the block's tracks. At ss_cold a 0.13 um switch has about 115 kOhm at
+the middle of the rail, so a plate needed several nanoseconds to settle, and at tt every switching of wq kicked the
+tap by about 17 mV, which decayed through the tree with about 3.6 ns (the int1_sc testbench with the trim nodes
+saved). Neither had settled by the end of the carry's phase 1. On copies of the twin-cycle deck at ss_cold, plate
+switches of 0.5 um length gave +0.0033 unit, and with the tree twice as wide as well +0.0008 unit, with the trim's two
+ends within 2 % of each other (+0.0347 and -0.0352 unit, against +0.029 and -0.037 before). Twice the plate switches'
+width on top moved the net error by 0.0001 unit and was not kept. 500 fF on the tap and the middle gave +0.0019 unit
+with the short tree, and was not kept either, since through the tree it would take about 100 ns to charge after
+power-up, an estimate. At tt the carry errors' net was the same as before the trim, and the change came from Cw over
+the array, 1.00046 against 1.00037: the redrawn core couples the wrap bottom plates into their top plates 0.04 fF more
+on the positive side and 0.07 fF more on the negative. The trimmed wrap unit is now 5.025 um long against 5.03 before.
+The plain model runs at ffef318 then read a net wrap error of +0.0008 unit at tt and -0.0005 at ss_cold at the zero
+code, and copies of the same block runs at ss_hot and ff_cold -0.0003 and +0.0011 unit.
+
+**Carry errors of one sign at ss_cold, still open.** At the zero code the carry errors at ss_cold are -0.0035 unit up
+and +0.0064 down (ffef318), against -0.0048 and +0.0048 before the trim, so +0.0014 unit comes on every carry
+whatever its direction. That part is not a Cw error, no code removes it, and it puts HD2 at 1398 kHz: the plain
+ss_cold run reads 88.2 dBc, and 91.5 dBc on a copy of its parameter file with the two carry errors made equal and
+opposite at the same net. At tt it is +0.0003 unit. On copies of the twin-cycle deck at ss_cold it was +0.0006 unit
+with the trim capacitors cut from their plates, +0.0010 with the plates' wiring to the summing nodes and the top
+plates cut, +0.0010 with 200 fF on the tap and the middle, +0.0013 with the negative lane moved one place away from
+sumn, and +0.0007 with the tree four times as wide and the ladder's units four times as wide (its net wrap error
+then -0.0016 unit). None was kept. The cause is not found.
+
+**Trim plates coupled to the summing nodes.** The extraction couples each trim plate to its summing node, 0.26 fF on
+the positive side and 0.85 fF on the negative (0.47 fF with the negative lane one place further out). A plate then
+puts charge on the summing node whenever it moves, also in phase 2 with the waiting level, where the trim capacitor
+itself gives none. Read against the zero code's twins instead of twins at the same code, the trim's step came out
+0.0028 unit at tt and 0.0027 at ss_cold against 0.0024 and 0.0023, and the two ends at ss_cold +0.036 and -0.044 unit.
+The trim is therefore read with twins at each end code, which costs ten cycles of the deck. Shielding the plates'
+lanes and tracks from the summing nodes is not done.
