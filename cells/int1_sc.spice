@@ -175,8 +175,9 @@ XMwk2p wq wqb vdd vdd sg13_lv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd
 * A 1.35 um cmim on each wrap top plate follows its wrap group between the ladder's middle and a
 * tap, so every carry brings a signed fraction of a unit more. trim4 is the sign and trim3 to trim0
 * the magnitude in binary: 00000 (and 10000) is zero, where the tap is the middle itself and the
-* plates do not move, and each step adds about 0.002 unit to Cw while trim4 is low and takes it
-* away while trim4 is high. The code is static, from a register outside the cell.
+* plates do not move, and each step adds about 0.0024 unit to Cw while trim4 is low and takes it
+* away while trim4 is high, 0.034 to 0.038 unit at the ends. The code is static, from a register
+* outside the cell.
 XCtp cwtp ctbp cap_cmim w=1.35u l=1.35u                                                               $ 3.3 fF with its wiring, 0.0024 unit on an 18 mV step
 XCtn cwtn ctbn cap_cmim w=1.35u l=1.35u
 * trim plates at the middle while their wrap plates are at vrefn, at the tap while at vrefp
@@ -200,7 +201,7 @@ XMti3p tb3 trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 XMti4n tb4 trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMti4p tb4 trim4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ladder ends from the references, swapped by the sign: end a at vrefp while trim4 is low
-XMtan tra trim4 vrefn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 0.6 to 1.3 kohm against the 33 to 40 kohm ladder over the corners
+XMtan tra trim4 vrefn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 0.4 to 1.3 kohm against the 33 to 40 kohm ladder over the corners
 XMtap tra trim4 vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMtbn trb tb4 vrefn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMtbp trb tb4 vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
