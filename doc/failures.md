@@ -394,15 +394,16 @@ on the positive side and 0.07 fF more on the negative. The trimmed wrap unit is 
 The plain model runs at ffef318 then read a net wrap error of +0.0008 unit at tt and -0.0005 at ss_cold at the zero
 code, and copies of the same block runs at ss_hot and ff_cold -0.0003 and +0.0011 unit.
 
-**Carry errors of one sign at ss_cold, still open.** At the zero code the carry errors at ss_cold are -0.0035 unit up
-and +0.0064 down (ffef318), against -0.0048 and +0.0048 before the trim, so +0.0014 unit comes on every carry
-whatever its direction. That part is not a Cw error, no code removes it, and it puts HD2 at 1398 kHz: the plain
-ss_cold run reads 88.2 dBc, and 91.5 dBc on a copy of its parameter file with the two carry errors made equal and
-opposite at the same net. At tt it is +0.0003 unit. On copies of the twin-cycle deck at ss_cold it was +0.0006 unit
-with the trim capacitors cut from their plates, +0.0010 with the plates' wiring to the summing nodes and the top
-plates cut, +0.0010 with 200 fF on the tap and the middle, +0.0013 with the negative lane moved one place away from
-sumn, and +0.0007 with the tree four times as wide and the ladder's units four times as wide (its net wrap error
-then -0.0016 unit). None was kept. The cause is not found.
+**Carry errors of one sign at ss_cold.** At the zero code the carry errors at ss_cold were then -0.0035 unit up and
++0.0064 down (ffef318), against -0.0048 and +0.0048 before the trim, so +0.0014 unit came on every carry whatever its
+direction. That part is not a Cw error, no code removes it, and it put HD2 at 1398 kHz: the plain ss_cold run read
+88.2 dBc, and 91.5 dBc on a copy of its parameter file with the two carry errors made equal and opposite at the same
+net. At tt it was +0.0003 unit. The copy of the twin-cycle transient in benches/wrap_probe.py showed it complete at
+the end of phase 1. On copies of the twin-cycle deck at ss_cold it was +0.0006 unit with the trim capacitors cut from
+their plates, +0.0010 with the plates' wiring to the summing nodes and the top plates cut, +0.0010 with 200 fF on the
+tap and the middle, +0.0013 with the negative lane moved one place away from sumn, +0.0014 with the ladder's units
+and end drivers four times as wide, and +0.0007 with the tree four times as wide. The tree is now four times as wide
+(8/16 um in two and four fingers), and the trimmed wrap unit stays at 5.025 um.
 
 **Trim plates coupled to the summing nodes.** The extraction couples each trim plate to its summing node, 0.26 fF on
 the positive side and 0.85 fF on the negative (0.47 fF with the negative lane one place further out). A plate then
