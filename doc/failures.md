@@ -402,13 +402,16 @@ net. At tt it was +0.0003 unit. The copy of the twin-cycle transient in benches/
 the end of phase 1. On copies of the twin-cycle deck at ss_cold it was +0.0006 unit with the trim capacitors cut from
 their plates, +0.0010 with the plates' wiring to the summing nodes and the top plates cut, +0.0010 with 200 fF on the
 tap and the middle, +0.0013 with the negative lane moved one place away from sumn, +0.0014 with the ladder's units
-and end drivers four times as wide, and +0.0007 with the tree four times as wide. The tree is now four times as wide
-(8/16 um in two and four fingers), and the trimmed wrap unit stays at 5.025 um.
+and end drivers four times as wide, and +0.0007 with the tree four times as wide. The tree is now four times as wide,
+8/16 um in one finger each: drawn in two and four fingers it extracted as 180 transistors instead of 60. The trimmed
+wrap unit stays at 5.025 um. The plain model runs at 8c17c4f read carry errors of -0.0056 and +0.0057 unit at tt and
+-0.0053 and +0.0066 at ss_cold, a net wrap error of +0.0008 and -0.0016 unit at the zero code, and an SFDR of 91.6 and
+93.0 dBc.
 
 **Trim plates coupled to the summing nodes.** The extraction couples each trim plate to its summing node, 0.26 fF on
 the positive side and 0.85 fF on the negative (0.47 fF with the negative lane one place further out). A plate then
 puts charge on the summing node whenever it moves, also in phase 2 with the waiting level, where the trim capacitor
 itself gives none. Read against the zero code's twins instead of twins at the same code, the trim's step came out
-0.0028 unit at tt and 0.0027 at ss_cold against 0.0024 and 0.0023, and the two ends at ss_cold +0.036 and -0.044 unit.
-The trim is therefore read with twins at each end code, which costs ten cycles of the deck. Shielding the plates'
-lanes and tracks from the summing nodes is not done.
+0.0028 unit at tt and 0.0027 at ss_cold against 0.0024 and 0.0023, and the two ends at ss_cold +0.036 and -0.044 unit
+(copies of the deck on the extraction of ffef318). The trim is therefore read with twins at each end code, which
+costs ten cycles of the deck. Shielding the plates' lanes and tracks from the summing nodes is not done.
