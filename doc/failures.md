@@ -406,7 +406,7 @@ and end drivers four times as wide, and +0.0007 with the tree four times as wide
 8/16 um in one finger each: drawn in two and four fingers it extracted as 180 transistors instead of 60. The trimmed
 wrap unit stays at 5.025 um. The plain model runs at 8c17c4f read carry errors of -0.0056 and +0.0057 unit at tt and
 -0.0053 and +0.0066 at ss_cold, a net wrap error of +0.0008 and -0.0016 unit at the zero code, and an SFDR of 91.6 and
-93.0 dBc.
+93.0 dBc. Copies of the same block runs at ss_hot and ff_cold read -0.0008 and +0.0012 unit.
 
 **Trim plates coupled to the summing nodes.** The extraction couples each trim plate to its summing node, 0.26 fF on
 the positive side and 0.85 fF on the negative (0.47 fF with the negative lane one place further out). A plate then

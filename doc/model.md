@@ -371,5 +371,5 @@ Measured on this machine while other work shared its 8 cores. Every run is singl
 | `tests/test_model.py` and `tests/test_spectrum.py` | about 7 s |
 | plain run of the model bench, `signoff sim signoff/dsm.toml model --corner C --samples 0` | 2.39 (ss_cold), 3.01 (tt) CPU-minutes |
 | sampled run of the model bench | 0.74 to 0.82 CPU-minutes (ss_cold, ten samples) |
-| twin-cycle transient of `wrap_error`: eight cycles before the trim, eighteen with its two end codes | 31 s at tt; 69 to 74 s at tt and ss_cold (copies of the deck on the extractions of d962615 and 8c17c4f) |
+| twin-cycle transient of `wrap_error`: eight cycles before the trim, eighteen with its two end codes | 31 s at tt; 67 to 78 s over the four corners (copies of the deck on the extractions of d962615 and 8c17c4f) |
 | `model/sfdr_budget.py` on one corner's plain run and ten samples | about 1.6 CPU-minutes |
