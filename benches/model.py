@@ -40,7 +40,6 @@ ESTIMATED = ["cs2_f", "cf2_f", "cx_f", "cuf_f", "ota1_gain", "ota2_gain", "ota1_
 SUPPORT = ["ota_in_cap_f", "ota2_out_cm_v"]
 ESTIMATE_NOTE = "noise: estimate from .noise, since the devices are silent in a transient"
 TRIM_NOTE = "trim: code chosen by the start-up measurement on the model's codes and carries"
-DESIGN_STEP_NOTE = "trim_step_units: the design step, not a measured figure"
 
 
 def cpu_minutes():
@@ -64,7 +63,7 @@ def corner_estimates(corner):
 def estimates_section(corner, params, support):
     """The plain run's figures as a section of model/estimates.toml."""
     lines = [f"[{corner}]", f'source = "plain run of the model bench at {corner}"']
-    for name in ESTIMATED + SUPPORT + SWAP_STEP:
+    for name in ESTIMATED + SUPPORT + SWAP_STEP + ["trim_step_units"]:
         value = params.get(name, support.get(name))
         if isinstance(value, list):
             lines.append(f"{name} = [{', '.join(repr(float(item)) for item in value)}]")
@@ -81,8 +80,6 @@ def tone(params_path, folder, cycles, amplitude, frequency, trim, chop=True, see
 
 def print_trim(found, net, params, prefix=""):
     print(TRIM_NOTE)
-    if not trim_step(params["corner"])[1]:
-        print(DESIGN_STEP_NOTE)
     print(f"trim_code = {found['code']}")
     print(f"trim_zero_code = {found['zero_code']:.2f}")
     print(f"trim_found_step_units = {found['step_units']:.5f}")
@@ -154,6 +151,8 @@ def plain(folder, header, netlist, vdd, corner):
     print(f"cs_over_array = {params['cs_f'] / units.sum():.5f}")
     net = net_wrap_error(params["wrap_error_up_units"], params["wrap_error_down_units"], params["cw_f"] / units.sum())
     print(f"net_wrap_error_units = {net:.5f}")
+    for name in ("trim_step_units", "trim_range_units", "trim_high_units", "trim_low_units"):
+        print(f"{name} = {details['wrap'][name]:.5f}")
     print_trim(trimmed, net, params)
 
 
@@ -167,7 +166,7 @@ def sampled(folder, header, netlist, vdd, corner, seed):
         "vref_v": VREFP - VREFN,
         "cs_f": caps["cs_f"], "cf1_f": caps["cf1_f"], "cw_f": caps["cw_f"], "cu_f": caps["cu_f"],
         "cp1_f": summing_parasitic(caps, entry["ota_in_cap_f"]),
-        "trim_step_units": trim_step(corner)[0],
+        "trim_step_units": trim_step(corner),
         "estimated": ESTIMATED + SWAP_STEP + ["trim_step_units"],
     })
     params.update({name: entry[name] for name in SWAP_STEP})

@@ -3,7 +3,7 @@ module dsm_bench;
 
     localparam real FS_HZ = 70.4e6;
     localparam int RESET_CYCLES = 2;
-    localparam int TRIM_LOW = -16;
+    localparam int TRIM_LOW = -15;
     localparam int TRIM_HIGH = 15;
 
     logic        clks = 1'b0;

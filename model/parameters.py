@@ -38,8 +38,8 @@ def parameters(header, netlist, folder, vdd, corner, wrap=None, quantizer=True):
         "wrap_error_up_units": wrap["wrap_error_up_units"], "wrap_error_down_units": wrap["wrap_error_down_units"],
         "noise_input_vrms": found_noise["noise_input_vrms"],
         "noise_quantizer_vrms": found_noise["noise_quantizer_vrms"],
-        "trim_step_units": trim_step(corner)[0],
-        "estimated": list(wrap.get("estimated", [])) + ["trim_step_units"],
+        "trim_step_units": wrap["trim_step_units"] if "trim_step_units" in wrap else trim_step(corner),
+        "estimated": list(wrap.get("estimated", [])) + ([] if "trim_step_units" in wrap else ["trim_step_units"]),
     }
     for stage in (1, 2):
         for name in ("gain", "in_v", "out_v", "gm_s", "islew_a", "cload_f"):

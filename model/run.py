@@ -10,7 +10,7 @@ FS_HZ = 70.4e6
 UNITS = 16
 
 # five-bit signed code of the Cw trim
-TRIM_LOW = -16
+TRIM_LOW = -15
 TRIM_HIGH = 15
 
 # name: number of values (None for a list of any length, 0 for text)

@@ -24,17 +24,14 @@ SMOOTHING_HZ = 70e3
 
 
 def trim_step(corner, table=None):
-    """trim_step_units for a corner, and whether it is measured: the corner's own figure once its
-    plain run measures it, otherwise the design step."""
+    """trim_step_units of a corner, as its plain run measured it."""
     if table is None:
         if not ESTIMATES.exists():
             raise FileNotFoundError(f"{ESTIMATES} is missing")
         table = tomllib.loads(ESTIMATES.read_text())
-    if "trim_step_units" in table.get(corner, {}):
-        return float(table[corner]["trim_step_units"]), True
-    if "trim_step_units" not in table.get("design", {}):
-        raise ValueError(f"no trim_step_units for {corner} and no design step")
-    return float(table["design"]["trim_step_units"]), False
+    if "trim_step_units" not in table.get(corner, {}):
+        raise ValueError(f"no trim_step_units for {corner} in the estimates")
+    return float(table[corner]["trim_step_units"])
 
 
 def _record(codes, carries):

@@ -185,9 +185,9 @@ def test_missing_parameter_file_fails(tmp_path):
 
 
 def test_step_from_the_estimates():
-    table = {"design": {"trim_step_units": 0.002}, "tt": {"trim_step_units": 0.0021}, "ss_cold": {}}
-    assert trim.trim_step("tt", table) == (0.0021, True)
-    assert trim.trim_step("ss_cold", table) == (0.002, False)
+    table = {"tt": {"trim_step_units": 0.0021}, "ss_cold": {}}
+    assert trim.trim_step("tt", table) == 0.0021
     with pytest.raises(ValueError):
-        trim.trim_step("ss_cold", {"ss_cold": {}})
-    assert trim.trim_step("ss_cold")[0] > 0
+        trim.trim_step("ss_cold", table)
+    with pytest.raises(ValueError):
+        trim.trim_step("ff_cold", table)
