@@ -283,12 +283,12 @@ the design alone, by reading and hand calculation. Each case below held for the 
        draws about 0.02 unit, more than the +-0.003 unit target. On sample 5 with its thresholds reduced to
        their gain, +-0.02 unit alone gave 86.0 to 86.6 dBc.
      - serious
-     - Not built. A per-die trim of Cw needs steps of 0.08 fF, far below the kit's smallest cmim (about 2.1
-       fF), so it would take a minimum cmim on the wrap top plate driven between two taps of a small rppd
-       ladder, set by a foreground correlation of the codes with (1 - z^-1) a[n]. The SFDR budget of each
-       corner's worst sample shows whether it is needed.
-     - SFDR budget in the README (random part of the net wrap error removed); model testbench
-       (sample_net_wrap_error_units)
+     - A per-die trim of Cw, since steps of 0.08 fF lie far below the kit's smallest cmim. A 1.35 um cmim
+       on each wrap top plate is switched with the wrap group between the middle and a tap of a small rppd
+       ladder, set by a five-bit sign-and-magnitude code (0.0023 to 0.0024 unit a step, at least 0.034 unit
+       each way). The code is chosen at start-up from the output codes and the selector's carries.
+     - model testbench: trim_step_units and trim_range_units in the plain run; trim_code and
+       sample_net_wrap_error_trimmed_units in every sampled run; SFDR budget in the README
    * - V2
      - A swap 1.5 ns into phase 2 adds about 6 ns of settling, which on the taps' 1.8 ns tail still leaves
        0.05 to 0.14 mV, and a code step in phase 1 kicks the taps by an estimated 0.04 mV.

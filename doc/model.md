@@ -68,7 +68,7 @@ the carry cycle's own error, `wrap_error_up_units` on a carry up and `wrap_error
 down, in units of 2 mean(Cu) vref. A positive error is extra feedback charge in the direction of a
 positive code, and it lowers the mean code by the error times the carry rate. It is counted against the
 charge of `cw_f` itself, so a Cw that differs from 16 units belongs in `cw_f` and not in the error.
-Q_wrap also holds the Cw trim: a code k from −16 to +15 adds k `trim_step_units` mean(Cu) to Cw on
+Q_wrap also holds the Cw trim: a code k from −15 to +15 adds k `trim_step_units` mean(Cu) to Cw on
 every carry, in every mode that uses the wrap, ideal included.
 
 At the end of phase 1 Cs and Cw leave the node with the charge of the unsettled e1. The rest stays on
@@ -161,7 +161,7 @@ model bench (`benches/model.py`) fills the file from the block runs in `model/`.
 | `threshold_swap_v` | 16 threshold changes on a swap cycle | `swap_and_step_errors` |
 | `threshold_step_v`, `threshold_step_codes` | 16 threshold changes on a code step, and that step in codes | `swap_and_step_errors` |
 | `wrap_error_up_units`, `wrap_error_down_units` | carry cycle's charge less Cw's own, in units | `wrap_error` |
-| `trim_step_units` | change of the net wrap error for one step of the trim code, in units | design step in `model/estimates.toml` |
+| `trim_step_units` | change of the net wrap error for one step of the trim code, in units | `wrap_error` |
 | `noise_input_vrms`, `noise_quantizer_vrms` | noise a sample, estimates | `noise` (.noise) |
 | `estimated` | names of fixed estimates | bench |
 
@@ -174,7 +174,7 @@ the same corner (written by `model/estimates.py`, `make estimates`), and is list
 | `cs_f`, `cf1_f`, `cw_f`, `cu_f`, `cp1_f` (with the plain run's OTA input capacitance) | second integrator's capacitors, both OTAs, settling windows |
 | `threshold_static_v`, `threshold_offset_v` | `threshold_swap_v`, `threshold_step_v`, `threshold_step_codes` |
 | | `wrap_error_up_units`, `wrap_error_down_units`, both noise estimates |
-| trim code, from the start-up measurement on the sample | `trim_step_units` (the design step) |
+| trim code, from the start-up measurement on the sample | `trim_step_units` |
 
 The swap-cycle and step-cycle changes come from settling of the ladder, its drivers, the sign latch and
 the preamps, which mismatch hardly moves, and a clocked threshold search costs about 1 to 2.5
@@ -256,7 +256,7 @@ four 2^18-point records. `model/sweep.py` prints both readings.
 | `ideal` | on, off | ideal ratios from the mean unit (Cs = Cw = 16 Cu, Cf1 = 8 Cu, Cs2 = Cf2/4, Cx = Cuf = Cf2/2), infinite gain, full settling, no offsets, wrap error or noise |
 | `noise` | on, off | both noise sources |
 | `seed` | integer | noise sequence |
-| `trim` | −16 to +15 | Cw trim code |
+| `trim` | −15 to +15 | Cw trim code |
 
 `dwa` and `off` have no charge difference and no wrap. Their array's top plates are switched like
 Cs's, so the array delivers ΣCu_i b_i each cycle and Cw stays off the node. The noise estimate is kept
@@ -325,10 +325,9 @@ the noise estimate, and both must come from the same corner and sample.
 
 Cw's random mismatch against the array moves the net wrap error by about 0.007 to 0.011 unit σ from
 sample to sample, and only a per-die trim removes it. The trim code k changes the net error by
-k `trim_step_units`, so a die runs with the error net + k · step. `trim_step_units` is the design step of
-0.002 unit, held in the `design` section of `model/estimates.toml` and listed under `estimated`, until
-the plain runs measure the circuit's own step, which then goes in each corner's section and takes its
-place.
+k `trim_step_units`, so a die runs with the error net + k · step. The plain run measures the step on the
+circuit (0.0023 to 0.0024 unit over the corners), and a sampled run takes it from its corner's section of
+`model/estimates.toml`.
 
 The code is set at start-up by `model/trim.foreground`, which sees only what a die gives the modem's
 DSP, its output codes and the selector's carries (+1 up, −1 down, 0 none, `+carries=FILE` of the
@@ -339,7 +338,7 @@ least-squares fit of the output's spectrum on that of the filtered carries. The 
 cycles are dropped, both records are windowed as in Measurement, the DC lobe is left out, and the bins
 are weighted by the smoothed spectrum (70 kHz) of what an unweighted first fit leaves. The line through
 the two estimates gives the step per code and its zero, and the code is the whole number nearest that
-zero, held within −16 to +15. A record whose carries do not keep the accumulator within its 16 levels,
+zero, held within −15 to +15. A record whose carries do not keep the accumulator within its 16 levels,
 or that holds fewer than 1,000 carries, fails.
 
 | Measured in every run, plain or sampled | Fixed for every run |
@@ -447,7 +446,7 @@ The model has no clock jitter, no charge from the chopper's bus switches, no lad
 swap-cycle and step-cycle threshold changes (zero until measured), no comparator hysteresis or metastability and no parasitic on OTA2's summing node. Its noise is white, an
 estimate from .noise, and has no flicker corner. Before the first period the summing nodes are at vcmi,
 the outputs at vcm, the feed-forward capacitors hold zero input and the selector is reset. The Cw trim is
-exactly linear in its code, with the design step until the circuit's step is measured, and
+exactly linear in its code, with the step measured between its end codes, and
 `model/modes.py` and `model/sweep.py` run their files at code 0, untrimmed.
 
 ## CPU time
