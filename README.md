@@ -325,12 +325,14 @@ negative sides), so each group's centroid is the array's. Each array unit's bott
 to its slice. The 16 slices (latch and drivers, the subcircuit int1_slice) are one cell, placed in unit order
 along the array's lower edge, with the phase, reference and supply tracks running through every slice. Cs and
 Cf1 of the two sides are mirrored about the array's axis. The switches, bootstrapped switches, phase inverters
-and wrap latch stand in two rows below the slices, with the p side mirroring the n side.
+and wrap latch stand in two rows below the slices, with the p side mirroring the n side. The wrap trim's ladder,
+tap tree, end drivers and code inverters (`layout/int1_trim.py`) form one block below those rows, tied straight
+up into the core, and each trim capacitor sits on its own lane under its wrap bus.
 
-| Cell | Size (um) | Checks in the CI runs of 84cd784 and e536890 | Extracted wiring (fF, run of 84cd784) |
+| Cell | Size (um) | Checks | Extracted wiring (fF) |
 |---|---|---|---|
-| ota | 251 x 50 (12,537 um2) | no DRC error in the kit's deck, LVS match (299 transistors extracted), capacitance extracted | 977 |
-| int1_sc | 223 x 178 (39,599 um2) | no DRC error in the kit's deck, LVS match, capacitance extracted | 2,915 |
+| ota | 251 x 50 (12,537 um2) | no DRC error in the kit's deck, LVS match (299 transistors extracted), capacitance extracted (CI runs of 84cd784 and e536890) | 977 (run of 84cd784) |
+| int1_sc | 234 x 249 (58,346 um2) | no DRC error in the kit's deck, LVS match (482 transistors extracted), capacitance extracted (`signoff sim` of the int1_sc configuration at 8c17c4f) | 4,208 (same run) |
 
 ![ota layout](doc/ota_layout.png)
 
