@@ -20,8 +20,9 @@ BOTTOM = ["vinp", "vinn", "vrefp", "vrefn", "vcm", "vcmi", "ph1", "ph1d", "ph2",
           "wlev", "wcar", "vdd", "vss", "tmid", "ttap"]
 
 
-def netlist(path, subckt):
-    devices, inside = {}, False
+def subckt_devices(path, subckt, kinds):
+    """Each device line of a subcircuit whose name starts with one of kinds: (name, nets, params)."""
+    inside = False
     for line in open(path):
         words = line.split("$")[0].split()
         if not words:
@@ -30,10 +31,15 @@ def netlist(path, subckt):
             inside = words[1] == subckt
         elif words[0] == ".ends":
             inside = False
-        elif inside and words[0].startswith(("XM", "XC")):
+        elif inside and words[0].startswith(kinds):
             params = dict(word.split("=") for word in words if "=" in word)
-            nets = [word for word in words[1:] if "=" not in word][:-1]
-            devices[words[0][1:]] = (nets, float(params["w"][:-1]), float(params["l"][:-1]), int(params.get("ng", 1)))
+            yield words[0][1:], [word for word in words[1:] if "=" not in word], params
+
+
+def netlist(path, subckt):
+    devices = {}
+    for name, nets, params in subckt_devices(path, subckt, ("XM", "XC")):
+        devices[name] = (nets[:-1], float(params["w"][:-1]), float(params["l"][:-1]), int(params.get("ng", 1)))
     return devices
 
 

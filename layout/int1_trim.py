@@ -3,7 +3,7 @@
 import gdstk
 
 from devices import METAL, SLOT, Row, cut, rect, snap, stack
-from int1_core import CELLS, fill, free_slots, hook, mos, netlist, packed_bus, points, riser, well
+from int1_core import CELLS, fill, free_slots, hook, mos, netlist, packed_bus, points, riser, subckt_devices, well
 
 RES_PITCH = 4 * SLOT
 RES_W = 0.5
@@ -11,20 +11,8 @@ ROW_GAP = 3.0            # from the tallest resistor to the nmos row's substrate
 
 
 def resistors(path, subckt):
-    found = []
-    inside = False
-    for line in open(path):
-        words = line.split("$")[0].split()
-        if not words:
-            continue
-        if words[0] == ".subckt":
-            inside = words[1] == subckt
-        elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith("XR"):
-            params = dict(word.split("=") for word in words if "=" in word)
-            found.append((words[0][1:], words[1], words[2], float(params["l"][:-1])))
-    return found
+    return [(name, nets[0], nets[1], float(params["l"][:-1]))
+            for name, nets, params in subckt_devices(path, subckt, ("XR",))]
 
 
 def ladder(kit, cell):
