@@ -88,17 +88,16 @@ run at ff_cold read an up-carry error of +0.032 unit, against -0.0076 unit in th
 the same corner, and the agreement model takes the run's own figure. On the run's parameter file the model reads a
 mean code of 3.970 (3.970 to 3.975 over twenty noise seeds), and 3.980 with the twin-cycle carry errors, against
 the transistors' 4.015. In the 12-cycle runs at tt the run's up-carry error was 0.013 unit before the trim and
-0.021 with it. The wrap sequence's OTA1 peak read 0.25 to 0.31 V over the corners before the trim (clean-clone CI run of
-61a8338), and reads 0.40 V at ff_cold with it. The cause in the
-trim circuit is not found yet. The int1_sc and ota configurations' own rows are given under Layout. The phase margin is read on the loop gain beta times A, with
-the integrator's feedback network and load in place, at its unity crossing (beta is 0.14 for OTA1 and 0.44 for
+0.021 with it. The wrap sequence's OTA1 peak read 0.25 to 0.31 V over the corners before the trim (clean-clone CI
+run of 61a8338), and reads 0.40 V at ff_cold with it. The cause in the trim circuit is not found yet. The int1_sc
+and ota configurations' own rows are given under Layout. The phase margin is read on the loop gain beta times A,
+with the integrator's feedback network and load in place, at its unity crossing (beta is 0.14 for OTA1 and 0.44 for
 OTA2). The settling error of y is the difference between the comparator bus when the comparators latch and its
 value late in phase 2, in the quantizer's 37.5 mV LSB. In a cycle whose next sign differs, the bus is read just
 before the sign latch opens instead, because after it the bus carries the next sign. The quantizer testbench reads
-the bus against the y that it drives. The comparators' offset sigma rose from about 3.2 to 4.5 mV at tt with the
-20 kOhm preamp loads, whose lower gain refers more of the latch's offset to the input. It is chopped, and stays
-within the limit of 8 mV. The power at ff_cold passes 10 mW; the specification states power at the typical corner
-alone.
+the bus against the y that it drives. The comparators' offset sigma rose from about 3.2 to 4.5 mV at tt with the 20
+kOhm preamp loads, whose lower gain refers more of the latch's offset to the input. It is chopped, and stays within
+the limit of 8 mV. The power at ff_cold passes 10 mW; the specification states power at the typical corner alone.
 
 ### Extraction against schematic
 
@@ -381,10 +380,10 @@ the drawing, and LVS catches it.
 
 The cells' own rows in the clean-clone CI run of 15e5cf0, at tt / ss_hot / ss_cold / ff_cold: the OTA alone gains
 64.5 / 60.2 / 62.4 / 67.1 dB (at least 50), and int1_sc's worst cycle after the unit gain and the constant charge
-is 0.029 / 0.026 / 0.025 / 0.035 unit (at most 0.05; 0.023 to 0.026 before the trim, CI run of e536890). The wrap plates of each column are joined on Metal4 below the plates, and one unit of each wrap group is
-drawn 5.025 um long instead of 5.11 um, which takes back the rest of the coupling that the group's wiring adds to
-its top plates beyond the array's, net of the carry cycles' own charge (doc/failures.md, Layout of the first
-integrator).
+is 0.029 / 0.026 / 0.025 / 0.035 unit (at most 0.05; 0.023 to 0.026 before the trim, CI run of e536890). The wrap
+plates of each column are joined on Metal4 below the plates, and one unit of each wrap group is drawn 5.025 um long
+instead of 5.11 um, which takes back the rest of the coupling that the group's wiring adds to its top plates beyond
+the array's, net of the carry cycles' own charge (doc/failures.md, Layout of the first integrator).
 
 ## Use
 
