@@ -42,9 +42,21 @@ module dsm_bench;
         .y_latched(y_latched)
     );
 
-    string params_path, codes_path, trace_path, carries_path, dem_name;
+    string params_path, codes_path, dem_name;
     real   amplitude, frequency, level;
     int    cycles, codes_file, trace_file, carries_file;
+
+    // an output file asked for by +NAME=PATH, or 0
+    function automatic int optional_file(string name);
+        string path;
+        int file;
+        if (!$value$plusargs({name, "=%s"}, path))
+            return 0;
+        file = $fopen(path, "w");
+        if (file == 0)
+            $fatal(1, "cannot write %s", path);
+        return file;
+    endfunction
 
     // input in volts, n counts clock periods from the end of reset
     function automatic real stimulus(real n);
@@ -100,18 +112,8 @@ module dsm_bench;
         codes_file = $fopen(codes_path, "w");
         if (codes_file == 0)
             $fatal(1, "cannot write %s", codes_path);
-        trace_file = 0;
-        if ($value$plusargs("trace=%s", trace_path)) begin
-            trace_file = $fopen(trace_path, "w");
-            if (trace_file == 0)
-                $fatal(1, "cannot write %s", trace_path);
-        end
-        carries_file = 0;
-        if ($value$plusargs("carries=%s", carries_path)) begin
-            carries_file = $fopen(carries_path, "w");
-            if (carries_file == 0)
-                $fatal(1, "cannot write %s", carries_path);
-        end
+        trace_file = optional_file("trace");
+        carries_file = optional_file("carries");
 
         // one clock period: end of phase 2, clks at the start of phase 1, end of phase 1
         for (int n = -RESET_CYCLES; n <= cycles; n++) begin

@@ -15,8 +15,8 @@ def parameters(header, netlist, folder, vdd, corner, wrap=None, quantizer=True):
 
     wrap, when given, is a function of the capacitors and OTA1's input capacitance that returns
     the carry errors in place of the carry transient. Without quantizer the thresholds are left
-    out, for threshold_parameters to add. The trim's step per code is taken from
-    model/estimates.toml, since no block run measures it yet.
+    out, for threshold_parameters to add. The trim's step per code comes from the carry
+    transient, or from the corner's entry of model/estimates.toml when wrap is given.
     """
     folder = Path(folder)
     caps = capacitors(header, netlist, folder / "capacitors", vdd)

@@ -198,27 +198,26 @@ def run(params_path, folder, cycles, amplitude_fs=None, frequency_hz=None, dc_fs
     return table
 
 
-def read_codes(path, cycles=None):
+def _read_whole_numbers(path, cycles, noun, plural):
     words = Path(path).read_text().split()
     try:
-        codes = np.array([int(word) for word in words])
+        values = np.array([int(word) for word in words])
     except ValueError:
-        raise ValueError(f"{path} holds a value that is not a code") from None
-    if codes.size == 0 or cycles is not None and codes.size != cycles:
-        raise ValueError(f"{path} holds {codes.size} codes, not {cycles}")
+        raise ValueError(f"{path} holds a value that is not a {noun}") from None
+    if values.size == 0 or cycles is not None and values.size != cycles:
+        raise ValueError(f"{path} holds {values.size} {plural}, not {cycles}")
+    return values
+
+
+def read_codes(path, cycles=None):
+    codes = _read_whole_numbers(path, cycles, "code", "codes")
     if np.abs(codes).max() > 8:
         raise ValueError(f"{path} holds a code outside -8..+8")
     return codes
 
 
 def read_carries(path, cycles=None):
-    words = Path(path).read_text().split()
-    try:
-        carries = np.array([int(word) for word in words])
-    except ValueError:
-        raise ValueError(f"{path} holds a value that is not a carry") from None
-    if carries.size == 0 or cycles is not None and carries.size != cycles:
-        raise ValueError(f"{path} holds {carries.size} carries, not {cycles}")
+    carries = _read_whole_numbers(path, cycles, "carry", "carries")
     if not np.isin(carries, (-1, 0, 1)).all():
         raise ValueError(f"{path} holds a carry other than -1, 0 or +1")
     return carries
