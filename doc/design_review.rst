@@ -286,7 +286,8 @@ the design alone, by reading and hand calculation. Each case below held for the 
      - A per-die trim of Cw, since steps of 0.08 fF lie far below the kit's smallest cmim. A 1.35 um cmim
        on each wrap top plate is switched with the wrap group between the middle and a tap of a small rppd
        ladder, set by a five-bit sign-and-magnitude code (0.0023 to 0.0024 unit a step, at least 0.034 unit
-       each way). The code is chosen at start-up from the output codes and the selector's carries.
+       each way, in the model testbench's plain runs of the clean-clone CI run of 15e5cf0). The code is
+       chosen at start-up from the output codes and the selector's carries.
      - model testbench: trim_step_units and trim_range_units in the plain run; trim_code and
        sample_net_wrap_error_trimmed_units in every sampled run; SFDR budget in the README
    * - V2

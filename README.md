@@ -85,19 +85,21 @@ specification's, rows marked goal are the project's own, and a figure in bold mi
 Bold figures are missed, and each stands in `signoff/pending`. The model's agreement at ff_cold is the one row of
 the specification that this run missed. With the wrap trim's circuit in int1_sc the carry cycles of the transistor
 run at ff_cold read an up-carry error of +0.032 unit, against -0.0076 unit in the model's twin-cycle transient of
-the same corner, and the agreement model takes the run's own figure. On the run's parameter file the model reads a
-mean code of 3.970 (3.970 to 3.975 over twenty noise seeds), and 3.980 with the twin-cycle carry errors, against
-the transistors' 4.015. In the 12-cycle runs at tt the run's up-carry error was 0.013 unit before the trim and
-0.021 with it. The wrap sequence's OTA1 peak read 0.25 to 0.31 V over the corners before the trim (clean-clone CI
-run of 61a8338), and reads 0.40 V at ff_cold with it. The cause in the trim circuit is not found yet. The int1_sc
-and ota configurations' own rows are given under Layout. The phase margin is read on the loop gain beta times A,
-with the integrator's feedback network and load in place, at its unity crossing (beta is 0.14 for OTA1 and 0.44 for
-OTA2). The settling error of y is the difference between the comparator bus when the comparators latch and its
-value late in phase 2, in the quantizer's 37.5 mV LSB. In a cycle whose next sign differs, the bus is read just
-before the sign latch opens instead, because after it the bus carries the next sign. The quantizer testbench reads
-the bus against the y that it drives. The comparators' offset sigma rose from about 3.2 to 4.5 mV at tt with the 20
-kOhm preamp loads, whose lower gain refers more of the latch's offset to the input. It is chopped, and stays within
-the limit of 8 mV. The power at ff_cold passes 10 mW; the specification states power at the typical corner alone.
+the same corner, and the agreement model takes the run's own figure. Model runs made by hand on that run's
+agreement parameter file (not kept) read a mean code of 3.970 to 3.975 over twenty noise seeds, and 3.980 with the
+twin-cycle carry errors put in, against the transistors' 4.015. In 12-cycle copies of the modulator testbench at tt
+(`signoff sim`, earlier the same day before the trim, and at 82e5a86 with it) the run's up-carry error was 0.013
+unit before the trim and 0.021 with it. The wrap sequence's OTA1 peak read 0.25 to 0.31 V over the corners before
+the trim (clean-clone CI run of 61a8338), and reads 0.40 V at ff_cold with it. The cause in the trim circuit is not
+found yet. The int1_sc and ota configurations' own rows are given under Layout. The phase margin is read on the
+loop gain beta times A, with the integrator's feedback network and load in place, at its unity crossing (beta is
+0.14 for OTA1 and 0.44 for OTA2). The settling error of y is the difference between the comparator bus when the
+comparators latch and its value late in phase 2, in the quantizer's 37.5 mV LSB. In a cycle whose next sign
+differs, the bus is read just before the sign latch opens instead, because after it the bus carries the next sign.
+The quantizer testbench reads the bus against the y that it drives. The comparators' offset sigma rose from about
+3.2 to 4.5 mV at tt with the 20 kOhm preamp loads, whose lower gain refers more of the latch's offset to the input.
+It is chopped, and stays within the limit of 8 mV. The power at ff_cold passes 10 mW; the specification states
+power at the typical corner alone.
 
 ### Extraction against schematic
 

@@ -436,9 +436,9 @@ costs ten cycles of the deck. Shielding the plates' lanes and tracks from the su
 mean code over the 200 cycles at +0.5 FS read 3.970 at ff_cold against the transistors' 4.015, an agreement of
 0.0056 FS against the specification's 0.005. The agreement model takes the carry errors from the run's own carry
 cycles, and at ff_cold the run read an up-carry error of +0.032 unit, against -0.0076 unit in the twin-cycle
-transient of the model testbench. On the run's parameter file the model read 3.970 to 3.975 over twenty noise
-seeds, and 3.980 with the twin-cycle carry errors put back, so the noise does not set the miss and the carry
-errors set only part of it. In 12-cycle runs at tt the run's up-carry error was 0.013 unit before the trim and
-0.021 with it, and the wrap sequence's OTA1 peak at ff_cold rose to 0.40 V from 0.25 to 0.31 V over the corners.
+transient of the model testbench. On the run's parameter file the model, run by hand (runs not kept), read 3.970 to
+3.975 over twenty noise seeds, and 3.980 with the twin-cycle carry errors put back, so the noise does not set the miss and the carry
+errors set only part of it. In 12-cycle copies of the modulator testbench at tt (`signoff sim`, before the trim and at
+82e5a86) the run's up-carry error was 0.013 unit before the trim and 0.021 with it, and the wrap sequence's OTA1 peak at ff_cold rose to 0.40 V from 0.25 to 0.31 V over the corners.
 The trim circuit thus moves the carry cycles in the closed loop more than in the twin-cycle transient. The cause
 is not found, and the row stands in signoff/pending.
