@@ -1,15 +1,26 @@
 COSIM = build/cosim
 SELECTOR = build/selector
 
-.PHONY: all cosim selector test modulator sizing clean layout layout-plots model estimates modes sweep sfdr-budget
+.PHONY: all cosim selector test modulator sizing clean layout extract layout-plots model estimates modes sweep sfdr-budget
 
 PYTHON_EXE ?= python3
 
-all: cosim $(SELECTOR)/selector.vvp layout model
+all: cosim $(SELECTOR)/selector.vvp extract model
 
 # drawn cells of the first integrator, from the kit's PCells
 layout:
 	$(PYTHON_EXE) layout/draw.py build/gds
+
+# their extraction by Magic (each cell's own configuration) with each transistor's parallel fingers joined as
+# one device of m fingers, which the modulator's configuration simulates; a drawing that does not match its
+# schematic stops here
+EXTRACTED = ota int1_sc
+
+extract: layout
+	for cell in $(EXTRACTED); do \
+		signoff extract signoff/$$cell.toml $$cell && \
+		python3 layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
+	done
 
 # pictures of the drawn cells in doc/
 layout-plots: layout
@@ -19,12 +30,12 @@ test:
 	python3 -m pytest -q tests
 
 # whole modulator on transistors at the typical corner
-modulator: cosim layout
+modulator: cosim extract
 	signoff sim signoff/dsm.toml modulator --corner tt
 
 # crossed corners, run by hand and kept out of CI
 .PHONY: crossed
-crossed: cosim layout
+crossed: cosim extract
 	signoff run -j 2 crossed/crossed.toml
 
 # gm/id and delay tables behind the sizes in cells/
@@ -70,7 +81,7 @@ $(SELECTOR)/selector.vvp: rtl/selector.sv $(SELECTOR)/selector_tb.sv
 	iverilog -g2012 -o $@ $^
 
 # per-corner figures that the model's sampled runs take from its plain runs
-estimates: cosim layout model
+estimates: cosim extract model
 	python3 model/estimates.py
 
 # longer model records on the parameter files of the last sign-off run, kept out of CI

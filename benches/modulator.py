@@ -85,6 +85,10 @@ xsel clks rst {THERMOMETER} {SELECT} wlev wcar {" ".join(CODE)} chop chop_next v
 
 .control
 save {" ".join(PROBES)}
+* the selector's XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit; at 3 a 420 ns cut at
+* tt took 26 % less time, with the same codes, x1 within 0.4 mV and the power within 0.005 %, while at 7
+* x1 held in reset moved by 3.5 mV
+set xtrtol=3
 tran {first_step} {stop} 0 0.5n
 wrdata modulator.dat {" ".join(PROBES)}
 .endc

@@ -9,9 +9,11 @@ BINARY = ROOT / "build" / "model" / "dsm_model"
 FS_HZ = 70.4e6
 UNITS = 16
 
-# five-bit signed code of the Cw trim
-TRIM_LOW = -15
-TRIM_HIGH = 15
+# the Cw trim code is sign and magnitude on TRIM_BITS lines (int1_sc's trim4 to trim0), so it runs from
+# -TRIM_HIGH to TRIM_HIGH; model/dsm_bench.sv holds the same range, which tests/test_trim.py compares
+TRIM_BITS = 5
+TRIM_HIGH = 2 ** (TRIM_BITS - 1) - 1
+TRIM_LOW = -TRIM_HIGH
 
 # name: number of values (None for a list of any length, 0 for text)
 NAMES = {

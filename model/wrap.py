@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.transient import crossings
+from model.run import TRIM_BITS, TRIM_HIGH
 from model.spice import LEVEL_WIRE, PERIOD, UNITS, VCM, VCMI, VREFN, VREFP, BlockError, simulate
 
 WRAP_START = 6e-9
@@ -13,9 +14,8 @@ WRAP_SEQUENCE = [(0, 0, 0), (0, 0, 0), (1, 0, 0), (15, 1, 0), (0, 0, 0), (15, 1,
 # The same carry cycles and twins again at each end code of the trim, after a cycle that holds
 # fifteen units while the new code settles.
 TRIM_CYCLES = [(15, 1, 0), (0, 0, 0), (15, 1, 0), (0, 0, 1), (15, 1, 1)]
-TRIM_END = 15
+TRIM_END = TRIM_HIGH
 TRIM_CODES = (TRIM_END, -TRIM_END)
-TRIM_BITS = 5
 
 
 def wrap_error(header, netlist, folder, vdd, caps):

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -191,3 +192,13 @@ def test_step_from_the_estimates():
         trim.trim_step("ss_cold", table)
     with pytest.raises(ValueError):
         trim.trim_step("ff_cold", table)
+
+
+def test_one_trim_range():
+    # the model testbench's own check of +trim holds the range of model/run.py, which the circuit's five
+    # lines set
+    bench = (Path(__file__).resolve().parents[1] / "model" / "dsm_bench.sv").read_text()
+    limits = dict(re.findall(r"localparam int (TRIM_LOW|TRIM_HIGH) = (-?\d+);", bench))
+    assert {name: int(value) for name, value in limits.items()} == {"TRIM_LOW": model.TRIM_LOW,
+                                                                    "TRIM_HIGH": model.TRIM_HIGH}
+    assert (model.TRIM_LOW, model.TRIM_HIGH) == (-15, 15)
