@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 from measure import spectrum  # noqa: E402
 from model import run as model  # noqa: E402
 from model.capacitors import capacitors, summing_parasitic  # noqa: E402
+from model.charge import input_charge  # noqa: E402
 from model.parameters import parameters  # noqa: E402
 from model.spice import VREFN, VREFP, BlockError  # noqa: E402
 from model.quantizer import SWAP_STEP, absorbed_rms, swap_and_step_errors  # noqa: E402
@@ -149,6 +150,8 @@ def plain(folder, header, netlist, vdd, corner):
     print(f"unit_spread_pct = {units.std() / units.mean() * 100:.4f}")
     print(f"cw_over_array = {params['cw_f'] / units.sum():.5f}")
     print(f"cs_over_array = {params['cs_f'] / units.sum():.5f}")
+    print(f"cs_over_array_transient = {details['charge']['cs_over_array_transient']:.5f}")
+    print(f"idle_charge_units = {params['idle_charge_units']:.5f}")
     net = net_wrap_error(params["wrap_error_up_units"], params["wrap_error_down_units"], params["cw_f"] / units.sum())
     print(f"net_wrap_error_units = {net:.5f}")
     for name in ("trim_step_units", "trim_range_units", "trim_high_units", "trim_low_units"):
@@ -159,6 +162,7 @@ def plain(folder, header, netlist, vdd, corner):
 def sampled(folder, header, netlist, vdd, corner, seed):
     entry = corner_estimates(corner)
     caps = capacitors(header, netlist, folder / "capacitors", vdd)
+    charge = input_charge(header, netlist, folder / "charge", vdd, caps)
     thresholds, found = threshold_parameters(header, netlist, folder, vdd, entry["ota2_out_cm_v"])
     params = {name: entry[name] for name in ESTIMATED}
     params.update({
@@ -167,6 +171,7 @@ def sampled(folder, header, netlist, vdd, corner, seed):
         "cs_f": caps["cs_f"], "cf1_f": caps["cf1_f"], "cw_f": caps["cw_f"], "cu_f": caps["cu_f"],
         "cp1_f": summing_parasitic(caps, entry["ota_in_cap_f"]),
         "trim_step_units": trim_step(corner),
+        "idle_charge_units": charge["idle_units"],
         "estimated": ESTIMATED + SWAP_STEP + ["trim_step_units"],
     })
     params.update({name: entry[name] for name in SWAP_STEP})
@@ -194,6 +199,7 @@ def sampled(folder, header, netlist, vdd, corner, seed):
     print(f"cw_over_array = {caps['cw_f'] / units.sum():.5f}")
     net = net_wrap_error(entry["wrap_error_up_units"], entry["wrap_error_down_units"], caps["cw_f"] / units.sum())
     print(f"sample_net_wrap_error_units = {net:.5f}")
+    print(f"sample_idle_charge_units = {params['idle_charge_units']:.5f}")
     print_trim(trimmed, net, params, prefix="sample_")
 
 

@@ -267,8 +267,9 @@ module dsm_model (
                 end
             end
 
-            // first integrator
-            charge1 = stored1 - cs * u_cs + array_charge + wrap_charge;
+            // first integrator, with the charge that int1_sc brings each cycle at zero input
+            charge1 = stored1 - cs * u_cs + array_charge + wrap_charge
+                    + (ideal ? 0.0 : idle_charge_units * 2.0 * cu_mean * vref_v);
             x1_target = balance(OTA1, c_node1, cf1, charge1);
             x1_end = settled(x1, x1_target, tau1, slew1, settle1_s);
             e1_end = (charge1 + cf1 * x1_end) / c_node1;

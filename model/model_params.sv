@@ -20,6 +20,7 @@ package model_params;
     real   threshold_step_codes;
     real   wrap_error_up_units, wrap_error_down_units;
     real   trim_step_units;
+    real   idle_charge_units;
     real   noise_input_vrms, noise_quantizer_vrms;
     string estimated[$];
 
@@ -35,7 +36,7 @@ package model_params;
             "ota2_gm_s", "ota2_islew_a", "ota2_cload_f",
             "settle1_s", "settle2_s", "threshold_static_v", "threshold_offset_v",
             "threshold_swap_v", "threshold_step_v", "threshold_step_codes",
-            "wrap_error_up_units", "wrap_error_down_units", "trim_step_units",
+            "wrap_error_up_units", "wrap_error_down_units", "trim_step_units", "idle_charge_units",
             "noise_input_vrms", "noise_quantizer_vrms", "estimated": return 1'b1;
             default: return 1'b0;
         endcase
@@ -238,6 +239,7 @@ package model_params;
         wrap_error_up_units = scalar("wrap_error_up_units");
         wrap_error_down_units = scalar("wrap_error_down_units");
         trim_step_units = positive("trim_step_units");
+        idle_charge_units = scalar("idle_charge_units");
         noise_input_vrms = not_negative("noise_input_vrms");
         noise_quantizer_vrms = not_negative("noise_quantizer_vrms");
 

@@ -2,6 +2,7 @@ from pathlib import Path
 
 from model.amplifiers import ota
 from model.capacitors import capacitors, int2_capacitors, summing_parasitic
+from model.charge import input_charge
 from model.noise import noise
 from model.phases import phases
 from model.spice import VREFN, VREFP
@@ -20,6 +21,7 @@ def parameters(header, netlist, folder, vdd, corner, wrap=None, quantizer=True):
     """
     folder = Path(folder)
     caps = capacitors(header, netlist, folder / "capacitors", vdd)
+    charge = input_charge(header, netlist, folder / "charge", vdd, caps)
     int2 = int2_capacitors(header, netlist, folder / "capacitors", vdd)
     amplifiers = ota(header, netlist, folder / "ota", vdd)
     clock = phases(header, netlist, folder / "phases", vdd)
@@ -39,13 +41,15 @@ def parameters(header, netlist, folder, vdd, corner, wrap=None, quantizer=True):
         "noise_input_vrms": found_noise["noise_input_vrms"],
         "noise_quantizer_vrms": found_noise["noise_quantizer_vrms"],
         "trim_step_units": wrap["trim_step_units"] if "trim_step_units" in wrap else trim_step(corner),
+        "idle_charge_units": charge["idle_units"],
         "estimated": list(wrap.get("estimated", [])) + ([] if "trim_step_units" in wrap else ["trim_step_units"]),
     }
     for stage in (1, 2):
         for name in ("gain", "in_v", "out_v", "gm_s", "islew_a", "cload_f"):
             params[f"ota{stage}_{name}"] = amplifiers[f"ota{stage}_{name}"]
     support = {"ota_in_cap_f": amplifiers["ota_in_cap_f"], "ota2_out_cm_v": amplifiers["ota2_out_cm_v"]}
-    details = {"caps": caps, "int2": int2, "ota": amplifiers, "phases": clock, "wrap": wrap, "noise": found_noise}
+    details = {"caps": caps, "charge": charge, "int2": int2, "ota": amplifiers, "phases": clock, "wrap": wrap,
+               "noise": found_noise}
     if quantizer:
         thresholds, details["thresholds"] = threshold_parameters(header, netlist, folder, vdd, support["ota2_out_cm_v"])
         params.update(thresholds)

@@ -50,6 +50,7 @@ NAMES = {
     "wrap_error_up_units": 1,
     "wrap_error_down_units": 1,
     "trim_step_units": 1,
+    "idle_charge_units": 1,
     "noise_input_vrms": 1,
     "noise_quantizer_vrms": 1,
     "estimated": 0,

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import amplifiers, capacitors, spice, wrap
+from model import amplifiers, capacitors, charge, spice, wrap
 
 NETLIST = """* cells
 .subckt other a b
@@ -205,3 +205,44 @@ def test_net_wrap_error(up, down, ratio, expected):
 def test_net_wrap_error_refuses_garbled_input(up, down, ratio):
     with pytest.raises(ValueError):
         wrap.net_wrap_error(up, down, ratio)
+
+
+def _charge_cycles(sign, idle_units, cs, unit, vref=0.6):
+    """Charges of the input-charge sequence's cycles after reset, from an ideal Cs, unit and idle charge."""
+    sequence = charge.CHARGE_SEQUENCE
+    charges = []
+    for cycle in range(1, len(sequence)):
+        step = sequence[cycle][0] - sequence[cycle - 1][0]
+        delivered = sequence[cycle - 1][1]
+        charges.append(sign * ((step + idle_units) * unit * vref - cs * delivered / 2))
+    return charges
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("idle, ratio", [(-0.025, 0.99), (0.01, 1.004)])
+def test_charge_figures_find_idle_charge_and_ratio(sign, idle, ratio):
+    unit = 40e-15
+    caps = {"cs_f": 16 * unit, "cu_f": [unit] * 16}
+    found = charge.charge_figures(_charge_cycles(sign, idle, ratio * 16 * unit, unit), 0.6, caps)
+    assert found["idle_units"] == pytest.approx(idle, abs=1e-9)
+    assert found["cs_over_array_transient"] == pytest.approx(ratio, rel=1e-9)
+    assert found["cu_transient_f"] == pytest.approx(unit, rel=1e-9)
+    assert found["cs_over_array_ac"] == pytest.approx(1.0)
+    assert found["idle_spread_units"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("edit", [lambda charges: charges[:-1],
+                                  lambda charges: charges[:3] + [float("nan")] + charges[4:],
+                                  lambda charges: [0.0] * len(charges)])
+def test_charge_figures_refuse_garbled_charges(edit):
+    unit = 40e-15
+    caps = {"cs_f": 16 * unit, "cu_f": [unit] * 16}
+    with pytest.raises(spice.BlockError):
+        charge.charge_figures(edit(_charge_cycles(1, -0.02, 16 * unit, unit)), 0.6, caps)
+
+
+def test_charge_figures_refuse_a_missing_reference():
+    unit = 40e-15
+    caps = {"cs_f": 16 * unit, "cu_f": [unit] * 16}
+    with pytest.raises(spice.BlockError):
+        charge.charge_figures(_charge_cycles(1, -0.02, 16 * unit, unit), float("nan"), caps)

@@ -57,6 +57,8 @@ def test_nominal_file_reads_back(tmp_path, nominal):
     (lambda text: text.replace("trim_step_units = 0.002\n", ""), "no value for trim_step_units"),
     (lambda text: text.replace("trim_step_units = 0.002", "trim_step_units = -0.002"), "must be positive"),
     (lambda text: text.replace("trim_step_units = 0.002", "trim_step_units = 2 mu"), "unreadable"),
+    (lambda text: text.replace("idle_charge_units = 0.0\n", ""), "no value for idle_charge_units"),
+    (lambda text: text.replace("idle_charge_units = 0.0", "idle_charge_units = nan"), "unreadable"),
 ])
 def test_garbled_parameter_file_fails(tmp_path, edit, message):
     text = NOMINAL.read_text()
@@ -211,6 +213,17 @@ def test_net_wrap_error_is_a_cw_error(tmp_path, nominal, level, net):
         path = variant(tmp_path, nominal, **changes)
         codes = model.run(path, tmp_path / name, 1 << 14, dc_fs=level, noise=False)
         assert np.mean(codes[64:]) / 8 - level == pytest.approx(shift, abs=5e-4), name
+
+
+@pytest.mark.parametrize("level", [0.3, -0.45])
+@pytest.mark.parametrize("idle", [-0.2, 0.12])
+def test_idle_charge_moves_the_mean_code(tmp_path, nominal, level, idle):
+    """A unit's charge counts as positive, so an idle charge of -q units a cycle acts as an input of +q codes."""
+    path = variant(tmp_path, nominal, idle_charge_units=idle, wrap_error_up_units=0.0, wrap_error_down_units=0.0)
+    codes = model.run(path, tmp_path, 1 << 14, dc_fs=level, noise=False)
+    assert np.mean(codes[64:]) - 8 * level == pytest.approx(-idle, abs=4e-3)
+    ideal = model.run(path, tmp_path / "ideal", 1 << 14, dc_fs=level, ideal=True)
+    assert np.mean(ideal[64:]) - 8 * level == pytest.approx(0.0, abs=2e-3)
 
 
 @pytest.mark.parametrize("offset", [0.5e-3, -0.3e-3])
