@@ -120,8 +120,11 @@ meas tran vref_at_cell find vref_cell at={stop - 0.1e-9:.5e}
 
 
 def input_steps(levels):
-    """A PWL that moves 2 ns into phase 1, while the bootstrapped input switches are open."""
-    points = [f"0 {levels[0]:g}"]
+    """A PWL that rises with the supplies and moves 2 ns into phase 1, while the bootstrapped input switches are open.
+
+    The ramp keeps the operating point at zero, which ngspice found at ss_cold only so.
+    """
+    points = [f"0 0 4e-09 {levels[0]:g}"]
     for cycle in range(1, len(levels)):
         if levels[cycle] != levels[cycle - 1]:
             edge = WRAP_START + cycle * PERIOD + 2e-9

@@ -246,3 +246,14 @@ def test_charge_figures_refuse_a_missing_reference():
     caps = {"cs_f": 16 * unit, "cu_f": [unit] * 16}
     with pytest.raises(spice.BlockError):
         charge.charge_figures(_charge_cycles(1, -0.02, 16 * unit, unit), float("nan"), caps)
+
+
+def test_input_steps_ramp_then_move_in_phase_one():
+    text = charge.input_steps([0.55, 0.55, 0.7, 0.4])
+    points = [float(value) for value in text[len("pwl("):-1].split()]
+    times, levels = points[0::2], points[1::2]
+    assert (times[0], levels[0]) == (0.0, 0.0)
+    assert (times[1], levels[1]) == (4e-9, 0.55)
+    assert levels[2:] == [0.55, 0.7, 0.7, 0.4]
+    for cycle, edge in ((2, times[2]), (3, times[4])):
+        assert edge == pytest.approx(wrap.WRAP_START + cycle * spice.PERIOD + 2e-9 - 40e-12, abs=1e-13)
