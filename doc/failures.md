@@ -442,3 +442,18 @@ errors set only part of it. In 12-cycle copies of the modulator testbench at tt 
 82e5a86) the run's up-carry error was 0.013 unit before the trim and 0.021 with it, and the wrap sequence's OTA1 peak at ff_cold rose to 0.40 V from 0.25 to 0.31 V over the corners.
 The trim circuit thus moves the carry cycles in the closed loop more than in the twin-cycle transient. The cause
 is not found, and the row stands in signoff/pending.
+
+**Idle charge of the first integrator missing from the model.** Most of the agreement miss at ff_cold was a
+charge that int1_sc brings every cycle with no input, which the model did not have. The extraction couples the
+gate of the positive input switch to the positive wrap top plate with 0.66 fF, against 0.04 fF on the negative
+side. The top plate holds that coupling's charge when ph2e opens, the boosted gate then falls by about 1.5 V, and
+phase 1 hands the charge to the summing node, an input of +0.02 to +0.026 code. A transient of the cell alone
+with held summing nodes (`model/charge.py`, deck of 320377e on the extraction of 15e5cf0) read -0.0215 unit a
+cycle at tt and -0.0257 at ff_cold, -0.0007 on the schematic, and -0.0034 and -0.0049 with the 0.78 fF between
+the input switches' gates and the switched top plates cut. Cs over the array read 0.9925 and 0.9892 in the same
+transient, within 0.16 % of the small-signal 0.9932 and 0.9908, so the loop's gain was not the cause. The model
+now takes the idle charge from that transient, and on the saved data of the CI run of 15e5cf0 the agreement reads
+0.0000, 0.0025, 0.0019 and 0.0025 FS at tt, ss_hot, ss_cold and ff_cold (doc/model.md, Idle charge). The wiring
+itself is unchanged. Moving the wrap top plate's track away from the input switch's gate, or shielding it, would
+remove the charge, and a loop that reads the same at +0.5 and -0.5 FS would follow. The carry cycles of the closed
+loop at ff_cold still read +0.032 unit against -0.0076 in the twin-cycle transient, which this does not explain.

@@ -27,6 +27,7 @@ They use the measurement primitives of `measure/`, which imports nothing from `m
 |---|---|
 | `model/spice.py` | `simulate` (one ngspice batch run), `exposed`, reference levels |
 | `model/capacitors.py` | `capacitors` (int1_sc), `int2_capacitors`, `summing_parasitic` |
+| `model/charge.py` | `input_charge`: int1_sc's charge a cycle at zero input, and per volt of input and per unit |
 | `model/amplifiers.py` | `ota`: gain, DC transfer, transconductance, slew current and load |
 | `model/noise.py` | `noise`: the two noise estimates from .noise |
 | `model/wrap.py` | `wrap_error` (carry transient and the wrap trim's step), `carry_errors_from_run` (modulator run) |
@@ -70,6 +71,11 @@ positive code, and it lowers the mean code by the error times the carry rate. It
 charge of `cw_f` itself, so a Cw that differs from 16 units belongs in `cw_f` and not in the error.
 Q_wrap also holds the Cw trim: a code k from −15 to +15 adds k `trim_step_units` mean(Cu) to Cw on
 every carry, in every mode that uses the wrap, ideal included.
+
+Every period the right-hand side also takes `idle_charge_units` times 2 mean(Cu) vref, the charge that
+int1_sc brings at zero input with its selection held, in every mode but ideal. A unit's step counts as
+positive, so a negative idle charge acts like a positive input and raises the mean code by its size in
+codes (Idle charge, below).
 
 At the end of phase 1 Cs and Cw leave the node with the charge of the unsettled e1. The rest stays on
 Cf1, the array and Cp1, and OTA1 settles fully in phase 2, which gives the x1[n] that Cs2 samples and
@@ -162,6 +168,7 @@ model bench (`benches/model.py`) fills the file from the block runs in `model/`.
 | `threshold_step_v`, `threshold_step_codes` | 16 threshold changes on a code step, and that step in codes | `swap_and_step_errors` |
 | `wrap_error_up_units`, `wrap_error_down_units` | carry cycle's charge less Cw's own, in units | `wrap_error` |
 | `trim_step_units` | change of the net wrap error for one step of the trim code, in units | `wrap_error` |
+| `idle_charge_units` | charge a cycle at zero input with the selection held, in units, a unit's step positive | `input_charge`, extracted int1_sc |
 | `noise_input_vrms`, `noise_quantizer_vrms` | noise a sample, estimates | `noise` (.noise) |
 | `estimated` | names of fixed estimates | bench |
 
@@ -172,6 +179,7 @@ the same corner (written by `model/estimates.py`, `make estimates`), and is list
 | Measured in every sampled run | Fixed per corner, from the plain run |
 |---|---|
 | `cs_f`, `cf1_f`, `cw_f`, `cu_f`, `cp1_f` (with the plain run's OTA input capacitance) | second integrator's capacitors, both OTAs, settling windows |
+| `idle_charge_units` | |
 | `threshold_static_v`, `threshold_offset_v` | `threshold_swap_v`, `threshold_step_v`, `threshold_step_codes` |
 | | `wrap_error_up_units`, `wrap_error_down_units`, both noise estimates |
 | trim code, from the start-up measurement on the sample | `trim_step_units` |
@@ -321,6 +329,57 @@ More input noise decorrelates the residue. With 337 µV a sample the ±0.045 uni
 and 64.1 dB SNDR. The specification's SFDR row therefore depends on both the sign of the measured carry errors and
 the noise estimate, and both must come from the same corner and sample.
 
+## Idle charge
+
+int1_sc brings a charge to the summing nodes every cycle even with no input and its selection held. The
+loop takes it as an input and moves the mean code by its size in codes. `model/charge.input_charge` runs
+the cell alone with the summing nodes held at vcmi, as the twin-cycle transient does, over twelve cycles:
+idle cycles, a DC differential input of +0.3 V and then -0.3 V for two cycles each, and a step of eight
+units up and back. The input moves 2 ns into phase 1, while the bootstrapped switches are open. The idle
+cycles give `idle_charge_units`, the input's two levels give Cs as the loop sees it, and the unit step
+gives the mean unit. The plain run, every sampled run and the agreement run measure it, because it comes
+from a difference between the two sides, which mismatch also moves.
+
+The agreement model's block runs on the extraction and headers of the clean-clone CI run of 15e5cf0, with
+the deck of 320377e, read:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Idle charge a cycle (units) | -0.0215 | -0.0190 | -0.0192 | -0.0257 |
+| Cs over the array, transient | 0.99251 | 0.99484 | 0.99483 | 0.98923 |
+| Cs over the array, small-signal | 0.99323 | 0.99521 | 0.99513 | 0.99083 |
+| Mean unit, transient over small-signal | 1.0009 | 1.0006 | 1.0006 | 1.0013 |
+
+The transient ratio lies within 0.16 % of the small-signal one, so the model keeps the small-signal
+capacitors. The idle charge comes from the drawn wiring. On the schematic it is -0.0007 unit at tt. The
+extraction couples the gate of the positive input switch (bootsw, boosted to about vin + 0.85 vdd in
+phase 2 and at ground in phase 1) to the positive wrap top plate with 0.66 fF, against 0.04 fF on the
+negative side. The top plate holds that coupling's charge when ph2e opens, and the gate then falls, so each
+phase 1 hands about 0.9 fC to the positive summing node. On a copy of the extraction without the 0.78 fF
+between the two input switches' gates and the four switched top plates (Cs and Cw of both sides), the
+idle charge reads -0.0034 unit at tt and -0.0049 unit at ff_cold. Without every coupling of those top
+plates to nets that move, 10.0 fF in all, it reads +0.0009 unit at tt.
+
+The transistor runs show the same charge. Read with `carry_errors_from_run`'s charge balance, the charge a
+cycle that Cs and Cw do not explain averaged -0.021, -0.012, -0.013 and -0.024 unit over the 200 cycles at
++0.5 FS at tt, ss_hot, ss_cold and ff_cold, and -0.024, -0.014, -0.015 and -0.023 unit over the 40 cycles
+at -0.5 FS, of the same sign at both inputs and so not a gain. Before the idle charge the agreement model
+also counted the run's cycles without a carry as free of charge, and put their difference from the carry
+cycles on the carries alone. With the run's own carry errors and the block runs above, the agreement model
+on the saved data of that CI run (noise seed 1, as the bench runs it) reads:
+
+| Mean code at +0.5 FS, 200 cycles | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Transistors | 4.010 | 3.995 | 4.000 | 4.015 |
+| Model without the idle charge | 3.985 | 3.995 | 3.995 | 3.970 |
+| Model with it | 4.010 | 4.015 | 4.015 | 3.995 |
+| Agreement with it (FS) | 0.0000 | 0.0025 | 0.0019 | 0.0025 |
+
+Over noise seeds 1 to 20 the model with the idle charge read 4.005 to 4.010, 4.010 to 4.015, 4.010 to
+4.015 and 3.995 to 4.000. At the slow corners the loop shows about two thirds of the held cell's charge,
+and the model now reads above the transistors there. The deck runs with the phases of tt at every corner,
+as the twin-cycle transient does.
+
 ## Cw trim
 
 Cw's random mismatch against the array moves the net wrap error by about 0.007 to 0.011 unit σ from
@@ -466,4 +525,5 @@ Measured on this machine while other work shared its 8 cores. Every run is singl
 | plain run of the model bench with the trim | 5.00 CPU-minutes (ss_cold, a9c0df1), 5.85 (dfa2da3) |
 | start-up measurement of the trim, two 2^19-cycle runs and their fits | 5.6 to 7.0 CPU-seconds (ss_cold plain run, samples 3 and 10) |
 | `model/sfdr_budget.py` on one corner's plain run and ten samples | about 1.6 CPU-minutes before the trim, 3.3 with it (ss_cold, 91670da) |
+| `input_charge`, twelve cycles of int1_sc | 32 s on the schematic, 47 to 53 s on copies of the extraction (tt and ff_cold, 320377e) |
 | twin-cycle transient of `wrap_error`: eight cycles before the trim, eighteen with its two end codes | 31 s at tt; 67 to 78 s over the four corners (copies of the deck on the extractions of d962615 and 8c17c4f) |
