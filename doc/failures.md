@@ -455,5 +455,5 @@ transient, within 0.16 % of the small-signal 0.9932 and 0.9908, so the loop's ga
 now takes the idle charge from that transient, and on the saved data of the CI run of 15e5cf0 the agreement reads
 0.0000, 0.0025, 0.0019 and 0.0025 FS at tt, ss_hot, ss_cold and ff_cold (doc/model.md, Idle charge). The wiring
 itself is unchanged. Moving the wrap top plate's track away from the input switch's gate, or shielding it, would
-remove the charge, and a loop that reads the same at +0.5 and -0.5 FS would follow. The carry cycles of the closed
-loop at ff_cold still read +0.032 unit against -0.0076 in the twin-cycle transient, which this does not explain.
+remove most of the charge, and is not done. The carry cycles of the closed loop at ff_cold still read +0.032 unit
+against -0.0076 in the twin-cycle transient, which this does not explain.
