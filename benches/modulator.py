@@ -192,6 +192,7 @@ def main():
         print(f"agreement_fs = {abs(found['mean_code'] - (np.mean(codes) - 8)) / 8:.5f}")
         print(f"carry_error_up_units = {found['wrap']['wrap_error_up_units']:.4f}")
         print(f"carry_error_down_units = {found['wrap']['wrap_error_down_units']:.4f}")
+        print(f"idle_charge_units = {found['idle_charge_units']:.4f}")
         print(f"agreement_cpu_minutes = {(sum(os.times()[:4]) - before) / 60:.2f}")
     print("codes: " + " ".join(str(code - 8) for code in codes))
 

@@ -54,5 +54,5 @@ def agreement(folder, header, netlist, vdd, corner, dc_fs, codes, data, start, e
     model_codes = model.run(params_path, folder / "agreement", codes.size, dc_fs=dc_fs, dem="ns", chop=True,
                             seed=seed)
     return {"mean_code": float(np.mean(model_codes)), "codes": model_codes, "wrap": found,
-            "params": params_path, "cpu_s": sum(part.get("cpu_s", 0.0) for part in details.values()
-                                                if isinstance(part, dict))}
+            "idle_charge_units": params["idle_charge_units"], "params": params_path,
+            "cpu_s": sum(part.get("cpu_s", 0.0) for part in details.values() if isinstance(part, dict))}
