@@ -526,4 +526,5 @@ Measured on this machine while other work shared its 8 cores. Every run is singl
 | start-up measurement of the trim, two 2^19-cycle runs and their fits | 5.6 to 7.0 CPU-seconds (ss_cold plain run, samples 3 and 10) |
 | `model/sfdr_budget.py` on one corner's plain run and ten samples | about 1.6 CPU-minutes before the trim, 3.3 with it (ss_cold, 91670da) |
 | `input_charge`, twelve cycles of int1_sc | 32 s on the schematic, 47 to 53 s on copies of the extraction (tt and ff_cold, 320377e) |
+| plain and sampled runs of the model bench with `input_charge` | 6.20 and 1.49 to 1.51 CPU-minutes (`signoff sim signoff/dsm.toml model --corner tt --samples 2` at 4138ff7) |
 | twin-cycle transient of `wrap_error`: eight cycles before the trim, eighteen with its two end codes | 31 s at tt; 67 to 78 s over the four corners (copies of the deck on the extractions of d962615 and 8c17c4f) |
