@@ -378,7 +378,9 @@ on the saved data of that CI run (noise seed 1, as the bench runs it) reads:
 Over noise seeds 1 to 20 the model with the idle charge read 4.005 to 4.010, 4.010 to 4.015, 4.010 to
 4.015 and 3.995 to 4.000. At the slow corners the loop shows about two thirds of the held cell's charge,
 and the model now reads above the transistors there. The deck runs with the phases of tt at every corner,
-as the twin-cycle transient does.
+as the twin-cycle transient does. A copy of it with the corner's clock generator in place of those phases
+read -0.0212 unit at tt and -0.0191 at ss_cold, so the phases do not explain the slow corners, whose cause
+is not found.
 
 ## Cw trim
 
