@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT))
 from measure import spectrum  # noqa: E402
 from model import run as model  # noqa: E402
 from model.capacitors import capacitors, summing_parasitic  # noqa: E402
-from model.charge import input_charge  # noqa: E402
 from model.parameters import parameters  # noqa: E402
 from model.spice import VREFN, VREFP, BlockError  # noqa: E402
 from model.quantizer import SWAP_STEP, absorbed_rms, swap_and_step_errors  # noqa: E402
@@ -36,7 +35,7 @@ STF_HZ = {"stf_100k_db": 100e3, "stf_1100k_db": 1.1e6, "stf_2100k_db": 2.1e6}
 ESTIMATED = ["cs2_f", "cf2_f", "cx_f", "cuf_f", "ota1_gain", "ota2_gain", "ota1_in_v", "ota1_out_v",
              "ota2_in_v", "ota2_out_v", "ota1_gm_s", "ota1_islew_a", "ota1_cload_f", "ota2_gm_s", "ota2_islew_a",
              "ota2_cload_f", "settle1_s", "settle2_s", "wrap_error_up_units", "wrap_error_down_units",
-             "noise_input_vrms", "noise_quantizer_vrms"]
+             "noise_input_vrms", "noise_quantizer_vrms", "idle_charge_units"]
 # not model parameters, but needed again by a sampled run
 SUPPORT = ["ota_in_cap_f", "ota2_out_cm_v"]
 ESTIMATE_NOTE = "noise: estimate from .noise, since the devices are silent in a transient"
@@ -162,7 +161,6 @@ def plain(folder, header, netlist, vdd, corner):
 def sampled(folder, header, netlist, vdd, corner, seed):
     entry = corner_estimates(corner)
     caps = capacitors(header, netlist, folder / "capacitors", vdd)
-    charge = input_charge(header, netlist, folder / "charge", vdd, caps)
     thresholds, found = threshold_parameters(header, netlist, folder, vdd, entry["ota2_out_cm_v"])
     params = {name: entry[name] for name in ESTIMATED}
     params.update({
@@ -171,7 +169,6 @@ def sampled(folder, header, netlist, vdd, corner, seed):
         "cs_f": caps["cs_f"], "cf1_f": caps["cf1_f"], "cw_f": caps["cw_f"], "cu_f": caps["cu_f"],
         "cp1_f": summing_parasitic(caps, entry["ota_in_cap_f"]),
         "trim_step_units": trim_step(corner),
-        "idle_charge_units": charge["idle_units"],
         "estimated": ESTIMATED + SWAP_STEP + ["trim_step_units"],
     })
     params.update({name: entry[name] for name in SWAP_STEP})
@@ -199,7 +196,6 @@ def sampled(folder, header, netlist, vdd, corner, seed):
     print(f"cw_over_array = {caps['cw_f'] / units.sum():.5f}")
     net = net_wrap_error(entry["wrap_error_up_units"], entry["wrap_error_down_units"], caps["cw_f"] / units.sum())
     print(f"sample_net_wrap_error_units = {net:.5f}")
-    print(f"sample_idle_charge_units = {params['idle_charge_units']:.5f}")
     print_trim(trimmed, net, params, prefix="sample_")
 
 

@@ -366,6 +366,30 @@ the same day (the deck of 201b4ac took 16.6 and 20.8 CPU-minutes in two runs). O
 tolerance of 3e-3 cut 12 % of the time points and a 1 ns maximum step 4 %, and trtol 10 none; none of them was
 taken, since each would need the whole 200-cycle runs at every corner against the present figures.
 
+**Transistor runs over the CI budget, from fingers and trtol.** After the wrap trim the 200-cycle runs took 75.2
+to 80.4 CPU-minutes a corner in the clean-clone CI run of 15e5cf0, and the next CI run did not end within its two
+hours. Two causes were found. Magic writes every finger as a transistor, so the two extracted OTAs held 594 PSP
+instances for 58 drawn devices, and int1_sc 482, which join to 402. The modulator's configuration now simulates
+Magic's extraction with each set of parallel fingers joined as one device of m fingers, their junction areas and
+perimeters averaged (`layout/merge_fingers.py`, `make extract`), which signoff matches against the schematic.
+The OTA1 testbench at tt printed the same figures to every digit on both netlists, the wrap sequence at ff_cold
+read 0.1307 against 0.1288 unit and 0.4012 against 0.4009 V, and a 12-cycle modulator run at tt took 7.4 against
+10.6 CPU-minutes with the same codes and the power within 0.001 %. The second cause is ngspice's own: with any
+XSPICE device in the circuit it cuts trtol from 7 to 1 for the whole circuit, which the earlier trial of trtol 10
+could not change. `set xtrtol` overrides it. On a 420 ns cut of the deck at tt the setting gave:
+
+| trtol | CPU-seconds | Time points | Rejected | Against trtol 1 |
+|---|---|---|---|---|
+| 1 (ngspice's choice) | 335 | 5,355 | 1,241 | |
+| 3 | 249 | 3,544 | 713 | same codes, x1 within 0.4 mV, power within 0.005 % |
+| 7 | 228 | 2,449 | 329 | x1 held in reset 3.5 mV higher, codes apart from the first cycle after reset |
+
+The deck now sets trtol 3. Whole 200-cycle runs on the joined extraction (`signoff sim` of the modulator at each
+corner, at 5c0ce6b) took 44.1, 43.6, 46.8 and 44.4 CPU-minutes at tt, ss_hot, ss_cold and ff_cold with seven
+runs sharing the machine, and read mean codes of 4.010, 4.000, 4.000 and 4.015 and powers of 8.548, 7.003, 6.751
+and 10.380 mW, against 4.010, 3.995, 4.000 and 4.015 and 8.548, 7.003, 6.751 and 10.378 mW in the CI run of
+15e5cf0. With trtol 1 the joined extraction took 66.2 CPU-minutes at ff_cold (mean code 4.010).
+
 **Last cycle's next sign read after the run.** The modulator testbench reads the sign 1.5 ns into the phase 1 that
 follows each measured cycle, to see whether the bus swaps in that cycle's phase 2. The run stopped 2 ns after the
 last cycle, and at ss_hot that phase 1 starts about 1.7 ns late, so the read fell outside the run and a 60-cycle

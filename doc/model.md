@@ -178,8 +178,7 @@ the same corner (written by `model/estimates.py`, `make estimates`), and is list
 
 | Measured in every sampled run | Fixed per corner, from the plain run |
 |---|---|
-| `cs_f`, `cf1_f`, `cw_f`, `cu_f`, `cp1_f` (with the plain run's OTA input capacitance) | second integrator's capacitors, both OTAs, settling windows |
-| `idle_charge_units` | |
+| `cs_f`, `cf1_f`, `cw_f`, `cu_f`, `cp1_f` (with the plain run's OTA input capacitance) | second integrator's capacitors, both OTAs, settling windows, `idle_charge_units` |
 | `threshold_static_v`, `threshold_offset_v` | `threshold_swap_v`, `threshold_step_v`, `threshold_step_codes` |
 | | `wrap_error_up_units`, `wrap_error_down_units`, both noise estimates |
 | trim code, from the start-up measurement on the sample | `trim_step_units` |
@@ -337,8 +336,11 @@ the cell alone with the summing nodes held at vcmi, as the twin-cycle transient 
 idle cycles, a DC differential input of +0.3 V and then -0.3 V for two cycles each, and a step of eight
 units up and back. The input moves 2 ns into phase 1, while the bootstrapped switches are open. The idle
 cycles give `idle_charge_units`, the input's two levels give Cs as the loop sees it, and the unit step
-gives the mean unit. The plain run, every sampled run and the agreement run measure it, because it comes
-from a difference between the two sides, which mismatch also moves.
+gives the mean unit. The plain run and the agreement run measure it. A sampled run takes its corner's
+plain figure: the charge is a constant a cycle, so it moves the output's DC alone and none of the in-band
+figures, and two mismatch samples at tt read -0.0197 and -0.0192 unit against the plain run's -0.0216
+(`signoff sim signoff/dsm.toml model --corner tt --samples 2` at 4138ff7), while the deck would double
+a sampled run's 0.7 CPU-minute.
 
 The agreement model's block runs on the extraction and headers of the clean-clone CI run of 15e5cf0, with
 the deck of 320377e, read:
@@ -528,5 +530,5 @@ Measured on this machine while other work shared its 8 cores. Every run is singl
 | start-up measurement of the trim, two 2^19-cycle runs and their fits | 5.6 to 7.0 CPU-seconds (ss_cold plain run, samples 3 and 10) |
 | `model/sfdr_budget.py` on one corner's plain run and ten samples | about 1.6 CPU-minutes before the trim, 3.3 with it (ss_cold, 91670da) |
 | `input_charge`, twelve cycles of int1_sc | 32 s on the schematic, 47 to 53 s on copies of the extraction (tt and ff_cold, 320377e) |
-| plain and sampled runs of the model bench with `input_charge` | 6.20 and 1.49 to 1.51 CPU-minutes (`signoff sim signoff/dsm.toml model --corner tt --samples 2` at 4138ff7) |
+| plain and sampled runs of the model bench, each with `input_charge` | 6.20 and 1.49 to 1.51 CPU-minutes (`signoff sim signoff/dsm.toml model --corner tt --samples 2` at 4138ff7); sampled runs now take the plain run's figure instead |
 | twin-cycle transient of `wrap_error`: eight cycles before the trim, eighteen with its two end codes | 31 s at tt; 67 to 78 s over the four corners (copies of the deck on the extractions of d962615 and 8c17c4f) |
