@@ -385,16 +385,21 @@ The cells' own rows in the clean-clone CI run of 15e5cf0, at tt / ss_hot / ss_co
 is 0.029 / 0.026 / 0.025 / 0.035 unit (at most 0.05; 0.023 to 0.026 before the trim, CI run of e536890). The wrap
 plates of each column are joined on Metal4 below the plates, and one unit of each wrap group is drawn 5.025 um long
 instead of 5.11 um, which takes back the rest of the coupling that the group's wiring adds to its top plates beyond
-the array's, net of the carry cycles' own charge (doc/failures.md, Layout of the first integrator).
+the array's, net of the carry cycles' own charge (doc/failures.md, Layout of the first integrator). The
+extraction couples the boosted gate of the positive input switch to the positive wrap top plate with 0.66 fF,
+against 0.04 fF on the negative side, so the cell brings -0.019 to -0.026 unit a cycle at zero input, an offset of
+about 0.02 code (doc/model.md, Idle charge). The model takes it. The wiring that causes it is not changed yet.
 
 ## Use
 
-The drawn cells, and their pictures in `doc/`:
+The drawn cells, their extraction with each transistor's parallel fingers joined (the netlists that the
+modulator's configuration simulates), and their pictures in `doc/`:
 
     make layout
+    make extract
     make layout-plots
 
-The modulator on transistors with the extracted first integrator at the typical corner (about 52
+The modulator on transistors with the extracted first integrator at the typical corner (about 45
 CPU-minutes with the agreement model):
 
     make modulator
@@ -428,7 +433,10 @@ the selector testbench, the model and the layouts from source, runs the tests, p
 The project needs ngspice 45 with the XSPICE code models and d_cosim, Verilator, Icarus Verilog, Yosys, the
 IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and matplotlib, and pytest. The layout script runs
 in the Python that has KLayout's module (`$PYTHON_EXE`), with gdstk installed there from PyPI. Sign-off's drawn
-checks use KLayout with the kit's DRC deck, and Magic and Netgen for extraction and LVS. Sign-off is the
+checks use KLayout with the kit's DRC deck, and Magic and Netgen for extraction and LVS. `make extract` takes
+Magic's netlists from `signoff extract` and joins each transistor's parallel fingers as one device of m fingers
+(`layout/merge_fingers.py`); the modulator's configuration simulates those, which signoff matches against the
+schematics. Sign-off is the
 machine's `signoff` command, which judges every row of the specification at each corner. Only a run whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 `signoff/pending`, and that list is printed by CI.
