@@ -48,10 +48,11 @@ def deck(header, netlist, vdd, stop, input_fs, first_step=FIRST_STEPS[0]):
 .include "{netlist}"
 {levels}
 
-* trapezoidal steps of up to 0.5 ns at a relative tolerance of 2e-3 run nearly three times as fast as gear at
-* 1e-3 and 50 ps, and move the mean code and the power less than two correct runs of this loop differ
+* steps of up to 0.5 ns at a relative tolerance of 2e-3 move the mean code and the power less than two correct
+* runs of this loop differ; trapezoidal steps ran a fifth faster than gear, but stopped with a timestep too small
+* 189 cycles into the 200-cycle run at ff_cold
 * KLU solves the extracted first integrator's matrix, with its 2,600 wiring capacitors, faster than SPARSE
-.option method=trap reltol=2e-3 klu
+.option method=gear reltol=2e-3 klu
 * the kit's rppd keeps an internal node that the matrix can lose while the ladder's end drivers are still off on
 * the supply ramp (singular matrix, timestep too small at 63 ns); 1 Tohm from every node holds it, 0.5 pA at most
 .option rshunt=1e12
@@ -86,8 +87,8 @@ xsel clks rst {THERMOMETER} {SELECT} wlev wcar {" ".join(CODE)} chop chop_next v
 .control
 save {" ".join(PROBES)}
 * the selector's XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit; at 3 a 420 ns cut at
-* tt took 26 % less time, with the same codes, x1 within 0.4 mV and the power within 0.005 %, while at 7
-* x1 held in reset moved by 3.5 mV
+* tt took 29 % less time with gear, with the same codes and x1 within 0.9 mV, while at 7 x1 held in reset
+* moved by 3.5 mV with trapezoidal steps
 set xtrtol=3
 tran {first_step} {stop} 0 0.5n
 wrdata modulator.dat {" ".join(PROBES)}

@@ -231,8 +231,9 @@ switch, turned into one white noise a sample at the input and one at the quantiz
 because ngspice's devices are silent in transient); every capacitor of the extracted int1_sc by small-signal
 analysis; the sixteen thresholds in both chop states through the real ladder, its drivers and the y swap at
 OTA2's output common mode; the change of each threshold in a cycle whose sign changed and in a cycle whose code
-stepped, from the quantizer testbench's own clocked deck; and the carry cycles' own charge error from a short
-transient. A sampled run simulates only the capacitors and the thresholds, and takes the rest from
+stepped, from the quantizer testbench's own clocked deck; the carry cycles' own charge error from a short
+transient; and the charge that int1_sc brings each cycle at zero input, from a 12-cycle transient of the cell
+with its summing nodes held (doc/model.md, Idle charge). A sampled run simulates only the capacitors and the thresholds, and takes the rest from
 `model/estimates.toml`, which `make estimates` writes from the plain runs of each corner. The net wrap error is the
 carry cycles' error taken as an error of Cw, plus sixteen times Cw's ratio to the array less one, and a project goal
 holds it within 0.003 unit at every corner.

@@ -464,8 +464,8 @@ transient of the model testbench. On the run's parameter file the model, run by 
 3.975 over twenty noise seeds, and 3.980 with the twin-cycle carry errors put back, so the noise does not set the miss and the carry
 errors set only part of it. In 12-cycle copies of the modulator testbench at tt (`signoff sim`, before the trim and at
 82e5a86) the run's up-carry error was 0.013 unit before the trim and 0.021 with it, and the wrap sequence's OTA1 peak at ff_cold rose to 0.40 V from 0.25 to 0.31 V over the corners.
-The trim circuit thus moves the carry cycles in the closed loop more than in the twin-cycle transient. The cause
-is not found, and the row stands in signoff/pending.
+The trim circuit thus seemed to move the carry cycles in the closed loop more than in the twin-cycle transient.
+The row stood in signoff/pending until the idle charge below was found.
 
 **Idle charge of the first integrator missing from the model.** Most of the agreement miss at ff_cold was a
 charge that int1_sc brings every cycle with no input, which the model did not have. The extraction couples the
