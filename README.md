@@ -28,32 +28,31 @@ testbenches are in `benches/`, the sizing tables in `sizing/`, and the measureme
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-21, of commit
-15e5cf0. The modulator's configuration ended SIGNOFF FAIL on one row: the model's agreement with the transistor
-run at ff_cold read 0.0056 FS against 0.005 (signoff/pending, and below). The int1_sc and OTA configurations ended
-SIGNOFF PASS. The last column says which netlists a figure comes from. Extracted means the OTA and int1_sc as
-extracted from their layouts with capacitance only, and the rest of the circuit as schematics with junction areas
+e49fa45. The modulator's configuration ended SIGNOFF OPEN, with every failing item in `signoff/pending` (the flow
+rows and the static threshold goal), and the int1_sc and OTA configurations ended SIGNOFF PASS. The last column says which netlists a figure comes from. Extracted means the OTA and int1_sc as
+extracted from their layouts with capacitance only, each transistor's parallel fingers joined, and the rest of the circuit as schematics with junction areas
 and estimated wire loads. Model figures come from the real-number model with parameters from block runs on those
 netlists at the same corner and sample, each die trimmed by its start-up measurement. Limits are the
 specification's, rows marked goal are the project's own, and a figure in bold misses its limit or goal.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| Mean code error, 200 cycles at +0.5 FS, whole modulator (FS) | at most 0.02 | 0.0013 | 0.0006 | 0.0000 | 0.0019 | extracted |
-| Model against transistors, mean code of the same 200 cycles (FS) | at most 0.005 | 0.0031 | 0.0000 | 0.0006 | **0.0056** | model, extracted |
-| Mean code error, 40 cycles at -0.5 FS after reset (FS) | goal at most 0.02 | 0.0031 | 0.0000 | 0.0000 | 0.0063 | extracted |
-| Standard deviation of the 200 codes at +0.5 FS | goal at most 1.2 | 0.83 | 0.74 | 0.84 | 0.71 | extracted |
-| Settling error of y on the comparator bus at the latch instant, rms (LSB) | goal at most 0.1 | 0.036 | 0.056 | 0.028 | 0.065 | extracted |
-| Settling error of y on the comparator bus, worst (LSB) |  | 0.052 | 0.205 | 0.051 | 0.088 | extracted |
-| Settling error of OTA2's output at the latch instant, rms (LSB) |  | 0.042 | 0.050 | 0.037 | 0.053 | extracted |
+| Mean code error, 200 cycles at +0.5 FS, whole modulator (FS) | at most 0.02 | 0.0019 | 0.0000 | 0.0000 | 0.0019 | extracted |
+| Model against transistors, mean code of the same 200 cycles (FS) | at most 0.005 | 0.0013 | 0.0019 | 0.0013 | 0.0019 | model, extracted |
+| Mean code error, 40 cycles at -0.5 FS after reset (FS) | goal at most 0.02 | 0.0031 | 0.0031 | 0.0031 | 0.0063 | extracted |
+| Standard deviation of the 200 codes at +0.5 FS | goal at most 1.2 | 0.88 | 0.76 | 0.77 | 0.72 | extracted |
+| Settling error of y on the comparator bus at the latch instant, rms (LSB) | goal at most 0.1 | 0.039 | 0.070 | 0.032 | 0.063 | extracted |
+| Settling error of y on the comparator bus, worst (LSB) |  | 0.050 | 0.213 | 0.057 | 0.097 | extracted |
+| Settling error of OTA2's output at the latch instant, rms (LSB) |  | 0.034 | 0.060 | 0.034 | 0.044 | extracted |
 | Power, supply and references (mW) | at most 10 at tt | 8.55 | 7.00 | 6.75 | 10.38 | extracted |
-| Second summing node common mode at the end of the run (V) | goal 0.2 to 0.4 | 0.290 | 0.309 | 0.309 | 0.264 | extracted |
-| Model SNDR at -6 dBFS, 699 kHz, 2^20 cycles (dB) | at least 62 | 64.5 | 64.3 | 65.0 | 64.9 | model |
-| Model SFDR at -6 dBFS, worst of 10 mismatch samples (dBc) | at least 80 (stretch 86) | 91.4 | 91.3 | 88.9 | 91.3 | model |
-| Model SFDR, same samples with chopping off, worst (dBc) |  | 67.6 | 67.5 | 67.7 | 67.4 | model |
-| Model dynamic range, mean noise of eight 2^20-point records at -70 dBFS (dB) | stretch at least 70 | 70.7 | 70.8 | 71.2 | 71.1 | model |
+| Second summing node common mode at the end of the run (V) | goal 0.2 to 0.4 | 0.290 | 0.309 | 0.306 | 0.264 | extracted |
+| Model SNDR at -6 dBFS, 699 kHz, 2^20 cycles (dB) | at least 62 | 64.6 | 64.3 | 65.0 | 64.9 | model |
+| Model SFDR at -6 dBFS, worst of 10 mismatch samples (dBc) | at least 80 (stretch 86) | 92.0 | 91.2 | 88.5 | 91.9 | model |
+| Model SFDR, same samples with chopping off, worst (dBc) |  | 67.5 | 67.5 | 67.8 | 67.4 | model |
+| Model dynamic range, mean noise of eight 2^20-point records at -70 dBFS (dB) | stretch at least 70 | 70.7 | 70.4 | 71.2 | 71.0 | model |
 | Model STF at 0.1, 1.1 and 2.1 MHz (dB) |  | -0.06, -0.06, -0.05 | -0.04, -0.04, -0.03 | -0.04, -0.04, -0.03 | -0.08, -0.08, -0.08 | model |
 | Net wrap error, carry cycles and Cw against the array (units) | goal within +-0.003 | +0.0008 | -0.0008 | -0.0016 | +0.0012 | model, extracted |
-| Net wrap error over the 10 samples (units) |  | -0.0110 to +0.0070 | -0.0126 to +0.0054 | -0.0134 to +0.0046 | -0.0105 to +0.0074 | model, extracted |
+| Net wrap error over the 10 samples (units) |  | -0.0052 to +0.0190 | -0.0068 to +0.0174 | -0.0076 to +0.0166 | -0.0047 to +0.0194 | model, extracted |
 | In-band noise estimate from .noise (V^2) |  | 6.5e-09 | 7.2e-09 | 4.7e-09 | 5.5e-09 | extracted |
 | Static threshold error after the absorbed gain, rms over 10 samples (mV) | goal at most 0.3 | 0.08 to 0.22 | 0.13 to **0.47** | 0.28 to **0.65** | 0.06 to 0.20 | schematic |
 | Thresholds on a swap cycle, and on a 3-code step, after the absorbed gain, rms (uV) |  | 0.9, 2.0 | 0.1, 0.6 | 1.1, 1.4 | 1.1, 3.6 | schematic |
@@ -70,9 +69,9 @@ specification's, rows marked goal are the project's own, and a figure in bold mi
 | OTA2 CM loop phase margin (deg) | at least 45 | 73.6 | 72.5 | 66.5 | 77.7 | extracted |
 | OTA output common mode (V) |  | 0.554 | 0.537 | 0.540 | 0.572 | extracted |
 | OTA transconductance (mS) |  | 10.2 | 8.7 | 10.7 | 12.3 | extracted |
-| Wrap sequence, worst charge per cycle (units) | goal at most 0.25 | 0.106 | 0.094 | 0.096 | 0.129 | extracted |
+| Wrap sequence, worst charge per cycle (units) | goal at most 0.25 | 0.104 | 0.094 | 0.095 | 0.131 | extracted |
 | Wrap sequence, OTA1 peak output in phase 1 (V) | goal at most 0.46 | 0.22 | 0.28 | 0.30 | 0.40 | extracted |
-| Wrap sequence, x1 at the end of phase 1 against its held value (units) | stretch, at most 0.1 | 0.028 | 0.087 | 0.090 | 0.034 | extracted |
+| Wrap sequence, x1 at the end of phase 1 against its held value (units) | stretch, at most 0.1 | 0.028 | 0.087 | 0.091 | 0.035 | extracted |
 | Comparator offset sigma, centre taps, 30 samples (mV) | at most 8 | 4.47 | 4.27 | 3.19 | 4.42 | schematic |
 | Comparator offset sigma, outermost taps, 30 samples (mV) | project row, at most 8 | 4.20 | 4.54 | 3.52 | 3.72 | schematic |
 | Comparator decision after lat, 1 mV overdrive (ns) | goal at most 1.0 | 0.34 | 0.58 | 0.72 | 0.22 | schematic |
@@ -82,16 +81,11 @@ specification's, rows marked goal are the project's own, and a figure in bold mi
 | Selector bench, failed checks in 5,311 cycles | 0 | 0 |  |  |  | RTL |
 | Selector outputs unknown after reset in Icarus | 0 | 0 |  |  |  | RTL |
 
-Bold figures are missed, and each stands in `signoff/pending`. The model's agreement at ff_cold is the one row of
-the specification that this run missed. With the wrap trim's circuit in int1_sc the carry cycles of the transistor
-run at ff_cold read an up-carry error of +0.032 unit, against -0.0076 unit in the model's twin-cycle transient of
-the same corner, and the agreement model takes the run's own figure. Model runs made by hand on that run's
-agreement parameter file (not kept) read a mean code of 3.970 to 3.975 over twenty noise seeds, and 3.980 with the
-twin-cycle carry errors put in, against the transistors' 4.015. In 12-cycle copies of the modulator testbench at tt
-(`signoff sim`, earlier the same day before the trim, and at 82e5a86 with it) the run's up-carry error was 0.013
-unit before the trim and 0.021 with it. The wrap sequence's OTA1 peak read 0.25 to 0.31 V over the corners before
-the trim (clean-clone CI run of 61a8338), and reads 0.40 V at ff_cold with it. The cause in the trim circuit is not
-found yet. The int1_sc and ota configurations' own rows are given under Layout. The phase margin is read on the
+Bold figures are missed, and each stands in `signoff/pending`. The model's agreement, which missed its row at
+ff_cold in the CI run of 15e5cf0 (0.0056 FS), now holds at every corner. That miss came from a charge that int1_sc
+brings every cycle at zero input, -0.019 to -0.026 unit, which the model lacked and which the agreement model had
+put on the carry cycles (doc/model.md, Idle charge). The model now measures it by a 12-cycle transient of the cell
+and takes it as an input each cycle. The int1_sc and ota configurations' own rows are given under Layout. The phase margin is read on the
 loop gain beta times A, with the integrator's feedback network and load in place, at its unity crossing (beta is
 0.14 for OTA1 and 0.44 for OTA2). The settling error of y is the difference between the comparator bus when the
 comparators latch and its value late in phase 2, in the quantizer's 37.5 mV LSB. In a cycle whose next sign
@@ -240,17 +234,18 @@ holds it within 0.003 unit at every corner.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Carry cycles' charge error, up and down, twin-cycle transient (units) | -0.0056, +0.0057 | -0.0049, +0.0056 | -0.0053, +0.0066 | -0.0076, +0.0078 |
+| Carry cycles' charge error, up and down, twin-cycle transient (units) | -0.0056, +0.0057 | -0.0049, +0.0056 | -0.0053, +0.0067 | -0.0077, +0.0077 |
 | Wrap group against the sixteen array units, small-signal | 1.00040 | 1.00028 | 1.00028 | 1.00056 |
 | Net wrap error (units) | +0.0008 | -0.0008 | -0.0016 | +0.0012 |
-| Trim step, and the smaller move of the two end codes (units) | 0.00236, 0.0346 | 0.00233, 0.0338 | 0.00233, 0.0336 | 0.00243, 0.0357 |
-| Trim codes chosen over the 10 samples, and the net wrap error they leave (units) | -3 to +4, -0.0016 to +0.0015 | -3 to +5, -0.0016 to -0.0001 | -2 to +5, -0.0021 to -0.0001 | -3 to +4, -0.0014 to +0.0010 |
+| Trim step, and the smaller move of the two end codes (units) | 0.00236, 0.0346 | 0.00233, 0.0339 | 0.00233, 0.0336 | 0.00243, 0.0356 |
+| Trim codes chosen over the 10 samples, and the net wrap error they leave (units) | -8 to +2, -0.0010 to +0.0015 | -8 to +3, -0.0014 to +0.0005 | -8 to +3, -0.0026 to +0.0001 | -8 to +2, -0.0009 to +0.0001 |
+| Idle charge of int1_sc a cycle (units) | -0.0216 | -0.0190 | -0.0192 | -0.0260 |
 | Thresholds' change on a swap cycle and on a 3-code step, after the absorbed gain, rms (uV) | 0.9, 2.0 | 0.1, 0.6 | 1.1, 1.4 | 1.1, 3.6 |
 | OTA1 settling time constant in phase 1 (ns) | 0.64 | 0.77 | 0.61 | 0.53 |
 | Noise a sample referred to the input (uV rms) | 323 | 340 | 274 | 296 |
-| CPU time of a plain run, and of a sampled run on average (CPU-minutes) | 6.06, 0.70 | 5.79, 0.70 | 6.17, 0.72 | 5.85, 0.58 |
+| CPU time of a plain run, and of a sampled run on average (CPU-minutes) | 5.63, 0.61 | 5.49, 0.57 | 5.69, 0.69 | 5.48, 0.65 |
 
-The figures come from the plain runs of the model testbench in the clean-clone CI run of 15e5cf0, and the sampled
+The figures come from the plain runs of the model testbench in the clean-clone CI run of e49fa45, and the sampled
 runs' CPU time is the mean over the ten samples of each corner. The in-band noise estimate stays within the
 architecture's budget of 7.1e-9 V^2 at every corner but ss_hot, where it is 7.2e-9 V^2, and OTA1's share is above
 its 1.2e-9 V^2 at every corner. The static threshold error, which chopping leaves in place, misses its goal of
@@ -304,37 +299,39 @@ The sweep above is of the CI run of e536890 too, and was not rerun on this desig
 
 ### What sets SFDR
 
-At -6 dBFS and 699 kHz the worst spur of a worst sample is the third harmonic at 2096.9 kHz at ss_cold and ss_hot,
-and lies in the noise floor near the band edge at tt and ff_cold. `make sfdr-budget` (`model/sfdr_budget.py`)
-reruns each corner's worst sample on 2^20 cycles with one source of error removed at a time, by editing a copy of
-its parameter file, and trims every edited die by the start-up measurement as the testbench does. The last row
-keeps the sample's code and cancels what that code leaves. The table is of the parameter files of the clean-clone
-CI run of 15e5cf0, whose worst samples are sample 3 at tt (91.4 dBc, net wrap error +0.0012 unit, +0.0004 of it
-random, trim code -1 leaving -0.0012), sample 4 at ss_hot (91.3 dBc, net wrap error -0.0035 unit, -0.0026 of it
-random, trim code +1 leaving -0.0011), sample 3 at ss_cold (88.9 dBc, net wrap error -0.0012 unit, +0.0004 of it
-random, trim code +0 leaving -0.0012), sample 7 at ff_cold (91.3 dBc, net wrap error +0.0074 unit, +0.0062 of it
-random, trim code -3 leaving +0.0001). Each cell gives the SFDR in dBc, the worst spur (HD3 or its frequency) and
-the trim code.
+`make sfdr-budget` (`model/sfdr_budget.py`) reruns each corner's worst sample on 2^20 cycles with one source of
+error removed at a time, by editing a copy of its parameter file, and trims every edited die by the start-up
+measurement as the testbench does. The last row keeps the sample's code and cancels what that code leaves. The
+table is of the parameter files of the clean-clone CI run of e49fa45, whose worst samples are sample 1 at tt
+(92.0 dBc, net wrap error +0.0013 unit, +0.0005 of it random, trim code -1 leaving -0.0010), sample 4 at ss_hot
+(91.2 dBc, net wrap error +0.0174 unit, +0.0182 of it random, trim code -8 leaving -0.0012), sample 7 at ss_cold
+(88.5 dBc, net wrap error +0.0021 unit, +0.0036 of it random, trim code -2 leaving -0.0026) and sample 1 at
+ff_cold (91.9 dBc, net wrap error +0.0018 unit, +0.0005 of it random, trim code -1 leaving -0.0006). Each cell
+gives the SFDR in dBc, the worst spur (HD2, HD3 or its frequency) and the trim code.
 
 | Source removed | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| none | 91.4 (2119.1 kHz, -1) | 91.3 (HD3, +1) | 88.9 (HD3, +0) | 91.3 (2185.4 kHz, -3) |
-| net wrap error, systematic | 91.8 (2135.9 kHz, +0) | 90.3 (HD3, +1) | 89.7 (HD3, -1) | 93.1 (1931.8 kHz, -2) |
-| net wrap error, random | 93.1 (1990.9 kHz, +0) | 91.8 (2032.6 kHz, +0) | 89.1 (HD3, +0) | 92.7 (2178.8 kHz, -1) |
-| static thresholds beyond their gain | 92.4 (2122.7 kHz, +0) | 91.7 (HD2, +1) | 92.5 (2144.9 kHz, +0) | 91.4 (2196.0 kHz, -3) |
-| swap-cycle and step-cycle thresholds | 92.2 (2066.9 kHz, -1) | 91.0 (HD3, +1) | 87.7 (HD3, +0) | 92.9 (2107.8 kHz, -3) |
-| comparator offsets | 93.8 (2191.8 kHz, +0) | 93.6 (2122.9 kHz, +1) | 90.5 (HD3, +0) | 92.6 (2198.1 kHz, -3) |
-| unit mismatch | 92.4 (2199.4 kHz, -1) | 90.6 (HD3, +1) | 91.0 (HD3, +0) | 92.9 (2086.2 kHz, -3) |
-| noise | 93.9 (2181.9 kHz, +0) | 92.1 (HD2, +1) | 89.9 (HD3, +0) | 93.4 (2038.2 kHz, -3) |
-| net wrap error and static thresholds beyond their gain | 92.4 (2169.3 kHz, +0) | 92.8 (2174.4 kHz, +0) | 92.6 (2194.8 kHz, -1) | 91.6 (2199.3 kHz, +0) |
-| net wrap error left after the trim | 93.0 (2190.5 kHz, -1) | 92.1 (HD3, +1) | 89.0 (HD3, +0) | 92.8 (2123.7 kHz, -3) |
+| none | 92.0 (2102.0 kHz, -1) | 91.2 (2190.1 kHz, -8) | 88.5 (HD3, -2) | 91.9 (2149.3 kHz, -1) |
+| net wrap error, systematic | 92.7 (2051.2 kHz, +0) | 92.0 (2190.3 kHz, -9) | 93.4 (HD2, -2) | 92.5 (2181.8 kHz, +0) |
+| net wrap error, random | 93.0 (2154.1 kHz, +0) | 92.2 (2128.5 kHz, +0) | 90.6 (HD3, +0) | 93.4 (1951.0 kHz, +0) |
+| static thresholds beyond their gain | 92.8 (1937.8 kHz, -1) | 91.8 (HD2, -8) | 93.0 (2127.4 kHz, -1) | 93.0 (2171.5 kHz, -1) |
+| swap-cycle and step-cycle thresholds | 92.6 (2089.2 kHz, -1) | 92.7 (2114.3 kHz, -8) | 87.3 (HD3, -1) | 93.2 (2095.0 kHz, -1) |
+| comparator offsets | 93.3 (2132.3 kHz, -1) | 92.1 (2142.3 kHz, -8) | 88.2 (HD3, -1) | 92.5 (2169.0 kHz, -1) |
+| unit mismatch | 91.8 (2154.7 kHz, -1) | 92.9 (2190.5 kHz, -8) | 89.2 (HD3, -1) | 93.0 (2113.1 kHz, -1) |
+| noise | 94.0 (2190.7 kHz, -1) | 90.7 (HD3, -8) | 92.6 (HD3, -1) | 93.6 (2170.7 kHz, -1) |
+| net wrap error and static thresholds beyond their gain | 93.3 (2066.9 kHz, +0) | 92.0 (2009.1 kHz, -1) | 92.4 (1869.9 kHz, +0) | 92.3 (2165.0 kHz, +0) |
+| net wrap error left after the trim | 91.5 (2176.6 kHz, -1) | 91.7 (HD3, -8) | 90.4 (HD3, -2) | 91.8 (2187.6 kHz, -1) |
 
-With the trim, Cw's random mismatch no longer sets a corner's worst sample. At ss_cold, the corner with the least
-margin, the static threshold error beyond its gain sets the spur: without it the spur leaves the harmonics and the
-sample reads 92.5 dBc. Removing the swap-cycle thresholds reads 1.2 dB lower, within a reading's scatter. A
-change of 0.02 dB in the tone's level moves one sample's reading by up to 1.5 dB, so differences of a dB or two
-between rows are within that scatter. Before the trim the worst sample at ss_cold read 85.1 dBc, set by a net wrap
-error of +0.0152 unit (clean-clone CI run of 61a8338). The budget run took 15 CPU-minutes for the four corners.
+At -6 dBFS and 699 kHz the worst spur of the worst sample is the third harmonic at 2096.9 kHz at ss_cold, and lies
+in the noise floor near the band edge at the other corners. With the trim, Cw's random mismatch no longer sets a
+corner's worst sample: at ss_hot the worst sample draws +0.018 unit of it and code -8 leaves -0.0012. At ss_cold,
+the corner with the least margin, the spur comes from the net wrap error that the code leaves (-0.0026 unit, the
+trim's step being 0.0023) together with the static threshold error beyond its gain. Without the static threshold
+error the spur leaves the harmonics and the sample reads 93.0 dBc; without the systematic wrap error it reads
+93.4 dBc, with HD2 as its largest spur. A change of 0.02 dB in the tone's level moves one sample's
+reading by up to 1.5 dB, so differences of a dB or two between rows are within that scatter. Before the trim the
+worst sample at ss_cold read 85.1 dBc, set by a net wrap error of +0.0152 unit (clean-clone CI run of 61a8338).
+The budget run took about 15 CPU-minutes for the four corners, run beside that CI run's last modulator runs.
 
 ## Layout
 
@@ -364,8 +361,8 @@ up into the core, and each trim capacitor sits on its own lane under its wrap bu
 
 | Cell | Size (um) | Checks | Extracted wiring (fF) |
 |---|---|---|---|
-| ota | 251 x 50 (12,537 um2) | no DRC error in the kit's deck, LVS match (299 transistors extracted), capacitance extracted (clean-clone CI run of 15e5cf0) | 977 (CI run of 84cd784) |
-| int1_sc | 234 x 249 (58,346 um2) | no DRC error in the kit's deck, LVS match (482 transistors extracted), capacitance extracted (clean-clone CI run of 15e5cf0) | 4,208 (`signoff sim` of the int1_sc configuration at 8c17c4f) |
+| ota | 251 x 50 (12,537 um2) | no DRC error in the kit's deck, LVS match (299 transistors extracted, 30 devices once their fingers are joined), capacitance extracted (clean-clone CI run of e49fa45) | 977 (CI run of 84cd784) |
+| int1_sc | 234 x 249 (58,346 um2) | no DRC error in the kit's deck, LVS match (482 transistors extracted, 402 devices once joined), capacitance extracted (clean-clone CI run of e49fa45) | 4,208 (`signoff sim` of the int1_sc configuration at 8c17c4f) |
 
 ![ota layout](doc/ota_layout.png)
 
@@ -381,7 +378,7 @@ extraction makes every unit about 1.5 % larger than the kit's cmim alone (0.6 fF
 to its bottom plate's rim) and Cs 1.1 % larger. A planted fault drops one unit of the positive wrap group from
 the drawing, and LVS catches it.
 
-The cells' own rows in the clean-clone CI run of 15e5cf0, at tt / ss_hot / ss_cold / ff_cold: the OTA alone gains
+The cells' own rows in the clean-clone CI run of e49fa45, at tt / ss_hot / ss_cold / ff_cold: the OTA alone gains
 64.5 / 60.2 / 62.4 / 67.1 dB (at least 50), and int1_sc's worst cycle after the unit gain and the constant charge
 is 0.029 / 0.026 / 0.025 / 0.035 unit (at most 0.05; 0.023 to 0.026 before the trim, CI run of e536890). The wrap
 plates of each column are joined on Metal4 below the plates, and one unit of each wrap group is drawn 5.025 um long
@@ -437,36 +434,40 @@ in the Python that has KLayout's module (`$PYTHON_EXE`), with gdstk installed th
 checks use KLayout with the kit's DRC deck, and Magic and Netgen for extraction and LVS. `make extract` takes
 Magic's netlists from `signoff extract` and joins each transistor's parallel fingers as one device of m fingers
 (`layout/merge_fingers.py`); the modulator's configuration simulates those, which signoff matches against the
-schematics. Sign-off is the
+schematics. The fingers of a joined device share one mismatch draw. No sampled run of that configuration reads
+the OTAs' or int1_sc's transistor mismatch: its sampled runs read the capacitors by small-signal analysis and the
+comparators, which are schematics. Sign-off is the
 machine's `signoff` command, which judges every row of the specification at each corner. Only a run whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 `signoff/pending`, and that list is printed by CI.
 
 ## CPU list
 
-Measured in the clean-clone CI run of 15e5cf0 above, on 8 cores. The figures of the modulator testbenches and of
+Measured in the clean-clone CI run of e49fa45 above, on 8 cores. The figures of the modulator testbenches and of
 the model's runs are the CPU time that they report; the others are the wall time of each single-threaded run, read
-from its run folder. The machine ran the SFDR budget (15 CPU-minutes, niced) and a few short model runs beside it.
+from its run folder. The machine ran the SFDR budget beside it, niced (9.6 CPU-minutes of nice time).
 
 | Runs | Count | CPU-minutes |
 |---|---|---|
-| modulator, 200 cycles at +0.5 FS, extracted first integrator, with the agreement model | 4 corners | 75.2 to 80.4 each, and 0.8 to 1.0 for the agreement |
-| modulator at -0.5 FS, 40 cycles after reset | 4 corners | 17.4 to 18.3 each, 72.2 in all |
-| model, plain runs | 4 corners | 5.8 to 6.2 each |
-| model, sampled runs | 10 samples at each of 4 corners | 0.68 on average, 0.88 at most, 50.9 in all with the plain runs |
-| comparator offset and delay | 30 samples at each of 4 corners, and 4 plain runs | 0.24 a run on average, 0.48 at most, 30.3 in all |
-| wrap sequence | 4 corners | 9.6 to 10.6 each, 39.8 in all |
-| quantizer, swap settling | 4 corners | 2.2 to 2.4 each, 9.0 in all |
-| clock generator | 4 corners | 1.0 |
-| ota1, ota2 | 4 corners each | 7.1 |
+| modulator, 200 cycles at +0.5 FS, extracted first integrator, with the agreement model | 4 corners | 49.7 to 51.2 each, and 0.8 to 1.0 for the agreement |
+| modulator at -0.5 FS, 40 cycles after reset | 4 corners | 12.2 to 13.0 each, 50.0 in all |
+| model, plain runs | 4 corners | 5.5 to 5.7 each |
+| model, sampled runs | 10 samples at each of 4 corners | 0.63 on average, 0.79 at most, 47.6 in all with the plain runs |
+| comparator offset and delay | 30 samples at each of 4 corners, and 4 plain runs | 0.31 a run on average, 0.66 at most, 38.4 in all |
+| wrap sequence | 4 corners | 5.1 to 5.7 each, 21.5 in all |
+| quantizer, swap settling | 4 corners | 2.7 to 2.8 each, 11.0 in all |
+| clock generator | 4 corners | 0.9 |
+| ota1, ota2, ladder | 4 corners each | 0.6 |
 | selector bench in Icarus | 1 | 0.1 |
-| faults (three, after the rows) | 3 | 14.4 minutes of wall time |
-| CI as a whole | | about 560: 576 of user and system time on the machine from start to end, less the runs beside it |
-| CI wall time | | 102 minutes, as printed by .ci/run |
+| faults (three, after the rows) | 3 | 8.9 minutes of wall time |
+| CI as a whole | | 399.5: 409.2 of user and system time on the machine from start to end, less the niced run beside it |
+| CI wall time | | 68 minutes, as printed by .ci/run |
 
 The four modulator runs start first and set the wall time, and the int1_sc and OTA configurations run beside them
-and end within their first 20 minutes. CI exceeds the architecture's budgets of 400 CPU-minutes and 75 minutes on
-8 cores (signoff/pending). The same decks ran 1.3 to 1.6 times faster in earlier runs on this machine, so its speed
-moves between runs (doc/failures.md, Simulation time), and the wrap trim's extracted devices and wiring add to every
-transistor run of the whole modulator. On a machine with 2 cores the same count would take about five hours, past
-CI's limit of 120 minutes; CI needs 8 cores (an estimate, not a run).
+and end within their first 20 minutes. CI is within the architecture's budgets of 400 CPU-minutes and 75 minutes on
+8 cores, the CPU time by half a minute. Two changes brought it there from 102 minutes and about 560 CPU-minutes
+(doc/failures.md, Simulation time): the modulator's configuration simulates the extraction with each transistor's
+fingers joined, and the modulator deck sets ngspice's trtol to 3 where the selector's XSPICE devices would cut it
+to 1, with gear integration. The machine's speed moves by a quarter between runs, so a slower run can pass the
+CPU budget. On a machine with 2 cores the same count would take over three hours, past CI's limit of
+120 minutes; CI needs 8 cores (an estimate, not a run).

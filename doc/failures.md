@@ -390,6 +390,15 @@ runs sharing the machine, and read mean codes of 4.010, 4.000, 4.000 and 4.015 a
 and 10.380 mW, against 4.010, 3.995, 4.000 and 4.015 and 8.548, 7.003, 6.751 and 10.378 mW in the CI run of
 15e5cf0. With trtol 1 the joined extraction took 66.2 CPU-minutes at ff_cold (mean code 4.010).
 
+**Timestep too small late in the ff_cold run with trapezoidal steps.** In the clean-clone CI run of 23b1307
+(trapezoidal steps, trtol 3) the 200-cycle run at ff_cold stopped at 2.997 us, 189 cycles in and 0.4 ns after the
+selector's outputs switch, with a timestep too small and no cause recorded. The other three corners had taken 41.4
+to 45.0 CPU-minutes. The bench's repeat with a 40 ps first step would have added a whole run to CI's wall time,
+so the CI run was stopped there. Gear integration damps the ringing
+that the trapezoidal rule leaves after a sharp edge. On the 420 ns cut at tt, gear at trtol 3 took 300
+CPU-seconds against 249 with trapezoidal steps and 420 with gear at trtol 1, with the same codes, x1 within
+0.9 mV and the power within 0.02 % of the trapezoidal run at trtol 1. The deck now integrates with gear.
+
 **Last cycle's next sign read after the run.** The modulator testbench reads the sign 1.5 ns into the phase 1 that
 follows each measured cycle, to see whether the bus swaps in that cycle's phase 2. The run stopped 2 ns after the
 last cycle, and at ss_hot that phase 1 starts about 1.7 ns late, so the read fell outside the run and a 60-cycle
