@@ -29,10 +29,11 @@ testbenches are in `benches/`, the sizing tables in `sizing/`, and the measureme
 
 The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-21, of commit
 e49fa45. The modulator's configuration ended SIGNOFF OPEN, with every failing item in `signoff/pending` (the flow
-rows and the static threshold goal), and the int1_sc and OTA configurations ended SIGNOFF PASS. The last column says which netlists a figure comes from. Extracted means the OTA and int1_sc as
-extracted from their layouts with capacitance only, each transistor's parallel fingers joined, and the rest of the circuit as schematics with junction areas
-and estimated wire loads. Model figures come from the real-number model with parameters from block runs on those
-netlists at the same corner and sample, each die trimmed by its start-up measurement. Limits are the
+rows and the static threshold goal), and the int1_sc and OTA configurations ended SIGNOFF PASS. The last column
+says which netlists a figure comes from. Extracted means the OTA and int1_sc as extracted from their layouts with
+capacitance only, each transistor's parallel fingers joined, and the rest of the circuit as schematics with
+junction areas and estimated wire loads. Model figures come from the real-number model with parameters from block
+runs on those netlists at the same corner and sample, each die trimmed by its start-up measurement. Limits are the
 specification's, rows marked goal are the project's own, and a figure in bold misses its limit or goal.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
@@ -85,15 +86,15 @@ Bold figures are missed, and each stands in `signoff/pending`. The model's agree
 ff_cold in the CI run of 15e5cf0 (0.0056 FS), now holds at every corner. That miss came from a charge that int1_sc
 brings every cycle at zero input, -0.019 to -0.026 unit, which the model lacked and which the agreement model had
 put on the carry cycles (doc/model.md, Idle charge). The model now measures it by a 12-cycle transient of the cell
-and takes it as an input each cycle. The int1_sc and ota configurations' own rows are given under Layout. The phase margin is read on the
-loop gain beta times A, with the integrator's feedback network and load in place, at its unity crossing (beta is
-0.14 for OTA1 and 0.44 for OTA2). The settling error of y is the difference between the comparator bus when the
-comparators latch and its value late in phase 2, in the quantizer's 37.5 mV LSB. In a cycle whose next sign
-differs, the bus is read just before the sign latch opens instead, because after it the bus carries the next sign.
-The quantizer testbench reads the bus against the y that it drives. The comparators' offset sigma rose from about
-3.2 to 4.5 mV at tt with the 20 kOhm preamp loads, whose lower gain refers more of the latch's offset to the input.
-It is chopped, and stays within the limit of 8 mV. The power at ff_cold passes 10 mW; the specification states
-power at the typical corner alone.
+and takes it as an input each cycle. The int1_sc and ota configurations' own rows are given under Layout. The phase
+margin is read on the loop gain beta times A, with the integrator's feedback network and load in place, at its
+unity crossing (beta is 0.14 for OTA1 and 0.44 for OTA2). The settling error of y is the difference between the
+comparator bus when the comparators latch and its value late in phase 2, in the quantizer's 37.5 mV LSB. In a cycle
+whose next sign differs, the bus is read just before the sign latch opens instead, because after it the bus carries
+the next sign. The quantizer testbench reads the bus against the y that it drives. The comparators' offset sigma
+rose from about 3.2 to 4.5 mV at tt with the 20 kOhm preamp loads, whose lower gain refers more of the latch's
+offset to the input. It is chopped, and stays within the limit of 8 mV. The power at ff_cold passes 10 mW; the
+specification states power at the typical corner alone.
 
 ### Extraction against schematic
 
