@@ -41,10 +41,10 @@ def merge(lines):
     devices = OrderedDict()
     order = []
     for line in lines:
-        fields = line.split()
-        if not fields or fields[0][0] not in "xX" or not MOS.match(fields[5] if len(fields) > 5 else ""):
+        if not fingers(line):
             order.append(line)
             continue
+        fields = line.split()
         name, drain, gate, source, bulk, model = fields[:6]
         parameters = dict(field.split("=", 1) for field in fields[6:])
         count = number(parameters.pop("m", "1"))

@@ -1,9 +1,7 @@
-from pathlib import Path
-
 import numpy as np
 
-from model.spice import PERIOD, UNITS, VCM, VCMI, VREFN, VREFP, BlockError, simulate
-from model.wrap import WRAP_START, selector_steps
+from model.spice import UNITS, VCM, BlockError
+from model.wrap import cycle_charges, level_steps, selector_steps
 
 INPUT_V = 0.3
 STEP_UNITS = 8
@@ -27,7 +25,6 @@ def input_charge(header, netlist, folder, vdd, caps):
     switches are open, and with every selection held except for one step of eight units up and
     back. The small-signal capacitors in caps give the ratio that the charges are compared with.
     """
-    folder = Path(folder).resolve()
     cycles = len(CHARGE_SEQUENCE)
     selects = []
     for unit in range(UNITS):
@@ -38,84 +35,9 @@ def input_charge(header, netlist, folder, vdd, caps):
         levels = [VCM + sign * differential / 2 for _, differential in CHARGE_SEQUENCE]
         inputs.append(f"vin{side} in{side}0 0 {input_steps(levels)}")
         inputs.append(f"rin{side} in{side}0 vin{side} 50")
-    stop = WRAP_START + cycles * PERIOD - 3.4e-9
-    reads = []
-    for cycle in range(1, cycles):
-        start = WRAP_START + cycle * PERIOD - 3.55e-9
-        reads.append(f"meas tran qa{cycle} find v(qdiff) at={start:.5e}")
-        reads.append(f"meas tran qb{cycle} find v(qdiff) at={start + PERIOD:.5e}")
-        reads.append(f"let charge{cycle} = (qb{cycle} - qa{cycle}) * 1p")
-        reads.append(f"print charge{cycle}")
-    newline = "\n"
-    deck = f"""int1_sc charge against input and code
-.include {Path(header).resolve()}
-.include {Path(netlist).resolve()}
-.option method=trap reltol=2e-3
-.param tclk={PERIOD:.6e} t0={WRAP_START:g}
-
-vsup sup 0 pwl(0 0 4n {vdd})
-rsup sup vdd 0.1
-vrefp0 refp0 0 pwl(0 0 4n {VREFP})
-rrefp refp0 vrefp 2
-vrefn0 refn0 0 pwl(0 0 4n {VREFN})
-rrefn refn0 vrefn 2
-vcm0 cm0 0 pwl(0 0 4n {VCM})
-rcm cm0 vcm 2
-vcmi0 cmi0 0 pwl(0 0 4n {VCMI})
-rcmi cmi0 vcmi 2
-cdrefp vrefp 0 50p
-cdrefn vrefn 0 50p
-cdcm vcm 0 50p
-cdcmi vcmi 0 50p
-
-* summing nodes held, outputs at vcm
-vholdp holdp 0 pwl(0 0 4n {VCMI})
-rholdp holdp sump 20
-vholdn holdn 0 pwl(0 0 4n {VCMI})
-rholdn holdn sumn 20
-vout out0 0 pwl(0 0 4n {VCM})
-routp out0 outp 5
-routn out0 outn 5
-{newline.join(inputs)}
-
-* differential charge out of the summing nodes, on 1 pF
-fqp 0 qdiff vholdp 0.5
-fqn qdiff 0 vholdn 0.5
-cqdiff qdiff 0 1p
-rqdiff qdiff 0 1t
-
-* phases with the clkgen timing at tt, as in benches/int1_cell.sp
-vph1 ph1s 0 pulse(0 {vdd} {{t0-50p}} 100p 100p 6.55n {{tclk}})
-rph1 ph1s ph1 50
-vph1d ph1ds 0 pulse(0 {vdd} {{t0+0.7n}} 100p 100p 5.95n {{tclk}})
-rph1d ph1ds ph1d 50
-vph2e ph2es 0 pulse(0 {vdd} {{t0+7.05n}} 100p 100p 6.45n {{tclk}})
-rph2e ph2es ph2e 50
-vph2 ph2s 0 pulse(0 {vdd} {{t0+7.15n}} 100p 100p 6.6n {{tclk}})
-rph2 ph2s ph2 50
-vrst rsts 0 pwl(0 0 4n {vdd} {{t0+8n}} {vdd} {{t0+8.1n}} 0)
-rrst rsts rst 50
-
-{newline.join(selects)}
-
-* wrap level low and no carry, trim at its zero code
-xdut vinp vinn sump sumn outp outn vrefp vrefn vcm vcmi ph1 ph1d ph2 ph2e rst
-+ {" ".join(f"sel{unit}" for unit in range(UNITS))} 0 0 0 0 0 0 0 vdd 0 int1_sc
-
-.control
-set num_threads=1
-set numdgt=12
-save v(qdiff) v(vrefp) v(vrefn)
-tran 10p {stop:.5e} 0 200p
-let vref_cell = v(vrefp) - v(vrefn)
-meas tran vref_at_cell find vref_cell at={stop - 0.1e-9:.5e}
-{newline.join(reads)}
-.endc
-.end
-"""
-    expected = ["vref_at_cell"] + [f"charge{cycle}" for cycle in range(1, cycles)]
-    values = simulate(folder, "input_charge", deck, expected)
-    charges = [values[f"charge{cycle}"] for cycle in range(1, cycles)]
+    # wrap level low and no carry, trim at its zero code
+    charges, values = cycle_charges(folder, "input_charge", "int1_sc charge against input and code", header, netlist,
+                                    vdd, cycles, inputs, selects, "0 0 0 0 0 0 0")
     return charge_figures(charges, values["vref_at_cell"], caps) | {"cpu_s": values["cpu_s"]}
 
 
@@ -124,12 +46,7 @@ def input_steps(levels):
 
     The ramp keeps the operating point at zero, which ngspice found at ss_cold only so.
     """
-    points = [f"0 0 4e-09 {levels[0]:g}"]
-    for cycle in range(1, len(levels)):
-        if levels[cycle] != levels[cycle - 1]:
-            edge = WRAP_START + cycle * PERIOD + 2e-9
-            points.append(f"{edge - 40e-12:.5e} {levels[cycle - 1]:g} {edge + 40e-12:.5e} {levels[cycle]:g}")
-    return "pwl(" + " ".join(points) + ")"
+    return level_steps(levels, 2e-9, f"0 0 4e-09 {levels[0]:g}")
 
 
 def charge_figures(charges, vref, caps):

@@ -27,7 +27,6 @@ def wrap_error(header, netlist, folder, vdd, caps):
     step error stays out of the error that the model adds on each carry. The carry cycles then
     run again at the trim's two end codes, which give its step and range.
     """
-    folder = Path(folder).resolve()
     sequence = list(WRAP_SEQUENCE)
     codes = [0] * len(WRAP_SEQUENCE)
     for code in TRIM_CODES:
@@ -43,6 +42,31 @@ def wrap_error(header, netlist, folder, vdd, caps):
     bits = [trim_bits(code) for code in codes]
     for bit in range(TRIM_BITS):
         selects.append(f"vtrim{bit} trim{bit} 0 {selector_steps([vdd * word[bit] for word in bits])}")
+    inputs = ["vin in0 0 pwl(0 0 4n %g)" % VCM, "rinp in0 vinp 50", "rinn in0 vinn 50"]
+    selects += [f"vwlev wlev 0 {wlev}", f"vwcar wcar 0 {wcar}"]
+    controls = "wlev wcar trim0 trim1 trim2 trim3 trim4"
+    charges, values = cycle_charges(folder, "wrap_error", "int1_sc charge of the carry cycles", header, netlist,
+                                    vdd, cycles, inputs, selects, controls)
+    zero = carry_errors(charges[:len(WRAP_SEQUENCE) - 1], values["vref_at_cell"], caps)
+    moved = {}
+    for group, code in enumerate(TRIM_CODES):
+        first = len(WRAP_SEQUENCE) - 1 + group * len(TRIM_CYCLES)
+        _, fifteen_to_none, none_to_fifteen, up, down = charges[first:first + len(TRIM_CYCLES)]
+        twins = charges[:3] + [fifteen_to_none, none_to_fifteen, up, down]
+        found = carry_errors(twins, values["vref_at_cell"], caps)
+        moved[code] = net_wrap_error(found["wrap_error_up_units"], found["wrap_error_down_units"], 1.0)
+    trim = trim_figures(net_wrap_error(zero["wrap_error_up_units"], zero["wrap_error_down_units"], 1.0),
+                        moved[TRIM_END], moved[-TRIM_END], TRIM_END)
+    return zero | trim | {"cpu_s": values["cpu_s"]}
+
+
+def cycle_charges(folder, name, title, header, netlist, vdd, cycles, inputs, sources, controls):
+    """Differential charge out of int1_sc's held summing nodes in each cycle after reset, and the run's values.
+
+    The summing nodes are held at vcmi and the charge into them is integrated on 1 pF, with the
+    phases of benches/int1_cell.sp. inputs drive vinp and vinn, sources every control that
+    controls names (the wrap level and carry and the five trim lines, in the cell's order).
+    """
     stop = WRAP_START + cycles * PERIOD - 3.4e-9
     reads = []
     for cycle in range(1, cycles):
@@ -52,7 +76,7 @@ def wrap_error(header, netlist, folder, vdd, caps):
         reads.append(f"let charge{cycle} = (qb{cycle} - qa{cycle}) * 1p")
         reads.append(f"print charge{cycle}")
     newline = "\n"
-    deck = f"""int1_sc charge of the carry cycles
+    deck = f"""{title}
 .include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
 .option method=trap reltol=2e-3
@@ -73,7 +97,7 @@ cdrefn vrefn 0 50p
 cdcm vcm 0 50p
 cdcmi vcmi 0 50p
 
-* summing nodes held, outputs and inputs at vcm
+* summing nodes held, outputs at vcm
 vholdp holdp 0 pwl(0 0 4n {VCMI})
 rholdp holdp sump 20
 vholdn holdn 0 pwl(0 0 4n {VCMI})
@@ -81,9 +105,7 @@ rholdn holdn sumn 20
 vout out0 0 pwl(0 0 4n {VCM})
 routp out0 outp 5
 routn out0 outn 5
-vin in0 0 pwl(0 0 4n {VCM})
-rinp in0 vinp 50
-rinn in0 vinn 50
+{newline.join(inputs)}
 
 * differential charge out of the summing nodes, on 1 pF
 fqp 0 qdiff vholdp 0.5
@@ -103,12 +125,10 @@ rph2 ph2s ph2 50
 vrst rsts 0 pwl(0 0 4n {vdd} {{t0+8n}} {vdd} {{t0+8.1n}} 0)
 rrst rsts rst 50
 
-{newline.join(selects)}
-vwlev wlev 0 {wlev}
-vwcar wcar 0 {wcar}
+{newline.join(sources)}
 
 xdut vinp vinn sump sumn outp outn vrefp vrefn vcm vcmi ph1 ph1d ph2 ph2e rst
-+ {" ".join(f"sel{unit}" for unit in range(UNITS))} wlev wcar trim0 trim1 trim2 trim3 trim4 vdd 0 int1_sc
++ {" ".join(f"sel{unit}" for unit in range(UNITS))} {controls} vdd 0 int1_sc
 
 .control
 set num_threads=1
@@ -122,24 +142,13 @@ meas tran vref_at_cell find vref_cell at={stop - 0.1e-9:.5e}
 .end
 """
     expected = ["vref_at_cell"] + [f"charge{cycle}" for cycle in range(1, cycles)]
-    values = simulate(folder, "wrap_error", deck, expected)
-    charges = [values[f"charge{cycle}"] for cycle in range(1, cycles)]
-    zero = carry_errors(charges[:len(WRAP_SEQUENCE) - 1], values["vref_at_cell"], caps)
-    moved = {}
-    for group, code in enumerate(TRIM_CODES):
-        first = len(WRAP_SEQUENCE) - 1 + group * len(TRIM_CYCLES)
-        _, fifteen_to_none, none_to_fifteen, up, down = charges[first:first + len(TRIM_CYCLES)]
-        twins = charges[:3] + [fifteen_to_none, none_to_fifteen, up, down]
-        found = carry_errors(twins, values["vref_at_cell"], caps)
-        moved[code] = net_wrap_error(found["wrap_error_up_units"], found["wrap_error_down_units"], 1.0)
-    trim = trim_figures(net_wrap_error(zero["wrap_error_up_units"], zero["wrap_error_down_units"], 1.0),
-                        moved[TRIM_END], moved[-TRIM_END], TRIM_END)
-    return zero | trim | {"cpu_s": values["cpu_s"]}
+    values = simulate(Path(folder).resolve(), name, deck, expected)
+    return [values[f"charge{cycle}"] for cycle in range(1, cycles)], values
 
 
 def trim_bits(code):
     """Levels of trim0 to trim4 for a signed code: the magnitude in binary and the sign on trim4."""
-    if not isinstance(code, int) or abs(code) > 2 ** (TRIM_BITS - 1) - 1:
+    if not isinstance(code, int) or abs(code) > TRIM_HIGH:
         raise ValueError(f"no trim code {code!r}")
     magnitude = abs(code)
     return [(magnitude >> bit) & 1 for bit in range(TRIM_BITS - 1)] + [int(code < 0)]
@@ -166,10 +175,15 @@ def trim_figures(zero, high, low, end):
 
 def selector_steps(levels):
     """A PWL that moves 0.4 ns after phase 1 rises, as the selector's registered outputs do."""
-    points = [f"0 {levels[0]:g}"]
+    return level_steps(levels, 0.4e-9, f"0 {levels[0]:g}")
+
+
+def level_steps(levels, delay, first):
+    """A PWL from its first points, stepping in 80 ps at delay after phase 1 rises in each cycle whose level changes."""
+    points = [first]
     for cycle in range(1, len(levels)):
         if levels[cycle] != levels[cycle - 1]:
-            edge = WRAP_START + cycle * PERIOD + 0.4e-9
+            edge = WRAP_START + cycle * PERIOD + delay
             points.append(f"{edge - 40e-12:.5e} {levels[cycle - 1]:g} {edge + 40e-12:.5e} {levels[cycle]:g}")
     return "pwl(" + " ".join(points) + ")"
 
