@@ -144,6 +144,7 @@ def plain(folder, header, netlist, vdd, corner):
     print(f"wrap_error_up_units = {params['wrap_error_up_units']:.4f}")
     print(f"wrap_error_down_units = {params['wrap_error_down_units']:.4f}")
     print(f"unit_step_ratio = {details['wrap']['unit_step_ratio']:.5f}")
+    print(f"array_transient_over_ac = {details['wrap']['array_over_ac']:.5f}")
     units = np.asarray(params["cu_f"])
     print(f"unit_mean_ff = {units.mean() * 1e15:.4f}")
     print(f"unit_spread_pct = {units.std() / units.mean() * 100:.4f}")
@@ -153,6 +154,7 @@ def plain(folder, header, netlist, vdd, corner):
     print(f"idle_charge_units = {params['idle_charge_units']:.5f}")
     net = net_wrap_error(params["wrap_error_up_units"], params["wrap_error_down_units"], params["cw_f"] / units.sum())
     print(f"net_wrap_error_units = {net:.5f}")
+    print(f"net_wrap_error_transient_units = {details['wrap']['net_wrap_error_transient_units']:.5f}")
     for name in ("trim_step_units", "trim_range_units", "trim_high_units", "trim_low_units"):
         print(f"{name} = {details['wrap'][name]:.5f}")
     print_trim(trimmed, net, params)

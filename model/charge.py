@@ -4,7 +4,7 @@ from model.spice import UNITS, VCM, BlockError
 from model.wrap import cycle_charges, level_steps, selector_steps
 
 INPUT_V = 0.3
-STEP_UNITS = 8
+STEP_UNITS = 16
 # per cycle: selected units, and the differential input that phase 2 samples. The input of cycle c
 # reaches the summing nodes in phase 1 of cycle c + 1, and each level is held for two cycles, so the
 # second cycle of each pair shows the settled charge.
@@ -22,8 +22,8 @@ def input_charge(header, netlist, folder, vdd, caps):
 
     The summing nodes are held at vcmi and the charge out of them is integrated as in wrap_error,
     with a DC differential input through 50 ohm that moves in phase 1, while the bootstrapped
-    switches are open, and with every selection held except for one step of eight units up and
-    back. The small-signal capacitors in caps give the ratio that the charges are compared with.
+    switches are open, and with every selection held except for one step of all sixteen units up
+    and back. The small-signal capacitors in caps give the ratio that the charges are compared with.
     """
     cycles = len(CHARGE_SEQUENCE)
     selects = []

@@ -9,23 +9,24 @@ from model.spice import LEVEL_WIRE, PERIOD, UNITS, VCM, VCMI, VREFN, VREFP, Bloc
 WRAP_START = 6e-9
 # per cycle: selected units, wlev, wcar. After reset, idle and one unit, each carry cycle has a
 # twin that makes the same array step without a carry, so the pair's difference is the wrap's
-# own charge: fifteen, none, fifteen, carry up to none, carry down to fifteen.
-WRAP_SEQUENCE = [(0, 0, 0), (0, 0, 0), (1, 0, 0), (15, 1, 0), (0, 0, 0), (15, 1, 0), (0, 0, 1), (15, 1, 1)]
+# own charge: sixteen, none, sixteen, carry up to none, carry down to sixteen. The twins step all
+# sixteen units down and up, which is the array's charge that a carry must restore.
+WRAP_SEQUENCE = [(0, 0, 0), (0, 0, 0), (1, 0, 0), (16, 1, 0), (0, 0, 0), (16, 1, 0), (0, 0, 1), (16, 1, 1)]
 # The same carry cycles and twins again at each end code of the trim, after a cycle that holds
-# fifteen units while the new code settles.
-TRIM_CYCLES = [(15, 1, 0), (0, 0, 0), (15, 1, 0), (0, 0, 1), (15, 1, 1)]
+# sixteen units while the new code settles.
+TRIM_CYCLES = [(16, 1, 0), (0, 0, 0), (16, 1, 0), (0, 0, 1), (16, 1, 1)]
 TRIM_END = TRIM_HIGH
 TRIM_CODES = (TRIM_END, -TRIM_END)
 
 
 def wrap_error(header, netlist, folder, vdd, caps):
-    """Charge error of the two carry cycles against the measured Cw, in mean units, and the trim.
+    """Charge of the two carry cycles against the array's sixteen units, and the trim.
 
     The summing nodes are held at vcmi and the charge into them is integrated on 1 pF, as in
     benches/int1_cell.sp, over a cut sequence of eight cycles with the phases of that testbench.
-    A carry cycle less its twin without a carry is the wrap's own charge, so the array's own
-    step error stays out of the error that the model adds on each carry. The carry cycles then
-    run again at the trim's two end codes, which give its step and range.
+    A carry cycle less its twin without a carry is the wrap's own charge, and the twins' steps
+    of all sixteen units are the reference that it is read against. The carry cycles then run
+    again at the trim's two end codes, which give its step and range against the same array.
     """
     sequence = list(WRAP_SEQUENCE)
     codes = [0] * len(WRAP_SEQUENCE)
@@ -51,12 +52,11 @@ def wrap_error(header, netlist, folder, vdd, caps):
     moved = {}
     for group, code in enumerate(TRIM_CODES):
         first = len(WRAP_SEQUENCE) - 1 + group * len(TRIM_CYCLES)
-        _, fifteen_to_none, none_to_fifteen, up, down = charges[first:first + len(TRIM_CYCLES)]
-        twins = charges[:3] + [fifteen_to_none, none_to_fifteen, up, down]
-        found = carry_errors(twins, values["vref_at_cell"], caps)
-        moved[code] = net_wrap_error(found["wrap_error_up_units"], found["wrap_error_down_units"], 1.0)
-    trim = trim_figures(net_wrap_error(zero["wrap_error_up_units"], zero["wrap_error_down_units"], 1.0),
-                        moved[TRIM_END], moved[-TRIM_END], TRIM_END)
+        _, sixteen_to_none, none_to_sixteen, up, down = charges[first:first + len(TRIM_CYCLES)]
+        twins = charges[:3] + [sixteen_to_none, none_to_sixteen, up, down]
+        found = carry_errors(twins, values["vref_at_cell"], caps, array_f=zero["array_transient_f"])
+        moved[code] = found["net_wrap_error_transient_units"]
+    trim = trim_figures(zero["net_wrap_error_transient_units"], moved[TRIM_END], moved[-TRIM_END], TRIM_END)
     return zero | trim | {"cpu_s": values["cpu_s"]}
 
 
@@ -202,22 +202,36 @@ def net_wrap_error(up_units, down_units, cw_over_array):
     return (up_units - down_units) / 2 + UNITS * (cw_over_array - 1)
 
 
-def carry_errors(charges, vref, caps):
-    """Errors of the carry-up and carry-down cycles of WRAP_SEQUENCE, in mean units.
+def carry_errors(charges, vref, caps, array_f=None):
+    """Carry errors of WRAP_SEQUENCE in the model's units, and the net wrap error against the transient array.
 
     charges are the cycles after reset. A selected unit's charge counts as positive, so an up
-    carry ideally brings +Cw and a down carry -Cw.
+    carry ideally brings the charge of all sixteen units and a down carry minus that. The array's
+    step is the half difference of the two twins, unless array_f gives it in farads.
+
+    The net wrap error is sixteen times the carries' charge over that step, less sixteen, and
+    needs no small-signal value. The carry errors scale each carry's charge from the transient
+    array to the small-signal one and take Cw's small-signal charge from it, in mean small-signal
+    units, so that the model's Cw and carry errors stand to its array as the drawn wrap group
+    stands to the drawn array in this transient.
     """
-    idle, one, _, fifteen_to_none, none_to_fifteen, up, down = charges
+    idle, one, _, sixteen_to_none, none_to_sixteen, up, down = charges
     units = np.asarray(caps["cu_f"])
     sign = np.sign(one - idle)
-
-    def brought(charge, twin):
-        return sign * (charge - twin) / vref
+    if array_f is None:
+        array_f = sign * (none_to_sixteen - sixteen_to_none) / (2 * vref)
+    if not np.isfinite(array_f) or array_f <= 0:
+        raise BlockError("carry errors: the sixteen units' step gave no charge")
+    brought_up = sign * (up - sixteen_to_none) / vref
+    brought_down = sign * (down - none_to_sixteen) / vref
+    scale = units.sum() / array_f
 
     return {
-        "wrap_error_up_units": float((brought(up, fifteen_to_none) - caps["cw_f"]) / units.mean()),
-        "wrap_error_down_units": float((brought(down, none_to_fifteen) + caps["cw_f"]) / units.mean()),
+        "wrap_error_up_units": float((brought_up * scale - caps["cw_f"]) / units.mean()),
+        "wrap_error_down_units": float((brought_down * scale + caps["cw_f"]) / units.mean()),
+        "net_wrap_error_transient_units": float(UNITS * ((brought_up - brought_down) / (2 * array_f) - 1)),
+        "array_transient_f": float(array_f),
+        "array_over_ac": float(array_f / units.sum()),
         "unit_step_ratio": float(sign * (one - idle) / (units[0] * vref)),
         "idle_units": float(sign * idle / (units.mean() * vref)),
     }

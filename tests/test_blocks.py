@@ -51,22 +51,57 @@ def test_transfer_points_refuse_a_fold():
         amplifiers.transfer_points(inputs, np.sin(inputs * 4e3))
 
 
-def test_carry_errors_against_the_capacitors():
+def _carry_charges(units, array, up_excess, down_excess, vref=0.6, idle_units=-0.01):
+    """Charges of WRAP_SEQUENCE's cycles after reset, from a transient array and each carry's excess over it.
+
+    In the loop a selected unit takes charge out, so every charge here has the sign -1. The
+    excesses are in units of the transient array's mean unit.
+    """
+    unit = array / 16
+    idle = idle_units * units.mean() * vref
+    sixteen_to_none, none_to_sixteen = idle + array * vref, idle - array * vref
+    return [idle, idle - units[0] * vref, idle - (array - units[0]) * vref, sixteen_to_none, none_to_sixteen,
+            sixteen_to_none - (array + up_excess * unit) * vref, none_to_sixteen + (array - down_excess * unit) * vref]
+
+
+def test_carry_errors_against_the_transient_array():
     units = np.full(16, 40e-15)
     units[3] = 40.1e-15
     caps = {"cu_f": list(units), "cw_f": 641e-15}
-    vref, unit = 0.6, units.mean() * 0.6
-    idle = -0.01 * unit
-    # in the loop a selected unit takes charge out, so every charge here has the sign -1; the
-    # array's fifteen-unit steps carry a dynamic excess that the twins must cancel
-    fifteen = units[:15].sum() * vref * 1.002
-    charges = [idle, idle - units[0] * vref, idle - fifteen, idle + fifteen, idle - fifteen,
-               idle + fifteen - caps["cw_f"] * vref - 0.05 * unit, idle - fifteen + caps["cw_f"] * vref + 0.02 * unit]
-    found = wrap.carry_errors(charges, vref, caps)
-    assert found["wrap_error_up_units"] == pytest.approx(0.05, abs=1e-9)
-    assert found["wrap_error_down_units"] == pytest.approx(-0.02, abs=1e-9)
+    array = units.sum() * 0.998
+    found = wrap.carry_errors(_carry_charges(units, array, 0.05, 0.02), 0.6, caps)
+    assert found["net_wrap_error_transient_units"] == pytest.approx(0.015, abs=1e-9)
+    assert found["array_over_ac"] == pytest.approx(0.998)
+    assert found["array_transient_f"] == pytest.approx(array)
+    # scaled to the small-signal array, less the small-signal Cw
+    assert found["wrap_error_up_units"] == pytest.approx(16.05 - 641 / units.mean() * 1e-15, abs=1e-9)
+    assert found["wrap_error_down_units"] == pytest.approx(-15.98 + 641 / units.mean() * 1e-15, abs=1e-9)
+    assert wrap.net_wrap_error(found["wrap_error_up_units"], found["wrap_error_down_units"],
+                               caps["cw_f"] / units.sum()) == pytest.approx(0.015, abs=1e-9)
     assert found["unit_step_ratio"] == pytest.approx(1.0)
     assert found["idle_units"] == pytest.approx(0.01)
+
+
+def test_carry_errors_read_against_a_given_array():
+    units = np.full(16, 40e-15)
+    caps = {"cu_f": list(units), "cw_f": 640e-15}
+    charges = _carry_charges(units, units.sum(), 0.0, 0.0)
+    assert wrap.carry_errors(charges, 0.6, caps)["net_wrap_error_transient_units"] == pytest.approx(0.0, abs=1e-9)
+    smaller = wrap.carry_errors(charges, 0.6, caps, array_f=units.sum() * 0.998)
+    assert smaller["net_wrap_error_transient_units"] == pytest.approx(16 / 0.998 - 16, abs=1e-9)
+    assert smaller["array_over_ac"] == pytest.approx(0.998)
+
+
+@pytest.mark.parametrize("array", [0.0, -1e-15, float("nan")])
+def test_carry_errors_refuse_an_array_without_charge(array):
+    units = np.full(16, 40e-15)
+    caps = {"cu_f": list(units), "cw_f": 640e-15}
+    with pytest.raises(spice.BlockError):
+        wrap.carry_errors(_carry_charges(units, units.sum(), 0.0, 0.0), 0.6, caps, array_f=array)
+    flat = _carry_charges(units, units.sum(), 0.0, 0.0)
+    flat[3] = flat[4] = flat[0]
+    with pytest.raises(spice.BlockError):
+        wrap.carry_errors(flat, 0.6, caps)
 
 
 def test_trim_bits_are_sign_and_magnitude():

@@ -391,6 +391,26 @@ about 0.02 code (doc/model.md, Idle charge). The model takes it. The wiring that
 
 ## Use
 
+The modulator runs at the levels below, which every testbench applies. The references and common modes come
+from outside the IP, each through 5 ohm in the modulator testbench, and the top level decouples each of them
+on chip with four 40 by 40 um cmim plates (about 9.6 pF). Other levels put the ladder, the comparators' input pairs or the OTAs outside
+their ranges.
+
+| Port | Level | Use |
+|---|---|---|
+| vdd, vss | 1.08 to 1.32 V, 0 V | supply |
+| vrefp | 0.85 V | positive reference: array and wrap drivers, ladder end |
+| vrefn | 0.25 V | negative reference: array and wrap drivers, ladder end |
+| vcm | 0.55 V | input and output common mode, ladder centre |
+| vcmi | 0.30 V | summing nodes' common mode, the OTAs' input common mode |
+| ibias | 20 uA from vdd into the pin | bias reference |
+| vinp, vinn | common mode 0.55 V, differential full scale vrefp - vrefn = 0.6 V peak | input, through 50 ohm a side in the testbenches |
+| clk | 70.4 MHz, 50 % duty, 0 to vdd | sampling clock, through 50 ohm with 50 ps edges in the testbenches |
+| rst | high for the first 10 cycles after the supplies | resets the integrators and the selector |
+| trim4 to trim0 | static, 0 or vdd | Cw trim code (Wrap trim) |
+
+A code of +8 balances a differential input of +0.6 V, so -6 dBFS is a sine of 0.3 V peak differential.
+
 The drawn cells, their extraction with each transistor's parallel fingers joined (the netlists that the
 modulator's configuration simulates), and their pictures in `doc/`:
 
