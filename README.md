@@ -196,8 +196,12 @@ closes, while the straight pair holds the bus on OTA2 in phase 1.
 
 ### Wrap trim
 
-Cw's random mismatch against the array, about 0.007 to 0.011 unit σ, is what remains of the net wrap error once its
-systematic part is drawn out, so Cw is trimmed once a die. A 1.35 um cmim on each wrap top plate (about 3.3 fF with
+The net wrap error has a systematic part and a random part. Against the step of the array's own sixteen units in a
+transient of the drawn cell, each carry brings +0.026 to +0.031 unit too much over the corners, and Cw's random
+mismatch against the array adds about 0.007 unit σ (`signoff sim signoff/dsm.toml model` at 5f62033, plain runs and
+ten samples at each corner). Cw is therefore trimmed once a die, and the start-up trim takes out both parts. The
+systematic part takes about twelve of the trim's fifteen steps on the side that it uses, so three to five dice in
+ten reach the end code -15 and keep up to 0.013 unit. A 1.35 um cmim on each wrap top plate (about 3.3 fF with
 its wiring) has its bottom plate switched with the wrap group: to the middle of a small rppd ladder while the wrap
 plate is at vrefn, and to a tap of that ladder while it is at vrefp. Each carry then adds a signed charge that the
 tap sets. Sixteen 1.17 kOhm units of about 18 mV a step lie between two longer end units, and trim4 swaps the
@@ -230,8 +234,11 @@ stepped, from the quantizer testbench's own clocked deck; the carry cycles' own 
 transient; and the charge that int1_sc brings each cycle at zero input, from a 12-cycle transient of the cell
 with its summing nodes held (doc/model.md, Idle charge). A sampled run simulates only the capacitors and the thresholds, and takes the rest from
 `model/estimates.toml`, which `make estimates` writes from the plain runs of each corner. The net wrap error is the
-carry cycles' error taken as an error of Cw, plus sixteen times Cw's ratio to the array less one, and a project goal
-holds it within 0.003 unit at every corner.
+carry cycles' error taken as an error of Cw, plus sixteen times Cw's ratio to the array less one. The carry errors
+are read against the step of all sixteen array units in the same held-cell transient and scaled to the small-signal
+array, so the model's Cw stands to its units as the drawn wrap group stands to the drawn array in transient, and the
+bench also prints that net error from the transient alone. A project goal holds both within 0.003 unit at every
+corner, and both miss it by about 0.03 unit (`signoff/pending`).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
