@@ -243,8 +243,11 @@ the design alone, by reading and hand calculation. Each case below held for the 
      - The printed net wrap error adds the carry cycles' error as a Cw error to the ratio error, held by a
        goal of 0.003 unit. Its three causes were found on the extraction and removed: a vcmi switch on the
        wrap top plate three times wider, wrap driver PMOS devices twice as wide, wrap plates joined on
-       Metal4, and the trimmed unit redrawn to 5.03 um.
-     - model testbench (net_wrap_error_units, project goal at every corner); int1_sc configuration (DRC,
+       Metal4, and the trimmed unit redrawn to 5.03 um. Those figures were read against the array's
+       small-signal units. Against the step of its own sixteen units in transient the group is +0.026 to
+       +0.031 unit large, which the per-die trim takes out; the goal stands in signoff/pending.
+     - model testbench (net_wrap_error_units and net_wrap_error_transient_units, project goals at every
+       corner, listed in signoff/pending); int1_sc configuration (DRC,
        LVS, int1_charge_error); benches/wrap_probe.py for the parts of the carry error
    * - U4
      - The static threshold error missed its goal at ss_cold (0.27 to 0.69 mV) and ss_hot (0.18 to 0.48 mV),

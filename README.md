@@ -310,36 +310,38 @@ The sweep above is of the CI run of e536890 too, and was not rerun on this desig
 `make sfdr-budget` (`model/sfdr_budget.py`) reruns each corner's worst sample on 2^20 cycles with one source of
 error removed at a time, by editing a copy of its parameter file, and trims every edited die by the start-up
 measurement as the testbench does. The last row keeps the sample's code and cancels what that code leaves. The
-table is of the parameter files of the clean-clone CI run of e49fa45, whose worst samples are sample 1 at tt
-(92.0 dBc, net wrap error +0.0013 unit, +0.0005 of it random, trim code -1 leaving -0.0010), sample 4 at ss_hot
-(91.2 dBc, net wrap error +0.0174 unit, +0.0182 of it random, trim code -8 leaving -0.0012), sample 7 at ss_cold
-(88.5 dBc, net wrap error +0.0021 unit, +0.0036 of it random, trim code -2 leaving -0.0026) and sample 1 at
-ff_cold (91.9 dBc, net wrap error +0.0018 unit, +0.0005 of it random, trim code -1 leaving -0.0006). Each cell
-gives the SFDR in dBc, the worst spur (HD2, HD3 or its frequency) and the trim code.
+table is of the parameter files of `signoff sim signoff/dsm.toml model --corner tt,ss_hot,ss_cold,ff_cold
+--samples 10` at 5f62033, the first run with the carries read against the array's transient step. Its worst
+samples are sample 7 at tt (91.5 dBc, net wrap error +0.0324 unit, +0.0036 of it random, trim code -14 leaving
+-0.0007), sample 3 at ss_hot (89.5 dBc, +0.0310 unit, +0.0055 random, code -13 leaving +0.0007), sample 4 at
+ss_cold (88.6 dBc, +0.0437 unit, +0.0182 random, code -15 leaving +0.0087) and sample 9 at ff_cold (92.5 dBc,
++0.0325 unit, +0.0012 random, code -13 leaving +0.0008). Each cell gives the SFDR in dBc, the worst spur (HD2, HD3
+or its frequency) and the trim code.
 
 | Source removed | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| none | 92.0 (2102.0 kHz, -1) | 91.2 (2190.1 kHz, -8) | 88.5 (HD3, -2) | 91.9 (2149.3 kHz, -1) |
-| net wrap error, systematic | 92.7 (2051.2 kHz, +0) | 92.0 (2190.3 kHz, -9) | 93.4 (HD2, -2) | 92.5 (2181.8 kHz, +0) |
-| net wrap error, random | 93.0 (2154.1 kHz, +0) | 92.2 (2128.5 kHz, +0) | 90.6 (HD3, +0) | 93.4 (1951.0 kHz, +0) |
-| static thresholds beyond their gain | 92.8 (1937.8 kHz, -1) | 91.8 (HD2, -8) | 93.0 (2127.4 kHz, -1) | 93.0 (2171.5 kHz, -1) |
-| swap-cycle and step-cycle thresholds | 92.6 (2089.2 kHz, -1) | 92.7 (2114.3 kHz, -8) | 87.3 (HD3, -1) | 93.2 (2095.0 kHz, -1) |
-| comparator offsets | 93.3 (2132.3 kHz, -1) | 92.1 (2142.3 kHz, -8) | 88.2 (HD3, -1) | 92.5 (2169.0 kHz, -1) |
-| unit mismatch | 91.8 (2154.7 kHz, -1) | 92.9 (2190.5 kHz, -8) | 89.2 (HD3, -1) | 93.0 (2113.1 kHz, -1) |
-| noise | 94.0 (2190.7 kHz, -1) | 90.7 (HD3, -8) | 92.6 (HD3, -1) | 93.6 (2170.7 kHz, -1) |
-| net wrap error and static thresholds beyond their gain | 93.3 (2066.9 kHz, +0) | 92.0 (2009.1 kHz, -1) | 92.4 (1869.9 kHz, +0) | 92.3 (2165.0 kHz, +0) |
-| net wrap error left after the trim | 91.5 (2176.6 kHz, -1) | 91.7 (HD3, -8) | 90.4 (HD3, -2) | 91.8 (2187.6 kHz, -1) |
+| none | 91.5 (2182.7 kHz, -14) | 89.5 (HD3, -13) | 88.6 (HD3, -15) | 92.5 (2169.5 kHz, -13) |
+| net wrap error, systematic | 91.9 (2137.5 kHz, -1) | 91.3 (HD3, -3) | 91.1 (HD3, -8) | 92.8 (1990.4 kHz, +0) |
+| net wrap error, random | 91.8 (2075.7 kHz, -12) | 91.6 (HD3, -11) | 88.4 (HD3, -11) | 93.9 (HD3, -13) |
+| static thresholds beyond their gain | 93.6 (2183.8 kHz, -14) | 93.4 (2163.3 kHz, -13) | 89.8 (HD2, -15) | 92.6 (1907.1 kHz, -13) |
+| swap-cycle and step-cycle thresholds | 93.2 (2101.5 kHz, -14) | 90.1 (HD3, -14) | 91.0 (HD2, -15) | 93.0 (2092.6 kHz, -13) |
+| comparator offsets | 91.9 (2190.9 kHz, -14) | 92.3 (2167.1 kHz, -13) | 92.5 (2178.4 kHz, -15) | 92.4 (2088.1 kHz, -13) |
+| unit mismatch | 91.8 (2034.4 kHz, -13) | 91.3 (2150.2 kHz, -14) | 91.5 (HD3, -15) | 93.2 (2169.0 kHz, -13) |
+| noise | 93.3 (2188.3 kHz, -14) | 91.0 (HD3, -14) | 89.3 (HD3, -15) | 93.1 (2169.3 kHz, -13) |
+| net wrap error and static thresholds beyond their gain | 92.7 (2134.7 kHz, +0) | 93.1 (2104.3 kHz, +0) | 89.9 (HD2, +0) | 93.1 (2142.1 kHz, +0) |
+| net wrap error left after the trim | 92.9 (2144.7 kHz, -14) | 92.8 (2084.9 kHz, -13) | 90.7 (HD3, -15) | 93.8 (2154.4 kHz, -13) |
 
-At -6 dBFS and 699 kHz the worst spur of the worst sample is the third harmonic at 2096.9 kHz at ss_cold, and lies
-in the noise floor near the band edge at the other corners. With the trim, Cw's random mismatch no longer sets a
-corner's worst sample: at ss_hot the worst sample draws +0.018 unit of it and code -8 leaves -0.0012. At ss_cold,
-the corner with the least margin, the spur comes from the net wrap error that the code leaves (-0.0026 unit, the
-trim's step being 0.0023) together with the static threshold error beyond its gain. Without the static threshold
-error the spur leaves the harmonics and the sample reads 93.0 dBc; without the systematic wrap error it reads
-93.4 dBc, with HD2 as its largest spur. A change of 0.02 dB in the tone's level moves one sample's
-reading by up to 1.5 dB, so differences of a dB or two between rows are within that scatter. Before the trim the
-worst sample at ss_cold read 85.1 dBc, set by a net wrap error of +0.0152 unit (clean-clone CI run of 61a8338).
-The budget run took about 15 CPU-minutes for the four corners, run beside that CI run's last modulator runs.
+At -6 dBFS and 699 kHz the worst spur of the worst sample is the third harmonic at 2096.9 kHz at ss_cold and
+ss_hot, and lies in the noise floor near the band edge at tt and ff_cold. The trim takes out the systematic wrap
+error on every die whose net error lies within its range, about 0.035 unit, and three to five dice in ten lie
+beyond it. At ss_cold the worst sample is one of those, on code -15 with +0.0087 unit left: without the
+systematic part it reads 91.1 dBc at code -8, and with what code -15 leaves cancelled 90.7 dBc. No source alone
+sets it, since without the random part, which brings it within the range, it still reads 88.4 dBc, and without
+the static threshold error beyond its gain 89.8 dBc with HD2 as its largest spur. At ss_hot the worst sample is
+within the range and reads 91.3 dBc without the systematic part. A change of 0.02 dB in the tone's level moves one
+sample's reading by up to 1.5 dB, so differences of a dB or two between rows are within that scatter. With the
+carries read against the small-signal units the worst samples read 92.0, 91.2, 88.5 and 91.9 dBc (clean-clone CI
+run of e49fa45), and before the trim the worst sample at ss_cold read 85.1 dBc (clean-clone CI run of 61a8338).
 
 ## Layout
 
@@ -391,7 +393,9 @@ The cells' own rows in the clean-clone CI run of e49fa45, at tt / ss_hot / ss_co
 is 0.029 / 0.026 / 0.025 / 0.035 unit (at most 0.05; 0.023 to 0.026 before the trim, CI run of e536890). The wrap
 plates of each column are joined on Metal4 below the plates, and one unit of each wrap group is drawn 5.025 um long
 instead of 5.11 um, which takes back the rest of the coupling that the group's wiring adds to its top plates beyond
-the array's, net of the carry cycles' own charge (doc/failures.md, Layout of the first integrator). The
+the array's, net of the carry cycles' own charge, against the array's small-signal units (doc/failures.md, Layout
+of the first integrator). Against the step of the array's own sixteen units in transient the group is +0.026 to
++0.031 unit large, and the trim takes that out (Wrap trim). The
 extraction couples the boosted gate of the positive input switch to the positive wrap top plate with 0.66 fF,
 against 0.04 fF on the negative side, so the cell brings -0.019 to -0.026 unit a cycle at zero input, an offset of
 about 0.02 code (doc/model.md, Idle charge). The model takes it. The wiring that causes it is not changed yet.

@@ -90,8 +90,11 @@ parameter file, 90 uV of input noise, 2^20 cycles). The model testbench then mea
 times the array's sixteen units at tt (small-signal, on the extraction), and its sample 2 at tt read 79.4 dBc, which
 rose to 84.0 dBc with the wrap group set equal to the array. One unit of each wrap group, the top unit of one column,
 is now drawn short, in the schematic too. At 4.90 um the group came out 0.9995 times the array; at 5.00 um it is
-1.0007, which with the carry cycles' own -0.0096 unit (the twin-cycle transient at tt) gives 16.00 units, and the
-plain model run at tt reads 92.5 dBc (`signoff sim signoff/dsm.toml model --corner tt --samples 0`). The cell's own
+1.0007, and the plain model run at tt reads 92.5 dBc (`signoff sim signoff/dsm.toml model --corner tt --samples 0`).
+This note first said that with the carry cycles' own -0.0096 unit (the twin-cycle transient at tt) the group gave
+16.00 units. That is withdrawn: both figures were read against the array's small-signal units, and against the
+step of the array's own sixteen units in the transient the group is about 0.03 unit large (Model testbench, Net
+wrap error read against the small-signal array). The cell's own
 testbench, which measures against one unit's step, reads a carry error of 0.020 to 0.026 unit over the corners
 (0.042 to 0.047 before). DRC, LVS and the int1_sc configuration pass with it.
 
@@ -262,6 +265,26 @@ in its own deck, swept outward from zero, and the slew current comes from two op
 +0.0054 and +0.0050 unit, the same sign both ways, and the model showed HD2 at -77 dBc. The cause was the array's
 15-unit steps, which came out short by 0.021 unit falling and 0.011 unit rising. Each carry cycle is now compared
 with a twin cycle of the same array step and no carry.
+
+**Net wrap error read against the small-signal array.** The twin cycles isolated the wrap's own charge, but the
+model bench compared it with Cw's small-signal capacitance and added sixteen times Cw's small-signal ratio to the
+sixteen small-signal units, so the net wrap error was read against units that the loop never sees. In transient the
+drawn units bring less than their small-signal capacitance on average, because each selection line's remaining
+coupling into the summing-node side (0.26 to 0.52 fF, Layout of the first integrator) weights its unit. In a held-cell
+transient at tt that stepped each unit alone (a one-off copy of the model's held-cell deck on the extraction of
+5f62033, run not kept), units 0 to 7 brought 1.0009 times their small-signal capacitance and units 8 to 15 0.9955,
+with unit 12 at 0.9848 and unit 3 at 1.0099, and all sixteen together 0.9982. The check that had kept the
+small-signal units, the input-charge deck's mean unit against its small-signal value (1.0009 at tt), stepped units 0
+to 7 only, so it saw the heavier half. The twin cycles now step all sixteen units, and the carry errors are read
+against that step and scaled to the small-signal array, so the model carries the drawn wrap group's ratio to the
+drawn array. The net wrap error, +0.0008, -0.0008, -0.0016 and +0.0012 unit against the small-signal array at tt,
+ss_hot, ss_cold and ff_cold in the CI run of e49fa45, reads +0.0287, +0.0256, +0.0255 and +0.0314 unit against the
+transient array (`signoff sim signoff/dsm.toml model` at 5f62033). The input-charge deck steps all sixteen units too.
+The circuit is unchanged, and the net error's goal stands in signoff/pending. The start-up trim takes the systematic
+part out with codes of -11 to -13 on the plain runs, which leaves the random part three or four codes of range on
+that side, and three to five of the ten samples of each corner end on code -15 with up to 0.013 unit left. On ss_cold
+sample 4, at code -15 with 0.0087 unit left, the model reads 88.6 dBc, and 91.1 dBc with the systematic part removed
+(`make sfdr-budget` on the same run's parameter files).
 
 **A constant in ngspice's control language.** `let c = ...` printed 2.998e8, because `c` is the speed of light
 there. The vectors have longer names.

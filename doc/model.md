@@ -68,7 +68,9 @@ Cf1 Δx1 = Cs u_a − ΣCu_i Δb_i − Cw Δw, so with Cs = 16 Cu a code of +8 b
 the carry cycle's own error, `wrap_error_up_units` on a carry up and `wrap_error_down_units` on a carry
 down, in units of 2 mean(Cu) vref. A positive error is extra feedback charge in the direction of a
 positive code, and it lowers the mean code by the error times the carry rate. It is counted against the
-charge of `cw_f` itself, so a Cw that differs from 16 units belongs in `cw_f` and not in the error.
+charge of `cw_f` itself, so a Cw that differs from 16 small-signal units belongs in `cw_f`. The array's
+own transient deficit against its small-signal units belongs in the error, which is read against the
+array's transient step (Carry error, below).
 Q_wrap also holds the Cw trim: a code k from −15 to +15 adds k `trim_step_units` mean(Cu) to Cw on
 every carry, in every mode that uses the wrap, ideal included.
 
@@ -166,7 +168,7 @@ model bench (`benches/model.py`) fills the file from the block runs in `model/`.
 | `threshold_offset_v` | 16 comparator offsets o_k | `thresholds.measure` |
 | `threshold_swap_v` | 16 threshold changes on a swap cycle | `swap_and_step_errors` |
 | `threshold_step_v`, `threshold_step_codes` | 16 threshold changes on a code step, and that step in codes | `swap_and_step_errors` |
-| `wrap_error_up_units`, `wrap_error_down_units` | carry cycle's charge less Cw's own, in units | `wrap_error` |
+| `wrap_error_up_units`, `wrap_error_down_units` | carry cycle's charge, scaled from the array's transient step to its small-signal sum, less Cw's own, in units | `wrap_error` |
 | `trim_step_units` | change of the net wrap error for one step of the trim code, in units | `wrap_error` |
 | `idle_charge_units` | charge a cycle at zero input with the selection held, in units, a unit's step positive | `input_charge`, extracted int1_sc |
 | `noise_input_vrms`, `noise_quantizer_vrms` | noise a sample, estimates | `noise` (.noise) |
@@ -316,10 +318,27 @@ from `cw_f` or from the two carry errors. The plain run prints `net_wrap_error_u
 transient and capacitors. A sampled run prints `sample_net_wrap_error_units` from the corner's carry errors
 in `model/estimates.toml` and its own Cw over array, which holds Cw's random mismatch against the units.
 
+The reference is the array as the loop sees it. Each wrap restores the sixteen units that the accumulator
+loses, so a carry must bring the charge that all sixteen units bring when they step, and in transient the
+drawn units bring less than their small-signal capacitance (0.99826, 0.99835, 0.99831 and 0.99812 times it
+at tt, ss_hot, ss_cold and ff_cold, `array_transient_over_ac`). The twin cycles therefore step all sixteen
+units, down as the up carry's twin and up as the down carry's, and their half difference is the array's
+transient step A. With the wrap's own charge Q_up and Q_down from each carry less its twin, the bench prints
+
+    net_wrap_error_transient_units = 16 ((Q_up − Q_down) / (2 A) − 1)
+
+from the transient alone, and takes the carry errors as Q / A times the small-signal sum of the units, less
+`cw_f`, in mean small-signal units. `net_wrap_error_units` then equals the transient figure, and the model's
+Cw and errors stand to its array as the drawn group stands to the drawn array. The plain runs of
+`signoff sim signoff/dsm.toml model` at 5f62033 read +0.0287, +0.0256, +0.0255 and +0.0314 unit at the four
+corners, against +0.0008, -0.0008, -0.0016 and +0.0012 when the same carries were read against the
+small-signal units (CI run of e49fa45). The sampled runs keep the small-signal ratio of their own Cw to
+their own units for the random part.
+
 The wrap trim in int1_sc (trim0 to trim4, sign and magnitude) adds a signed fraction of a unit to every carry, and
 every bench ties it to its zero code. The plain run measures it in the same twin-cycle transient. After the eight
 cycles at the zero code the carry cycles and their twins run again at the codes +15 and −15, each after a cycle
-that holds fifteen units while the new code settles. The change of the net wrap error from the zero code to each
+that holds sixteen units while the new code settles. The change of the net wrap error from the zero code to each
 end code is printed as `trim_high_units` and `trim_low_units`, the mean step over the thirty codes between them as
 `trim_step_units`, and the smaller of the two moves as `trim_range_units`, which reads zero or negative for a trim
 that moves one way only or the wrong way. A sampled run does not repeat it, since mismatch hardly moves the step.
@@ -333,8 +352,8 @@ the noise estimate, and both must come from the same corner and sample.
 int1_sc brings a charge to the summing nodes every cycle even with no input and its selection held. The
 loop takes it as an input and moves the mean code by its size in codes. `model/charge.input_charge` runs
 the cell alone with the summing nodes held at vcmi, as the twin-cycle transient does, over twelve cycles:
-idle cycles, a DC differential input of +0.3 V and then -0.3 V for two cycles each, and a step of eight
-units up and back. The input moves 2 ns into phase 1, while the bootstrapped switches are open. The idle
+idle cycles, a DC differential input of +0.3 V and then -0.3 V for two cycles each, and a step of all
+sixteen units up and back. The input moves 2 ns into phase 1, while the bootstrapped switches are open. The idle
 cycles give `idle_charge_units`, the input's two levels give Cs as the loop sees it, and the unit step
 gives the mean unit. The plain run and the agreement run measure it. A sampled run takes its corner's
 plain figure: the charge is a constant a cycle, so it moves the output's DC alone and none of the in-band
@@ -352,8 +371,11 @@ the deck of 320377e, read:
 | Cs over the array, small-signal | 0.99323 | 0.99521 | 0.99513 | 0.99083 |
 | Mean unit, transient over small-signal | 1.0009 | 1.0006 | 1.0006 | 1.0013 |
 
-The transient ratio lies within 0.16 % of the small-signal one, so the model keeps the small-signal
-capacitors. The idle charge comes from the drawn wiring. On the schematic it is -0.0007 unit at tt. The
+The deck then stepped units 0 to 7 only, the heavier half in transient (Carry error), so its mean unit
+read above the small-signal one. With all sixteen units Cs over the array reads 0.99523, 0.99707, 0.99706
+and 0.99256 in transient (`signoff sim signoff/dsm.toml model` at 5f62033), within 0.2 % of the
+small-signal ratio, so the model keeps the small-signal capacitors and carries the array's deficit in
+the wrap errors. The idle charge comes from the drawn wiring. On the schematic it is -0.0007 unit at tt. The
 extraction couples the gate of the positive input switch (bootsw, boosted to about vin + 0.85 vdd in
 phase 2 and at ground in phase 1) to the positive wrap top plate with 0.66 fF, against 0.04 fF on the
 negative side. The top plate holds that coupling's charge when ph2e opens, and the gate then falls, so each
@@ -386,11 +408,14 @@ is not found.
 
 ## Cw trim
 
-Cw's random mismatch against the array moves the net wrap error by about 0.007 to 0.011 unit σ from
-sample to sample, and only a per-die trim removes it. The trim code k changes the net error by
-k `trim_step_units`, so a die runs with the error net + k · step. The plain run measures the step on the
-circuit (0.0023 to 0.0024 unit over the corners), and a sampled run takes it from its corner's section of
-`model/estimates.toml`.
+The net wrap error of a die has two parts. The systematic part, the drawn wrap group's excess over the
+array's own sixteen units in transient, is +0.026 to +0.031 unit over the corners (Carry error), and Cw's
+random mismatch against the array adds about 0.0076 unit σ over the ten samples of each corner. A per-die
+trim takes out both. The trim code k changes the net error by k `trim_step_units`, so a die runs with the
+error net + k · step. The plain run measures the step on the circuit (0.0023 to 0.0024 unit over the
+corners), and a sampled run takes it from its corner's section of `model/estimates.toml`. The systematic
+part alone takes codes −11 to −13, so the random part has two to four codes of range on that side, and
+a die whose net error exceeds about 0.035 unit ends on code −15 with the rest left.
 
 The code is set at start-up by `model/trim.foreground`, which sees only what a die gives the modem's
 DSP, its output codes and the selector's carries (+1 up, −1 down, 0 none, `+carries=FILE` of the
@@ -416,30 +441,32 @@ planted one. The estimate also holds whatever else follows the sawtooth, such as
 units' own mismatch, so on a corner's samples the chosen code can lie a code away from the one nearest
 to the parameters' net error.
 
-`signoff sim signoff/dsm.toml model --corner ss_cold --samples 10` at a9c0df1 and again at dfa2da3
-(the same figures both times) gave the table below. The worst sample reads 87.8 dBc, against 85.1 dBc
-for sample 10 untrimmed in the clean-clone CI run of 61a8338, and the plain run read 91.8 dBc with
-code 0.
+`signoff sim signoff/dsm.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 10` at 5f62033 gave the
+table below at ss_cold. Three of its ten samples end on code −15, and the worst, sample 4, reads 88.6 dBc
+with 0.0087 unit left. The plain run read 92.1 dBc with code −11. Over the four corners the codes run from
+−15 to −9, three to five samples in ten end on −15, and up to +0.0114, +0.0088, +0.0087 and +0.0129 unit
+is left at tt, ss_hot, ss_cold and ff_cold. Before the carries were read against the transient array the
+codes ran from −8 to +3 and left at most 0.0026 unit (CI run of e49fa45).
 
 | Sample | Net wrap error (units) | Zero of the line | Code | Left after the trim (units) | SFDR (dBc) | Worst spur (kHz) |
 |---|---|---|---|---|---|---|
-| 1 | 0.0000 | +0.16 | 0 | 0.0000 | 91.7 | 2115.6 |
-| 2 | +0.0077 | −3.61 | −4 | −0.0004 | 93.0 | 2053.8 |
-| 3 | −0.0031 | +1.66 | +2 | +0.0009 | 87.8 | 2096.9 |
-| 4 | −0.0019 | +0.83 | +1 | +0.0001 | 89.9 | 2096.9 |
-| 5 | −0.0089 | +4.63 | +5 | +0.0011 | 91.7 | 2096.9 |
-| 6 | −0.0031 | +1.46 | +1 | −0.0011 | 91.1 | 2096.9 |
-| 7 | +0.0121 | −5.87 | −6 | +0.0001 | 89.1 | 2096.9 |
-| 8 | −0.0116 | +5.74 | +6 | +0.0004 | 91.8 | 2179.9 |
-| 9 | +0.0001 | +0.08 | 0 | +0.0001 | 93.0 | 2153.6 |
-| 10 | +0.0152 | −7.50 | −7 | +0.0012 | 93.7 | 2170.5 |
+| 1 | +0.0261 | −11.57 | −12 | −0.0020 | 91.6 | 2133.6 |
+| 2 | +0.0412 | −18.45 | −15 | +0.0062 | 92.3 | 2181.1 |
+| 3 | +0.0310 | −13.69 | −14 | −0.0017 | 90.3 | 2096.9 |
+| 4 | +0.0437 | −19.63 | −15 | +0.0087 | 88.6 | 2096.9 |
+| 5 | +0.0195 | −8.89 | −9 | −0.0015 | 91.3 | 2096.9 |
+| 6 | +0.0284 | −13.20 | −13 | −0.0020 | 91.6 | 2187.2 |
+| 7 | +0.0291 | −12.77 | −13 | −0.0012 | 90.1 | 2096.9 |
+| 8 | +0.0379 | −16.47 | −15 | +0.0029 | 91.9 | 2183.0 |
+| 9 | +0.0267 | −11.82 | −12 | −0.0014 | 92.2 | 2107.1 |
+| 10 | +0.0264 | −12.12 | −12 | −0.0017 | 93.1 | 2028.7 |
 
 The bench runs the measurement before its tone records, which all run at the chosen code, and prints
 `trim_code`, the zero (`trim_zero_code`), the line's step and error at code 0 (`trim_found_step_units`,
 `trim_found_error_units`), and the net wrap error left at the chosen code from the parameters,
 `net_wrap_error_trimmed_units` in the plain run and `sample_net_wrap_error_trimmed_units` in a sampled
-run. The left-over error is for the report only, since a die cannot read it. `net_wrap_error_units`
-stays the untrimmed systematic figure that its goal holds.
+run. The left-over error is for the report only, since a die cannot read it. `net_wrap_error_units` and
+`net_wrap_error_transient_units` stay the untrimmed systematic figure that their goals hold.
 
 ## SFDR budget
 
@@ -455,26 +482,34 @@ tone record, as the bench does it, with the noise of that row. The last row inst
 sample's own code and sets the carry errors so that this code cancels the net wrap error exactly, which
 shows what the trim's step and the measurement's error leave.
 
-On the ss_cold parameter files of `signoff sim signoff/dsm.toml model --corner ss_cold --samples 10` at
-a9c0df1, the first run with the trim (plain run and ten samples, the design step of 0.002 unit), the
-script at 91670da gave the table below. The worst sample is sample 3 at 87.8 dBc. Its net wrap error is
-−0.0031 unit, −0.0008 unit systematic and −0.0024 unit random, and its code of +2 leaves +0.0009 unit.
+On the parameter files of `signoff sim signoff/dsm.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 10`
+at 5f62033, the first run with the carries read against the array's transient step, the script gave the table
+below at ss_cold. The worst sample is sample 4 at 88.6 dBc. Its net wrap error is +0.0437 unit, +0.0255 unit
+systematic and +0.0182 unit random, and it ends on code −15, which leaves +0.0087 unit.
 
 | Source removed | SFDR (dBc) | Worst spur (kHz) | Harmonic | Trim code |
 |---|---|---|---|---|
-| none | 87.8 | 2096.9 | HD3 | +2 |
-| net wrap error, systematic | 87.9 | 2096.9 | HD3 | +1 |
-| net wrap error, random | 89.6 | 2199.3 | no | +1 |
-| static thresholds beyond their gain | 92.7 | 2107.8 | no | +2 |
-| swap-cycle and step-cycle thresholds | 91.0 | 2096.9 | HD3 | +2 |
-| comparator offsets | 91.8 | 2096.9 | HD3 | +2 |
-| unit mismatch | 89.9 | 2096.9 | HD3 | +2 |
-| noise | 91.2 | 2096.9 | HD3 | +2 |
-| net wrap error and static thresholds beyond their gain | 93.2 | 1997.4 | no | +0 |
-| net wrap error left after the trim | 88.2 | 2096.9 | HD3 | +2 |
+| none | 88.6 | 2096.9 | HD3 | −15 |
+| net wrap error, systematic | 91.1 | 2096.9 | HD3 | −8 |
+| net wrap error, random | 88.4 | 2096.9 | HD3 | −11 |
+| static thresholds beyond their gain | 89.8 | 1398.0 | HD2 | −15 |
+| swap-cycle and step-cycle thresholds | 91.0 | 1398.0 | HD2 | −15 |
+| comparator offsets | 92.5 | 2178.4 | no | −15 |
+| unit mismatch | 91.5 | 2096.9 | HD3 | −15 |
+| noise | 89.3 | 2096.9 | HD3 | −15 |
+| net wrap error and static thresholds beyond their gain | 89.9 | 1398.0 | HD2 | +0 |
+| net wrap error left after the trim | 90.7 | 2096.9 | HD3 | −15 |
 
-With the trim the static threshold error sets the spur of the worst sample (0.32 mV rms after the absorbed
-gain). Removing the 0.0009 unit that the trim leaves moves that sample by 0.4 dB, within a reading's scatter.
+No single source sets this sample. Without the systematic part its code is −8 and it reads 91.1 dBc, and
+with the 0.0087 unit that code −15 leaves cancelled it reads 90.7 dBc, but without the random part, which
+brings the net error within the trim's range (code −11), it reads 88.4 dBc, and one sample's readings
+scatter by a dB or two (below). The worst samples of the other corners end within the range: tt sample 7 at
+91.5 dBc (code −14), ss_hot sample 3 at 89.5 dBc (code −13, 91.3 dBc without the systematic part) and
+ff_cold sample 9 at 92.5 dBc (code −13).
+
+The run before, on the ss_cold parameter files of `signoff sim signoff/dsm.toml model --corner ss_cold
+--samples 10` at a9c0df1 (the design step of 0.002 unit, carries against the small-signal units), gave a worst
+sample of 87.8 dBc, sample 3, whose spur was set by the static thresholds (92.7 dBc without them).
 
 An earlier run, on the design before the trim:
 
@@ -511,6 +546,15 @@ estimate from .noise, and has no flicker corner. Before the first period the sum
 the outputs at vcm, the feed-forward capacitors hold zero input and the selector is reset. The Cw trim is
 exactly linear in its code, with the step measured between its end codes, and
 `model/modes.py` and `model/sweep.py` run their files at code 0, untrimmed.
+
+The units are the sample's small-signal capacitances, while in transient each drawn unit is weighted by its
+selection line's coupling into the summing node. In a held-cell transient at tt that stepped each unit alone
+(a one-off copy of the model's held-cell deck on the extraction of 5f62033), the units brought 0.9848 to
+1.0099 times their small-signal capacitance, 0.51 % rms about their mean, against a random spread of 0.09 to
+0.20 % over the samples. The model leaves that pattern out. With every unit of the tt plain run and its ten
+samples weighted by it, the net wrap error held and each die trimmed again, the worst SFDR of the eleven
+read 90.6 dBc against 91.5 dBc unweighted, and single dice moved by -1.8 to +1.4 dB (a one-off script on
+the parameter files of that run, runs not kept).
 
 ## CPU time
 
