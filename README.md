@@ -27,9 +27,9 @@ testbenches are in `benches/`, the sizing tables in `sizing/`, and the measureme
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-21, of commit
-e49fa45. The modulator's configuration ended SIGNOFF OPEN, with every failing item in `signoff/pending` (the flow
-rows and the static threshold goal), and the int1_sc and OTA configurations ended SIGNOFF PASS. The last column
+The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-22, of commit
+145f188. The modulator's configuration ended SIGNOFF OPEN, with every failing item in `signoff/pending` (the flow
+rows, the static threshold goal and the two net wrap error goals), and the int1_sc and OTA configurations ended SIGNOFF PASS. The last column
 says which netlists a figure comes from. Extracted means the OTA and int1_sc as extracted from their layouts with
 capacitance only, each transistor's parallel fingers joined, and the rest of the circuit as schematics with
 junction areas and estimated wire loads. Model figures come from the real-number model with parameters from block
@@ -39,7 +39,7 @@ specification's, rows marked goal are the project's own, and a figure in bold mi
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
 | Mean code error, 200 cycles at +0.5 FS, whole modulator (FS) | at most 0.02 | 0.0019 | 0.0000 | 0.0000 | 0.0019 | extracted |
-| Model against transistors, mean code of the same 200 cycles (FS) | at most 0.005 | 0.0013 | 0.0019 | 0.0013 | 0.0019 | model, extracted |
+| Model against transistors, mean code of the same 200 cycles (FS) | at most 0.005 | 0.0006 | 0.0019 | 0.0019 | 0.0019 | model, extracted |
 | Mean code error, 40 cycles at -0.5 FS after reset (FS) | goal at most 0.02 | 0.0031 | 0.0031 | 0.0031 | 0.0063 | extracted |
 | Standard deviation of the 200 codes at +0.5 FS | goal at most 1.2 | 0.88 | 0.76 | 0.77 | 0.72 | extracted |
 | Settling error of y on the comparator bus at the latch instant, rms (LSB) | goal at most 0.1 | 0.039 | 0.070 | 0.032 | 0.063 | extracted |
@@ -47,13 +47,15 @@ specification's, rows marked goal are the project's own, and a figure in bold mi
 | Settling error of OTA2's output at the latch instant, rms (LSB) |  | 0.034 | 0.060 | 0.034 | 0.044 | extracted |
 | Power, supply and references (mW) | at most 10 at tt | 8.55 | 7.00 | 6.75 | 10.38 | extracted |
 | Second summing node common mode at the end of the run (V) | goal 0.2 to 0.4 | 0.290 | 0.309 | 0.306 | 0.264 | extracted |
-| Model SNDR at -6 dBFS, 699 kHz, 2^20 cycles (dB) | at least 62 | 64.6 | 64.3 | 65.0 | 64.9 | model |
-| Model SFDR at -6 dBFS, worst of 10 mismatch samples (dBc) | at least 80 (stretch 86) | 92.0 | 91.2 | 88.5 | 91.9 | model |
-| Model SFDR, same samples with chopping off, worst (dBc) |  | 67.5 | 67.5 | 67.8 | 67.4 | model |
+| Model SNDR at -6 dBFS, 699 kHz, 2^20 cycles (dB) | at least 62 | 64.5 | 64.3 | 65.0 | 64.8 | model |
+| Model SFDR at -6 dBFS, worst of 10 mismatch samples (dBc) | at least 80 (stretch 86) | 91.5 | 89.5 | 88.6 | 92.5 | model |
+| Model SFDR, same samples with chopping off, worst (dBc) |  | 67.7 | 67.3 | 67.6 | 67.5 | model |
 | Model dynamic range, mean noise of eight 2^20-point records at -70 dBFS (dB) | stretch at least 70 | 70.7 | 70.4 | 71.2 | 71.0 | model |
-| Model STF at 0.1, 1.1 and 2.1 MHz (dB) |  | -0.06, -0.06, -0.05 | -0.04, -0.04, -0.03 | -0.04, -0.04, -0.03 | -0.08, -0.08, -0.08 | model |
-| Net wrap error, carry cycles and Cw against the array (units) | goal within +-0.003 | +0.0008 | -0.0008 | -0.0016 | +0.0012 | model, extracted |
-| Net wrap error over the 10 samples (units) |  | -0.0052 to +0.0190 | -0.0068 to +0.0174 | -0.0076 to +0.0166 | -0.0047 to +0.0194 | model, extracted |
+| Model STF at 0.1, 1.1 and 2.1 MHz (dB) |  | -0.06, -0.06, -0.05 | -0.04, -0.04, -0.03 | -0.04, -0.04, -0.04 | -0.08, -0.08, -0.08 | model |
+| Net wrap error, carry cycles against the step of the array's sixteen units in transient, trim at zero (units) | goal within +-0.003 | **+0.0287** | **+0.0256** | **+0.0255** | **+0.0314** | extracted |
+| Net wrap error of the model, carry errors and Cw against the array (units) | goal within +-0.003 | **+0.0287** | **+0.0256** | **+0.0255** | **+0.0314** | model, extracted |
+| Net wrap error over the 10 samples, trim at zero (units) |  | +0.0228 to +0.0469 | +0.0196 to +0.0438 | +0.0195 to +0.0437 | +0.0254 to +0.0495 | model, extracted |
+| Net wrap error left by each sample's trim code (units) |  | -0.0008 to +0.0114 | -0.0019 to +0.0088 | -0.0020 to +0.0087 | -0.0016 to +0.0129 | model, extracted |
 | In-band noise estimate from .noise (V^2) |  | 6.5e-09 | 7.2e-09 | 4.7e-09 | 5.5e-09 | extracted |
 | Static threshold error after the absorbed gain, rms over 10 samples (mV) | goal at most 0.3 | 0.08 to 0.22 | 0.13 to **0.47** | 0.28 to **0.65** | 0.06 to 0.20 | schematic |
 | Thresholds on a swap cycle, and on a 3-code step, after the absorbed gain, rms (uV) |  | 0.9, 2.0 | 0.1, 0.6 | 1.1, 1.4 | 1.1, 3.6 | schematic |
@@ -82,7 +84,9 @@ specification's, rows marked goal are the project's own, and a figure in bold mi
 | Selector bench, failed checks in 5,311 cycles | 0 | 0 |  |  |  | RTL |
 | Selector outputs unknown after reset in Icarus | 0 | 0 |  |  |  | RTL |
 
-Bold figures are missed, and each stands in `signoff/pending`. The model's agreement, which missed its row at
+Bold figures are missed, and each stands in `signoff/pending`. The net wrap error misses its goal by about 0.03
+unit at every corner. Read against the step of the array's own sixteen units in transient, the drawn wrap group is
+that much larger, and the start-up trim takes it out (Wrap trim). The model's agreement, which missed its row at
 ff_cold in the CI run of 15e5cf0 (0.0056 FS), now holds at every corner. That miss came from a charge that int1_sc
 brings every cycle at zero input, -0.019 to -0.026 unit, which the model lacked and which the agreement model had
 put on the carry cycles (doc/model.md, Idle charge). The model now measures it by a 12-cycle transient of the cell
@@ -242,19 +246,22 @@ corner, and both miss it by about 0.03 unit (`signoff/pending`).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Carry cycles' charge error, up and down, twin-cycle transient (units) | -0.0056, +0.0057 | -0.0049, +0.0056 | -0.0053, +0.0067 | -0.0077, +0.0077 |
+| Carry errors against the array's transient step, scaled to the small-signal array, up and down (units) | +0.0223, -0.0223 | +0.0216, -0.0208 | +0.0218, -0.0204 | +0.0224, -0.0224 |
+| Sixteen array units' transient step over their small-signal sum | 0.99826 | 0.99835 | 0.99831 | 0.99812 |
 | Wrap group against the sixteen array units, small-signal | 1.00040 | 1.00028 | 1.00028 | 1.00056 |
-| Net wrap error (units) | +0.0008 | -0.0008 | -0.0016 | +0.0012 |
-| Trim step, and the smaller move of the two end codes (units) | 0.00236, 0.0346 | 0.00233, 0.0339 | 0.00233, 0.0336 | 0.00243, 0.0356 |
-| Trim codes chosen over the 10 samples, and the net wrap error they leave (units) | -8 to +2, -0.0010 to +0.0015 | -8 to +3, -0.0014 to +0.0005 | -8 to +3, -0.0026 to +0.0001 | -8 to +2, -0.0009 to +0.0001 |
-| Idle charge of int1_sc a cycle (units) | -0.0216 | -0.0190 | -0.0192 | -0.0260 |
+| Net wrap error, the model's and against the transient step alike (units) | **+0.0287** | **+0.0256** | **+0.0255** | **+0.0314** |
+| Trim step, and the smaller move of the two end codes (units) | 0.00236, 0.0347 | 0.00233, 0.0339 | 0.00234, 0.0337 | 0.00244, 0.0358 |
+| Trim code of the plain run | -12 | -12 | -11 | -13 |
+| Trim codes chosen over the 10 samples, dice on the end code, and the net wrap error they leave (units) | -15 to -9, 3, -0.0008 to +0.0114 | -15 to -9, 3, -0.0019 to +0.0088 | -15 to -9, 3, -0.0020 to +0.0087 | -15 to -10, 5, -0.0016 to +0.0129 |
+| Idle charge of int1_sc a cycle (units) | -0.0216 | -0.0190 | -0.0192 | -0.0258 |
 | Thresholds' change on a swap cycle and on a 3-code step, after the absorbed gain, rms (uV) | 0.9, 2.0 | 0.1, 0.6 | 1.1, 1.4 | 1.1, 3.6 |
 | OTA1 settling time constant in phase 1 (ns) | 0.64 | 0.77 | 0.61 | 0.53 |
 | Noise a sample referred to the input (uV rms) | 323 | 340 | 274 | 296 |
-| CPU time of a plain run, and of a sampled run on average (CPU-minutes) | 5.63, 0.61 | 5.49, 0.57 | 5.69, 0.69 | 5.48, 0.65 |
+| CPU time of a plain run, and of a sampled run on average (CPU-minutes) | 2.84, 0.28 | 2.79, 0.35 | 2.88, 0.35 | 2.79, 0.29 |
 
-The figures come from the plain runs of the model testbench in the clean-clone CI run of e49fa45, and the sampled
-runs' CPU time is the mean over the ten samples of each corner. The in-band noise estimate stays within the
+The figures come from the plain and sampled runs of the model testbench in the clean-clone CI run of 145f188, and
+the sampled runs' CPU time is the mean over the ten samples of each corner. The same runs took about half the CPU
+time on this machine that they took in the CI run of e49fa45, whose plain runs took 5.5 to 5.7 CPU-minutes. The in-band noise estimate stays within the
 architecture's budget of 7.1e-9 V^2 at every corner but ss_hot, where it is 7.2e-9 V^2, and OTA1's share is above
 its 1.2e-9 V^2 at every corner. The static threshold error, which chopping leaves in place, misses its goal of
 0.3 mV at ss_cold and ss_hot (signoff/pending). The swap-cycle and step-cycle changes of the thresholds are a few
@@ -371,8 +378,8 @@ up into the core, and each trim capacitor sits on its own lane under its wrap bu
 
 | Cell | Size (um) | Checks | Extracted wiring (fF) |
 |---|---|---|---|
-| ota | 251 x 50 (12,537 um2) | no DRC error in the kit's deck, LVS match (299 transistors extracted, 30 devices once their fingers are joined), capacitance extracted (clean-clone CI run of e49fa45) | 977 (CI run of 84cd784) |
-| int1_sc | 234 x 249 (58,346 um2) | no DRC error in the kit's deck, LVS match (482 transistors extracted, 402 devices once joined), capacitance extracted (clean-clone CI run of e49fa45) | 4,208 (`signoff sim` of the int1_sc configuration at 8c17c4f) |
+| ota | 251 x 50 (12,537 um2) | no DRC error in the kit's deck, LVS match (299 transistors extracted, 30 devices once their fingers are joined), capacitance extracted (clean-clone CI run of 145f188) | 977 (CI run of 84cd784) |
+| int1_sc | 234 x 249 (58,346 um2) | no DRC error in the kit's deck, LVS match (482 transistors extracted, 402 devices once joined), capacitance extracted (clean-clone CI run of 145f188) | 4,208 (`signoff sim` of the int1_sc configuration at 8c17c4f) |
 
 ![ota layout](doc/ota_layout.png)
 
@@ -388,7 +395,7 @@ extraction makes every unit about 1.5 % larger than the kit's cmim alone (0.6 fF
 to its bottom plate's rim) and Cs 1.1 % larger. A planted fault drops one unit of the positive wrap group from
 the drawing, and LVS catches it.
 
-The cells' own rows in the clean-clone CI run of e49fa45, at tt / ss_hot / ss_cold / ff_cold: the OTA alone gains
+The cells' own rows in the clean-clone CI run of 145f188, at tt / ss_hot / ss_cold / ff_cold: the OTA alone gains
 64.5 / 60.2 / 62.4 / 67.1 dB (at least 50), and int1_sc's worst cycle after the unit gain and the constant charge
 is 0.029 / 0.026 / 0.025 / 0.035 unit (at most 0.05; 0.023 to 0.026 before the trim, CI run of e536890). The wrap
 plates of each column are joined on Metal4 below the plates, and one unit of each wrap group is drawn 5.025 um long
@@ -429,8 +436,8 @@ modulator's configuration simulates), and their pictures in `doc/`:
     make extract
     make layout-plots
 
-The modulator on transistors with the extracted first integrator at the typical corner (about 45
-CPU-minutes with the agreement model):
+The modulator on transistors with the extracted first integrator at the typical corner (28.6 CPU-minutes with the
+agreement model in the CI run of 145f188, and 51 in that of e49fa45 on a slower day):
 
     make modulator
 
@@ -475,31 +482,33 @@ last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failin
 
 ## CPU list
 
-Measured in the clean-clone CI run of e49fa45 above, on 8 cores. The figures of the modulator testbenches and of
-the model's runs are the CPU time that they report; the others are the wall time of each single-threaded run, read
-from its run folder. The machine ran the SFDR budget beside it, niced (9.6 CPU-minutes of nice time).
+Measured in the clean-clone CI run of 145f188 above, on 8 cores, with nothing else running on the machine. The
+figures of the modulator testbenches and of the model's runs are the CPU time that they report; the others are the
+wall time of each single-threaded run, read from its run folder.
 
 | Runs | Count | CPU-minutes |
 |---|---|---|
-| modulator, 200 cycles at +0.5 FS, extracted first integrator, with the agreement model | 4 corners | 49.7 to 51.2 each, and 0.8 to 1.0 for the agreement |
-| modulator at -0.5 FS, 40 cycles after reset | 4 corners | 12.2 to 13.0 each, 50.0 in all |
-| model, plain runs | 4 corners | 5.5 to 5.7 each |
-| model, sampled runs | 10 samples at each of 4 corners | 0.63 on average, 0.79 at most, 47.6 in all with the plain runs |
-| comparator offset and delay | 30 samples at each of 4 corners, and 4 plain runs | 0.31 a run on average, 0.66 at most, 38.4 in all |
-| wrap sequence | 4 corners | 5.1 to 5.7 each, 21.5 in all |
-| quantizer, swap settling | 4 corners | 2.7 to 2.8 each, 11.0 in all |
-| clock generator | 4 corners | 0.9 |
-| ota1, ota2, ladder | 4 corners each | 0.6 |
-| selector bench in Icarus | 1 | 0.1 |
-| faults (three, after the rows) | 3 | 8.9 minutes of wall time |
-| CI as a whole | | 399.5: 409.2 of user and system time on the machine from start to end, less the niced run beside it |
-| CI wall time | | 68 minutes, as printed by .ci/run |
+| modulator, 200 cycles at +0.5 FS, extracted first integrator, with the agreement model | 4 corners | 27.2 to 28.5 each, and 0.50 to 0.53 for the agreement |
+| modulator at -0.5 FS, 40 cycles after reset | 4 corners | 6.3 to 6.6 each, 25.7 in all |
+| model, plain runs | 4 corners | 2.8 to 2.9 each |
+| model, sampled runs | 10 samples at each of 4 corners | 0.31 on average, 0.40 at most, 23.9 in all with the plain runs |
+| comparator offset and delay | 30 samples at each of 4 corners, and 4 plain runs | 0.14 a run on average, 0.24 at most, 16.8 in all |
+| wrap sequence | 4 corners | 2.6 to 2.9 each, 10.9 in all |
+| quantizer, swap settling | 4 corners | 1.4 to 1.6 each, 6.0 in all |
+| clock generator | 4 corners | 0.5 |
+| ota1, ota2, ladder | 4 corners each | 0.2 |
+| selector bench in Icarus | 1 | 0.03 |
+| faults (three, after the rows) | 3 | 6.4 minutes of wall time |
+| CI as a whole | | 212.7: user and system time on the machine from start to end |
+| CI wall time | | 38 minutes, as printed by .ci/run |
 
-The four modulator runs start first and set the wall time, and the int1_sc and OTA configurations run beside them
-and end within their first 20 minutes. CI is within the architecture's budgets of 400 CPU-minutes and 75 minutes on
-8 cores, the CPU time by half a minute. Two changes brought it there from 102 minutes and about 560 CPU-minutes
-(doc/failures.md, Simulation time): the modulator's configuration simulates the extraction with each transistor's
-fingers joined, and the modulator deck sets ngspice's trtol to 3 where the selector's XSPICE devices would cut it
-to 1, with gear integration. The machine's speed moves by a quarter between runs, so a slower run can pass the
-CPU budget. On a machine with 2 cores the same count would take over three hours, past CI's limit of
-120 minutes; CI needs 8 cores (an estimate, not a run).
+The four modulator runs start first and set the wall time, and the int1_sc and OTA configurations run beside them.
+CI is within the architecture's budgets of 400 CPU-minutes and 75 minutes on 8 cores. The same runs took about
+half the CPU time in this run that they took in the CI run of e49fa45 (409.2 CPU-minutes and 68 minutes, modulator
+49.7 to 51.2 CPU-minutes a corner), with the same design and the same benches, so the machine's speed moves by a
+factor of about two between runs, and a run on a slow day would reach the CPU budget. Two changes brought CI from
+102 minutes and about 560 CPU-minutes to that earlier run (doc/failures.md, Simulation time): the modulator's
+configuration simulates the extraction with each transistor's fingers joined, and the modulator deck sets ngspice's
+trtol to 3 where the selector's XSPICE devices would cut it to 1, with gear integration. On a machine with 2 cores
+the longest chain of runs here would take about 110 minutes, close to CI's limit of 120 minutes (an estimate, not
+a run).

@@ -272,7 +272,7 @@ sixteen small-signal units, so the net wrap error was read against units that th
 drawn units bring less than their small-signal capacitance on average, because each selection line's remaining
 coupling into the summing-node side (0.26 to 0.52 fF, Layout of the first integrator) weights its unit. In a held-cell
 transient at tt that stepped each unit alone (a one-off copy of the model's held-cell deck on the extraction of
-5f62033, run not kept), units 0 to 7 brought 1.0009 times their small-signal capacitance and units 8 to 15 0.9955,
+509891c, run not kept), units 0 to 7 brought 1.0009 times their small-signal capacitance and units 8 to 15 0.9955,
 with unit 12 at 0.9848 and unit 3 at 1.0099, and all sixteen together 0.9982. The check that had kept the
 small-signal units, the input-charge deck's mean unit against its small-signal value (1.0009 at tt), stepped units 0
 to 7 only, so it saw the heavier half. The twin cycles now step all sixteen units, and the carry errors are read
@@ -281,7 +281,7 @@ drawn array. The net wrap error, +0.0008, -0.0008, -0.0016 and +0.0012 unit agai
 ss_hot, ss_cold and ff_cold in the CI run of e49fa45, reads +0.0287, +0.0256, +0.0255 and +0.0314 unit against the
 transient array (`signoff sim signoff/dsm.toml model` at 5f62033). The input-charge deck steps all sixteen units too.
 The circuit is unchanged, and the net error's goal stands in signoff/pending. The start-up trim takes the systematic
-part out with codes of -11 to -13 on the plain runs, which leaves the random part three or four codes of range on
+part out with codes of -11 to -13 on the plain runs, which leaves the random part two to four codes of range on
 that side, and three to five of the ten samples of each corner end on code -15 with up to 0.013 unit left. On ss_cold
 sample 4, at code -15 with 0.0087 unit left, the model reads 88.6 dBc, and 91.1 dBc with the systematic part removed
 (`make sfdr-budget` on the same run's parameter files).

@@ -331,9 +331,12 @@ from the transient alone, and takes the carry errors as Q / A times the small-si
 `cw_f`, in mean small-signal units. `net_wrap_error_units` then equals the transient figure, and the model's
 Cw and errors stand to its array as the drawn group stands to the drawn array. The plain runs of
 `signoff sim signoff/dsm.toml model` at 5f62033 read +0.0287, +0.0256, +0.0255 and +0.0314 unit at the four
-corners, against +0.0008, -0.0008, -0.0016 and +0.0012 when the same carries were read against the
+corners, against +0.0008, -0.0008, -0.0016 and +0.0012 when the carries were read against the
 small-signal units (CI run of e49fa45). The sampled runs keep the small-signal ratio of their own Cw to
-their own units for the random part.
+their own units for the random part. The agreement model takes its carry errors from the modulator run's
+own carry cycles instead, against the small-signal capacitors and the loop's cycles without a carry, a
+reading that holds the difference of the array's step errors between the two kinds of cycle and was not
+changed.
 
 The wrap trim in int1_sc (trim0 to trim4, sign and magnitude) adds a signed fraction of a unit to every carry, and
 every bench ties it to its zero code. The plain run measures it in the same twin-cycle transient. After the eight
@@ -549,12 +552,12 @@ exactly linear in its code, with the step measured between its end codes, and
 
 The units are the sample's small-signal capacitances, while in transient each drawn unit is weighted by its
 selection line's coupling into the summing node. In a held-cell transient at tt that stepped each unit alone
-(a one-off copy of the model's held-cell deck on the extraction of 5f62033), the units brought 0.9848 to
+(a one-off copy of the model's held-cell deck on the extraction of 509891c, run not kept), the units brought 0.9848 to
 1.0099 times their small-signal capacitance, 0.51 % rms about their mean, against a random spread of 0.09 to
 0.20 % over the samples. The model leaves that pattern out. With every unit of the tt plain run and its ten
 samples weighted by it, the net wrap error held and each die trimmed again, the worst SFDR of the eleven
-read 90.6 dBc against 91.5 dBc unweighted, and single dice moved by -1.8 to +1.4 dB (a one-off script on
-the parameter files of that run, runs not kept).
+read 90.6 dBc against 91.5 dBc unweighted, and single dice moved by −1.8 to +1.4 dB (a one-off script on
+the tt parameter files of `signoff sim signoff/dsm.toml model` at 5f62033, runs not kept).
 
 ## CPU time
 
