@@ -22,6 +22,11 @@ extract: layout
 		python3 layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
 	done
 
+# latch-up tie distance of every part of each drawn cell's active areas (LU.a, LU.b)
+.PHONY: latchup
+latchup: layout
+	python3 layout/latchup.py build/gds/ota.gds build/gds/int1_sc.gds
+
 # pictures of the drawn cells in doc/
 layout-plots: layout
 	$(PYTHON_EXE) doc/layout_plots.py build/gds

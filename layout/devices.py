@@ -135,7 +135,7 @@ class Row:
         self.items = []          # (Mos, x origin of the PCell, pcell)
         self.x = 0.0
         self.drops = []          # (net, x, y where it starts, metal it starts on)
-        self.taps = []           # (net, x0, x1, slots) tap strips, drawn after the devices
+        self.taps = []           # (net, x0, x1, slots, above) tap strips, drawn after the devices
         self.top = 0.0           # highest point of the row above y
 
     def slot(self, x):
@@ -161,14 +161,22 @@ class Row:
         self.top = max(self.top, ws + 0.60)
         return self
 
-    def tap(self, net, x0, x1, slots):
-        """A substrate (nmos row) or well (pmos row) tie below or above the row, joined to
-        net's track by drops at the given slots."""
-        self.taps.append((net, x0, x1, slots))
+    def tap(self, net, x0, x1, slots, above=None):
+        """A substrate (nmos row) or well (pmos row) tie, joined to net's track by drops at the
+        given slots. It lies below an nmos row and above a pmos row, unless 'above' says
+        otherwise; a second substrate tie above an nmos row keeps every part of a tall active
+        area within 20 um of a tie (LU.b)."""
+        self.taps.append((net, x0, x1, slots, self.kind == "p" if above is None else above))
 
     def draw_taps(self, cell):
-        for net, x0, x1, slots in self.taps:
-            yb = self.y - 2.05 if self.kind == "n" else self.y + self.top + 0.55
+        for net, x0, x1, slots, above in self.taps:
+            if not above:
+                yb = self.y - 2.05
+            elif self.kind == "p":
+                yb = self.y + self.top + 0.55
+            else:
+                # 0.37 um of Metal1 clear of the tallest device's strips, 0.31 um of Metal2 from its bars
+                yb = self.y + self.top + 0.25
             rect(cell, ACTIV, x0, yb, x1, yb + 0.5)
             if self.kind == "n":
                 rect(cell, PSD, x0 - 0.1, yb - 0.1, x1 + 0.1, yb + 0.6)

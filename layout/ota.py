@@ -77,7 +77,10 @@ def nmos_row(kit, y):
     matched(row, "ABBA", ("XM12", 80, 0.5, 4, "boostp", "foldp", "vss"), ("XM13", 80, 0.5, 4, "boostn", "foldn", "vss"))
     ties.append(reserve(row))
 
+    # substrate ties below the row and above it: the 20 um fingers of XM28, XM12 and XM13 reach
+    # 21.55 um from the lower tie alone, past LU.b's 20 um
     row.tap("vss", ties[0] - 0.4, ties[-1] + 0.4, ties)
+    row.tap("vss", ties[0] - 0.4, ties[-1] + 0.4, ties, above=True)
     return row
 
 

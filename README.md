@@ -360,7 +360,9 @@ area, and its gate fingers on a poly bar below. Every bar drops on its own slot 
 bus beside the row, on Metal3 from an NMOS row and on Metal5 from a PMOS row, so the two rows' drops never meet.
 No router is involved.
 
-The OTA is one NMOS row, a bus of 25 tracks and one PMOS row. Each matched pair is split into unit devices in
+The OTA is one NMOS row, a bus of 25 tracks and one PMOS row. The NMOS row has a substrate tie along its bottom
+and another along its top, so that every part of its 20 um fingers lies within 20 um of a tie (the kit's latch-up
+rule LU.b); each PMOS well has its tie along its top. Each matched pair is split into unit devices in
 ABBA order: the input pair (ABBA ABBA, with a shorted dummy at each end, in a well of its own on the tail), the
 folding sinks, sense devices, NMOS cascodes and boosters, the PMOS loads, cascodes and booster sources. The
 CMFB replica and sense devices stand beside the sinks, and the two feed-forward capacitors are mirrored at the
@@ -435,6 +437,12 @@ modulator's configuration simulates), and their pictures in `doc/`:
     make layout
     make extract
     make layout-plots
+    make latchup
+
+`make latchup` (`layout/latchup.py`) measures each part of every active area of both cells against the kit's
+latch-up rules LU.a and LU.b: within 20 um of its well's tie or of a substrate tie. The kit's KLayout deck, which
+sign-off runs, flags only an active area that lies wholly out of reach; tests/test_latchup.py runs the part-by-part
+check on freshly drawn cells and on a planted fault that leaves out the OTA's upper substrate tie.
 
 The modulator on transistors with the extracted first integrator at the typical corner (28.6 CPU-minutes with the
 agreement model in the CI run of 145f188, and 51 in that of e49fa45 on a slower day):
@@ -468,7 +476,7 @@ the selector testbench, the model and the layouts from source, runs the tests, p
 ## Tools
 
 The project needs ngspice 45 with the XSPICE code models and d_cosim, Verilator, Icarus Verilog, Yosys, the
-IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and matplotlib, and pytest. The layout script runs
+IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, KLayout's module and pytest. The layout script runs
 in the Python that has KLayout's module (`$PYTHON_EXE`), with gdstk installed there from PyPI. Sign-off's drawn
 checks use KLayout with the kit's DRC deck, and Magic and Netgen for extraction and LVS. `make extract` takes
 Magic's netlists from `signoff extract` and joins each transistor's parallel fingers as one device of m fingers

@@ -123,6 +123,15 @@ drains and bulks are now all on the tail, and LVS drops them as shorted dummies.
 **Well spacing.** NWell islands of different nets must be 1.8 um apart (NW.b1), not the 0.62 um of wells of one
 net. The islands of the input pair, the replica's input device and the bootstrapped switches keep 2 um.
 
+**OTA's NMOS row out of a substrate tie's reach.** The OTA's NMOS row had one substrate tie, below it. The 20 um
+fingers of XM28, XM12 and XM13 end 21.55 um from that tie, so their upper 1.55 um broke the kit's latch-up rule
+LU.b (every part of an N+ active area outside an NWell within 20 um of a substrate tie). The kit's KLayout deck
+passed the drawing, because it flags only an active area that lies wholly out of reach. A second substrate tie now
+runs along the top of the row, and `layout/latchup.py` checks each part of every active area of both cells
+(tests/test_latchup.py, with a planted fault that leaves the upper tie out). The OTA's size and gain stayed the same
+and its extracted wiring grew from 976.7 to 977.9 fF, nearly all of it to vss (`signoff run signoff/ota.toml` on
+the drawing without and with the upper tie: 12,537 um2 and 60.2 to 67.1 dB both times).
+
 **Carry cycles short against the trimmed wrap group.** With the unit trimmed to 5.00 um the group came out 1.0005 to
 1.0009 times the array, while the carry cycles brought 0.010 to 0.016 unit too little. Both enter the loop as one
 wrap error, and their net was +0.0018, -0.0011, -0.0038 and -0.0010 unit at tt, ss_hot, ss_cold and ff_cold (plain
