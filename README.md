@@ -27,8 +27,8 @@ testbenches are in `benches/`, the sizing tables in `sizing/`, and the measureme
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-22, of commit
-145f188. The modulator's configuration ended SIGNOFF OPEN, with every failing item in `signoff/pending` (the flow
+The figures below come from one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-24, of commit
+a6e0b2a. The modulator's configuration ended SIGNOFF OPEN, with every failing item in `signoff/pending` (the flow
 rows, the static threshold goal and the two net wrap error goals), and the int1_sc and OTA configurations ended SIGNOFF PASS. The last column
 says which netlists a figure comes from. Extracted means the OTA and int1_sc as extracted from their layouts with
 capacitance only, each transistor's parallel fingers joined, and the rest of the circuit as schematics with
@@ -41,13 +41,13 @@ specification's, rows marked goal are the project's own, and a figure in bold mi
 | Mean code error, 200 cycles at +0.5 FS, whole modulator (FS) | at most 0.02 | 0.0019 | 0.0000 | 0.0000 | 0.0019 | extracted |
 | Model against transistors, mean code of the same 200 cycles (FS) | at most 0.005 | 0.0006 | 0.0019 | 0.0019 | 0.0019 | model, extracted |
 | Mean code error, 40 cycles at -0.5 FS after reset (FS) | goal at most 0.02 | 0.0031 | 0.0031 | 0.0031 | 0.0063 | extracted |
-| Standard deviation of the 200 codes at +0.5 FS | goal at most 1.2 | 0.88 | 0.76 | 0.77 | 0.72 | extracted |
-| Settling error of y on the comparator bus at the latch instant, rms (LSB) | goal at most 0.1 | 0.039 | 0.070 | 0.032 | 0.063 | extracted |
+| Standard deviation of the 200 codes at +0.5 FS | goal at most 1.2 | 0.88 | 0.77 | 0.77 | 0.72 | extracted |
+| Settling error of y on the comparator bus at the latch instant, rms (LSB) | goal at most 0.1 | 0.039 | 0.070 | 0.031 | 0.063 | extracted |
 | Settling error of y on the comparator bus, worst (LSB) |  | 0.050 | 0.213 | 0.057 | 0.097 | extracted |
 | Settling error of OTA2's output at the latch instant, rms (LSB) |  | 0.034 | 0.060 | 0.034 | 0.044 | extracted |
 | Power, supply and references (mW) | at most 10 at tt | 8.55 | 7.00 | 6.75 | 10.38 | extracted |
-| Second summing node common mode at the end of the run (V) | goal 0.2 to 0.4 | 0.290 | 0.309 | 0.306 | 0.264 | extracted |
-| Model SNDR at -6 dBFS, 699 kHz, 2^20 cycles (dB) | at least 62 | 64.5 | 64.3 | 65.0 | 64.8 | model |
+| Second summing node common mode at the end of the run (V) | goal 0.2 to 0.4 | 0.290 | 0.310 | 0.306 | 0.264 | extracted |
+| Model SNDR at -6 dBFS, 699 kHz, 2^20 cycles (dB) | at least 62 | 64.5 | 64.3 | 65.1 | 64.9 | model |
 | Model SFDR at -6 dBFS, worst of 10 mismatch samples (dBc) | at least 80 (stretch 86) | 91.5 | 89.5 | 88.6 | 92.5 | model |
 | Model SFDR, same samples with chopping off, worst (dBc) |  | 67.7 | 67.3 | 67.6 | 67.5 | model |
 | Model dynamic range, mean noise of eight 2^20-point records at -70 dBFS (dB) | stretch at least 70 | 70.7 | 70.4 | 71.2 | 71.0 | model |
@@ -74,7 +74,7 @@ specification's, rows marked goal are the project's own, and a figure in bold mi
 | OTA transconductance (mS) |  | 10.2 | 8.7 | 10.7 | 12.3 | extracted |
 | Wrap sequence, worst charge per cycle (units) | goal at most 0.25 | 0.104 | 0.094 | 0.095 | 0.131 | extracted |
 | Wrap sequence, OTA1 peak output in phase 1 (V) | goal at most 0.46 | 0.22 | 0.28 | 0.30 | 0.40 | extracted |
-| Wrap sequence, x1 at the end of phase 1 against its held value (units) | stretch, at most 0.1 | 0.028 | 0.087 | 0.091 | 0.035 | extracted |
+| Wrap sequence, x1 at the end of phase 1 against its held value (units) | stretch, at most 0.1 | 0.028 | 0.087 | 0.091 | 0.033 | extracted |
 | Comparator offset sigma, centre taps, 30 samples (mV) | at most 8 | 4.47 | 4.27 | 3.19 | 4.42 | schematic |
 | Comparator offset sigma, outermost taps, 30 samples (mV) | project row, at most 8 | 4.20 | 4.54 | 3.52 | 3.72 | schematic |
 | Comparator decision after lat, 1 mV overdrive (ns) | goal at most 1.0 | 0.34 | 0.58 | 0.72 | 0.22 | schematic |
@@ -257,11 +257,12 @@ corner, and both miss it by about 0.03 unit (`signoff/pending`).
 | Thresholds' change on a swap cycle and on a 3-code step, after the absorbed gain, rms (uV) | 0.9, 2.0 | 0.1, 0.6 | 1.1, 1.4 | 1.1, 3.6 |
 | OTA1 settling time constant in phase 1 (ns) | 0.64 | 0.77 | 0.61 | 0.53 |
 | Noise a sample referred to the input (uV rms) | 323 | 340 | 274 | 296 |
-| CPU time of a plain run, and of a sampled run on average (CPU-minutes) | 2.84, 0.28 | 2.79, 0.35 | 2.88, 0.35 | 2.79, 0.29 |
+| CPU time of a plain run, and of a sampled run on average (CPU-minutes) | 3.73, 0.32 | 3.77, 0.37 | 3.74, 0.42 | 3.76, 0.37 |
 
-The figures come from the plain and sampled runs of the model testbench in the clean-clone CI run of 145f188, and
-the sampled runs' CPU time is the mean over the ten samples of each corner. The same runs took about half the CPU
-time on this machine that they took in the CI run of e49fa45, whose plain runs took 5.5 to 5.7 CPU-minutes. The in-band noise estimate stays within the
+The figures come from the plain and sampled runs of the model testbench in the clean-clone CI run of a6e0b2a, and
+the sampled runs' CPU time is the mean over the ten samples of each corner. The plain runs took 5.5 to 5.7
+CPU-minutes in the CI run of e49fa45 and 2.8 to 2.9 in that of 145f188, whose model is this one; the machine's
+speed moves between runs (CPU list). The in-band noise estimate stays within the
 architecture's budget of 7.1e-9 V^2 at every corner but ss_hot, where it is 7.2e-9 V^2, and OTA1's share is above
 its 1.2e-9 V^2 at every corner. The static threshold error, which chopping leaves in place, misses its goal of
 0.3 mV at ss_cold and ss_hot (signoff/pending). The swap-cycle and step-cycle changes of the thresholds are a few
@@ -380,8 +381,8 @@ up into the core, and each trim capacitor sits on its own lane under its wrap bu
 
 | Cell | Size (um) | Checks | Extracted wiring (fF) |
 |---|---|---|---|
-| ota | 251 x 50 (12,537 um2) | no DRC error in the kit's deck, LVS match (299 transistors extracted, 30 devices once their fingers are joined), capacitance extracted (clean-clone CI run of 145f188) | 977 (CI run of 84cd784) |
-| int1_sc | 234 x 249 (58,346 um2) | no DRC error in the kit's deck, LVS match (482 transistors extracted, 402 devices once joined), capacitance extracted (clean-clone CI run of 145f188) | 4,208 (`signoff sim` of the int1_sc configuration at 8c17c4f) |
+| ota | 251 x 50 (12,537 um2) | no DRC error in the kit's deck, LVS match (297 transistors extracted, 30 devices once their fingers are joined), capacitance extracted (clean-clone CI run of a6e0b2a), every active part within 20 um of a tie (`make latchup`) | 977.9 (CI run of a6e0b2a) |
+| int1_sc | 234 x 249 (58,346 um2) | no DRC error in the kit's deck, LVS match (482 transistors extracted, 402 devices once joined), capacitance extracted (clean-clone CI run of a6e0b2a), every active part within 20 um of a tie (`make latchup`) | 4,208 (CI run of a6e0b2a) |
 
 ![ota layout](doc/ota_layout.png)
 
@@ -397,7 +398,7 @@ extraction makes every unit about 1.5 % larger than the kit's cmim alone (0.6 fF
 to its bottom plate's rim) and Cs 1.1 % larger. A planted fault drops one unit of the positive wrap group from
 the drawing, and LVS catches it.
 
-The cells' own rows in the clean-clone CI run of 145f188, at tt / ss_hot / ss_cold / ff_cold: the OTA alone gains
+The cells' own rows in the clean-clone CI run of a6e0b2a, at tt / ss_hot / ss_cold / ff_cold: the OTA alone gains
 64.5 / 60.2 / 62.4 / 67.1 dB (at least 50), and int1_sc's worst cycle after the unit gain and the constant charge
 is 0.029 / 0.026 / 0.025 / 0.035 unit (at most 0.05; 0.023 to 0.026 before the trim, CI run of e536890). The wrap
 plates of each column are joined on Metal4 below the plates, and one unit of each wrap group is drawn 5.025 um long
@@ -444,8 +445,9 @@ latch-up rules LU.a and LU.b: within 20 um of its well's tie or of a substrate t
 sign-off runs, flags only an active area that lies wholly out of reach; tests/test_latchup.py runs the part-by-part
 check on freshly drawn cells and on a planted fault that leaves out the OTA's upper substrate tie.
 
-The modulator on transistors with the extracted first integrator at the typical corner (28.6 CPU-minutes with the
-agreement model in the CI run of 145f188, and 51 in that of e49fa45 on a slower day):
+The modulator on transistors with the extracted first integrator at the typical corner (33.2 CPU-minutes with the
+agreement model in the CI run of a6e0b2a, 28.6 in that of 145f188 and 51 in that of e49fa45, as the machine's speed
+moved):
 
     make modulator
 
@@ -490,33 +492,33 @@ last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failin
 
 ## CPU list
 
-Measured in the clean-clone CI run of 145f188 above, on 8 cores, with nothing else running on the machine. The
+Measured in the clean-clone CI run of a6e0b2a above, on 8 cores, with nothing else running on the machine. The
 figures of the modulator testbenches and of the model's runs are the CPU time that they report; the others are the
 wall time of each single-threaded run, read from its run folder.
 
 | Runs | Count | CPU-minutes |
 |---|---|---|
-| modulator, 200 cycles at +0.5 FS, extracted first integrator, with the agreement model | 4 corners | 27.2 to 28.5 each, and 0.50 to 0.53 for the agreement |
-| modulator at -0.5 FS, 40 cycles after reset | 4 corners | 6.3 to 6.6 each, 25.7 in all |
-| model, plain runs | 4 corners | 2.8 to 2.9 each |
-| model, sampled runs | 10 samples at each of 4 corners | 0.31 on average, 0.40 at most, 23.9 in all with the plain runs |
-| comparator offset and delay | 30 samples at each of 4 corners, and 4 plain runs | 0.14 a run on average, 0.24 at most, 16.8 in all |
-| wrap sequence | 4 corners | 2.6 to 2.9 each, 10.9 in all |
-| quantizer, swap settling | 4 corners | 1.4 to 1.6 each, 6.0 in all |
-| clock generator | 4 corners | 0.5 |
+| modulator, 200 cycles at +0.5 FS, extracted first integrator, with the agreement model | 4 corners | 31.9 to 33.4 each, and 0.50 to 0.55 for the agreement |
+| modulator at -0.5 FS, 40 cycles after reset | 4 corners | 7.8 to 8.6 each, 32.9 in all |
+| model, plain runs | 4 corners | 3.7 to 3.8 each |
+| model, sampled runs | 10 samples at each of 4 corners | 0.37 on average, 0.52 at most, 29.7 in all with the plain runs |
+| comparator offset and delay | 30 samples at each of 4 corners, and 4 plain runs | 0.14 a run on average, 0.27 at most, 16.9 in all |
+| wrap sequence | 4 corners | 3.3 to 3.7 each, 14.2 in all |
+| quantizer, swap settling | 4 corners | 1.5 to 1.7 each, 6.4 in all |
+| clock generator | 4 corners | 0.6 |
 | ota1, ota2, ladder | 4 corners each | 0.2 |
-| selector bench in Icarus | 1 | 0.03 |
-| faults (three, after the rows) | 3 | 6.4 minutes of wall time |
-| CI as a whole | | 212.7: user and system time on the machine from start to end |
-| CI wall time | | 38 minutes, as printed by .ci/run |
+| selector bench in Icarus | 1 | 0.04 |
+| faults (three, after the rows) | 3 | 4.9 minutes of wall time |
+| CI as a whole | | 245.9: user and system time on the machine from start to end |
+| CI wall time | | 42 minutes, as printed by .ci/run |
 
 The four modulator runs start first and set the wall time, and the int1_sc and OTA configurations run beside them.
-CI is within the architecture's budgets of 400 CPU-minutes and 75 minutes on 8 cores. The same runs took about
-half the CPU time in this run that they took in the CI run of e49fa45 (409.2 CPU-minutes and 68 minutes, modulator
-49.7 to 51.2 CPU-minutes a corner), with the same design and the same benches, so the machine's speed moves by a
-factor of about two between runs, and a run on a slow day would reach the CPU budget. Two changes brought CI from
-102 minutes and about 560 CPU-minutes to that earlier run (doc/failures.md, Simulation time): the modulator's
+CI is within the architecture's budgets of 400 CPU-minutes and 75 minutes on 8 cores. The machine's speed moves
+between runs: the same benches took 212.7 CPU-minutes and 38 minutes in the CI run of 145f188 (modulator 27.2 to 28.5
+CPU-minutes a corner), and 409.2 CPU-minutes and 68 minutes in that of e49fa45 (modulator 49.7 to 51.2), so a run on
+a slow day would reach the CPU budget. Two changes brought CI from
+102 minutes and about 560 CPU-minutes to the run of e49fa45 (doc/failures.md, Simulation time): the modulator's
 configuration simulates the extraction with each transistor's fingers joined, and the modulator deck sets ngspice's
 trtol to 3 where the selector's XSPICE devices would cut it to 1, with gear integration. On a machine with 2 cores
-the longest chain of runs here would take about 110 minutes, close to CI's limit of 120 minutes (an estimate, not
-a run).
+these runs would take about 123 minutes at this run's speed (245.9 CPU-minutes over two cores; an estimate, not a
+run), past CI's limit of 120 minutes.
