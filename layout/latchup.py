@@ -5,8 +5,9 @@ N+ active area outside an NWell lie within 20 um of a substrate tie (LU.b), and 
 P+ active area inside an NWell within 20 um of that well's tie (LU.a). The kit's KLayout deck
 flags LU.b only where a whole active area is out of reach, so a tall device whose near end
 touches the reach passes there. This script flags the parts themselves: it grows the ties by
-the distance in 0.5 um octagonal steps, as the deck does, keeps the growth of a well's ties
-inside that well, and prints what of each active area is left outside.
+the distance in 0.5 um octagonal steps, as the deck's LU.b does (its LU.a grows in 0.1 um steps),
+keeps the growth of a well's ties inside that well, and prints what of each active area is left
+outside.
 
     python3 layout/latchup.py build/gds/ota.gds build/gds/int1_sc.gds
 
